@@ -1,0 +1,46 @@
+* gruref_amp: two-stage Miller error amplifier with the cascode bias
+.subckt gruref_amp vdd vss inp inn g vcas
+
+* bias branch, one eighth of the core branch current taken from g
+XMb nbias g vdd vdd sg13_lv_pmos w=1u l=8u ng=1
+XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+
+* vcas stack, VDD minus 0.2 V minus one cascode VSG
+* Rcas times the bias current is a bandgap-like drop, so VSD of M1 to M3 holds over corners
+XRcas1 vdd rc1 vss rhigh w=0.5u l=87u
+XRcas2 rc1 rc2 vss rhigh w=0.5u l=87u
+XRcas3 rc2 rc3 vss rhigh w=0.5u l=87u
+XRcas4 rc3 rcs vss rhigh w=0.5u l=87u
+XMxc vcas vcas rcs vdd sg13_lv_pmos w=2u l=1u ng=1
+XMncas vcas nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+
+* input pair, WL of 160 um2 for 0.3 mV sigma each
+XMin1 o1a inn tail vss sg13_lv_nmos w=20u l=8u ng=4
+XMin2 o1 inp tail vss sg13_lv_nmos w=20u l=8u ng=4
+XMtail tail nbias vss vss sg13_lv_nmos w=6u l=8u ng=3
+
+* first-stage load, same density as the second stage for zero systematic offset
+XMl1 o1a o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3
+XMl2 o1 o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3
+
+* second stage, weak inversion for gm2 of about 23 uS
+XMp2 g o1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XMn2 g nbias vss vss sg13_lv_nmos w=8u l=8u ng=4
+
+* Miller capacitor, 5 pF, and its nulling resistor near 1/gm2
+XCc cz g cap_cmim w=57.7u l=57.7u
+XRz1 o1 rz1 vss rhigh w=1u l=3.5u
+XRz2 rz1 rz2 vss rhigh w=1u l=3.5u
+XRz3 rz2 rz3 vss rhigh w=1u l=3.5u
+XRz4 rz3 rz4 vss rhigh w=1u l=3.5u
+XRz5 rz4 rz5 vss rhigh w=1u l=3.5u
+XRz6 rz5 rz6 vss rhigh w=1u l=3.5u
+XRz7 rz6 rz7 vss rhigh w=1u l=3.5u
+XRz8 rz7 cz vss rhigh w=1u l=3.5u
+
+* wire loads
+Cw_o1 o1 vss 20f
+Cw_tail tail vss 10f
+Cw_nbias nbias vss 15f
+Cw_vcas vcas vss 30f
+.ends gruref_amp
