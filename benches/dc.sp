@@ -2,19 +2,20 @@
 .include ../ip/gruref.sp
 .include harness.sp
 
-Vdd vsrc 0 PWL(0 0 1u {vdd})
+Vsup vsrc 0 PWL(0 0 1u {vdd})
 Erange rin 0 vsrc 0 {range}
 Vnominal nominal 0 {0.5 + 0.3 * range}
-Xh vsrc rin vref harness
+Xh vsrc rin vdd range vref harness
+Xdut vdd 0 range vref gruref
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vref) i(vdd) v(xh.xdut.na) v(nominal)
+save v(vref) i(vsup) v(xdut.na) v(nominal)
 tran 0.2u 200u
 meas tran m_vref avg v(vref) from=190u to=200u
-meas tran m_idd avg i(vdd) from=190u to=200u
-meas tran m_na avg v(xh.xdut.na) from=190u to=200u
+meas tran m_idd avg i(vsup) from=190u to=200u
+meas tran m_na avg v(xdut.na) from=190u to=200u
 meas tran m_nominal find v(nominal) at=200u
 if m_vref < 0.001 or m_vref > 2
   echo "dc: no settled VREF"

@@ -56,9 +56,12 @@ def measure_toggle(args):
 
 def measure_startup(args):
     nominal = args.nominal if args.nominal is not None else range_nominal()
-    time, vref, pull = read_wrdata(resolve(args.file), 3)
-    pulling = pull[-1] > args.pull_limit
-    return "t_settle_us", startup_settle(time, vref, nominal, pulling) * 1e6
+    times = []
+    for name in [args.file] + args.more:
+        time, vref, pull = read_wrdata(resolve(name), 3)
+        pulling = pull[-1] > args.pull_limit
+        times.append(startup_settle(time, vref, nominal, pulling))
+    return "t_settle_us", max(times) * 1e6
 
 
 def main(argv=None):
@@ -82,6 +85,9 @@ def main(argv=None):
 
     for kind in (tc, toggle, startup):
         kind.add_argument("file", help="wrdata file, relative to SIGNOFF_DIR when set")
+
+    # several ramps of one bench, the slowest counts
+    startup.add_argument("more", nargs="*", help="more wrdata files of the same bench")
 
     args = parser.parse_args(argv)
     try:

@@ -2,15 +2,17 @@
 .subckt gruref_amp vdd vss inp inn g vcas
 
 * bias branch, one eighth of the core branch current taken from g
-XMb nbias g vdd vdd sg13_lv_pmos w=1u l=8u ng=1
+XMb nbias g vdd vdd sg13_lv_pmos w=2u l=8u ng=2
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
 
-* vcas stack, VDD minus 0.2 V minus one cascode VSG
+* floor bias, so the amplifier works while the core current is still near zero
+XMon nbias vss vdd vdd sg13_lv_pmos w=0.15u l=100u
+
+* vcas stack, VDD minus about 0.2 V minus one cascode VSG
 * Rcas times the bias current is a bandgap-like drop, so VSD of M1 to M3 holds over corners
 XRcas1 vdd rc1 vss rhigh w=0.5u l=87u
 XRcas2 rc1 rc2 vss rhigh w=0.5u l=87u
-XRcas3 rc2 rc3 vss rhigh w=0.5u l=87u
-XRcas4 rc3 rcs vss rhigh w=0.5u l=87u
+XRcas3 rc2 rcs vss rhigh w=0.5u l=87u
 XMxc vcas vcas rcs vdd sg13_lv_pmos w=2u l=1u ng=1
 XMncas vcas nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
 
@@ -27,8 +29,8 @@ XMl2 o1 o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3
 XMp2 g o1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
 XMn2 g nbias vss vss sg13_lv_nmos w=8u l=8u ng=4
 
-* Miller capacitor, 5 pF, and its nulling resistor near 1/gm2
-XCc cz g cap_cmim w=57.7u l=57.7u
+* Miller capacitor, 6 pF, and its nulling resistor of 14 units, 75 k, for 60 degrees at fast_hot
+XCc cz g cap_cmim w=63.2u l=63.2u
 XRz1 o1 rz1 vss rhigh w=1u l=3.5u
 XRz2 rz1 rz2 vss rhigh w=1u l=3.5u
 XRz3 rz2 rz3 vss rhigh w=1u l=3.5u
@@ -36,7 +38,13 @@ XRz4 rz3 rz4 vss rhigh w=1u l=3.5u
 XRz5 rz4 rz5 vss rhigh w=1u l=3.5u
 XRz6 rz5 rz6 vss rhigh w=1u l=3.5u
 XRz7 rz6 rz7 vss rhigh w=1u l=3.5u
-XRz8 rz7 cz vss rhigh w=1u l=3.5u
+XRz8 rz7 rz8 vss rhigh w=1u l=3.5u
+XRz9 rz8 rz9 vss rhigh w=1u l=3.5u
+XRz10 rz9 rz10 vss rhigh w=1u l=3.5u
+XRz11 rz10 rz11 vss rhigh w=1u l=3.5u
+XRz12 rz11 rz12 vss rhigh w=1u l=3.5u
+XRz13 rz12 rz13 vss rhigh w=1u l=3.5u
+XRz14 rz13 cz vss rhigh w=1u l=3.5u
 
 * wire loads
 Cw_o1 o1 vss 20f

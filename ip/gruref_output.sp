@@ -1,10 +1,10 @@
 * gruref_output: cascoded PMOS mirror and RANGE switch
 .subckt gruref_output vdd vss g vcas na nb top t050 range vref
 
-* mirror, 64 um2 each for 0.28 % current sigma
-XM1 s1 g vdd vdd sg13_lv_pmos w=8u l=8u ng=8
-XM2 s2 g vdd vdd sg13_lv_pmos w=8u l=8u ng=8
-XM3 s3 g vdd vdd sg13_lv_pmos w=8u l=8u ng=8
+* mirror, 128 um2 each for 0.27 % current sigma, W/L of 2 for a low VDSsat
+XM1 s1 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16
+XM2 s2 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16
+XM3 s3 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16
 
 * cascodes in weak inversion, so M3c needs only 0.1 V
 XM1c na vcas s1 vdd sg13_lv_pmos w=16u l=1u ng=8

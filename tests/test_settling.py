@@ -280,3 +280,36 @@ def test_cli_rejects(kind, options, name):
     assert result.returncode != 0
     assert not FIGURE.search(result.stdout)
     assert result.stderr.strip()
+
+
+# several ramps in one bench
+def write_startup_tau(path, nominal, tau):
+    pull = np.where(TIME < 20e-6, 1.2, 0.0)
+    write_trace(path, startup_trace(nominal, tau), pull, header="time v(vref) v(pull)")
+
+
+@pytest.mark.parametrize("order", [(2e-6, 6e-6), (6e-6, 2e-6)])
+def test_cli_startup_slowest_of_several(tmp_path, order):
+    names = []
+    for index, tau in enumerate(order):
+        names.append(f"ramp_{index}.txt")
+        write_startup_tau(tmp_path / names[-1], 0.8, tau)
+    result = run_measure("startup", *names, "--nominal", "0.8", env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    expected = (5e-6 + 6e-6 * math.log(100)) * 1e6
+    assert figure(result, "t_settle_us") == pytest.approx(expected, rel=0.01)
+
+
+def test_cli_startup_one_bad_of_several(tmp_path):
+    write_startup_tau(tmp_path / "ramp_0.txt", 0.8, 2e-6)
+    result = run_measure("startup", "ramp_0.txt", str(CASES / "garbled.txt"), "--nominal", "0.8",
+                         env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+
+
+def test_cli_startup_one_stuck_of_several(tmp_path):
+    write_startup_tau(tmp_path / "ramp_0.txt", 0.8, 2e-6)
+    write_startup_tau(tmp_path / "ramp_1.txt", 0.5, 2e-6)
+    result = run_measure("startup", "ramp_0.txt", "ramp_1.txt", "--nominal", "0.8",
+                         env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    assert figure(result, "t_settle_us") == pytest.approx(600.0)

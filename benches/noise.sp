@@ -1,0 +1,19 @@
+* gruref noise: output noise from 10 Hz to 100 kHz, 0.80 V range
+.include ../ip/gruref.sp
+.include harness.sp
+
+Vsup vsrc 0 DC {vdd} AC 1
+Erange rin 0 vsrc 0 {range}
+Xh vsrc rin vdd range vref harness
+Xdut vdd 0 range vref gruref
+
+.control
+set num_threads=1
+* power-up transient as the operating point, since the loop also has a zero-current state
+optran 0 0 0 0.1u 100u 0
+noise v(vref) vsup dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

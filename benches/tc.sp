@@ -1,0 +1,32 @@
+* gruref tc: VREF over -20 to 85 C from a checked operating point
+.include ../ip/gruref.sp
+.include harness.sp
+
+Vsup vsrc 0 {vdd}
+Erange rin 0 vsrc 0 {range}
+Xh vsrc rin vdd range vref harness
+Xdut vdd 0 range vref gruref
+
+.control
+set num_threads=1
+set numdgt=10
+
+* power-up transient as each operating point, since the loop also has a zero-current state
+optran 0 0 0 0.1u 100u 0
+option reltol=1e-6
+
+* one operating point each 5 C, each checked by its supply current
+shell rm -f tc.dat
+foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+  option temp=$celsius
+  op
+  let supply_ua = -i(vsup) * 1e6
+  if supply_ua < 3
+    echo "tc: no working state at $celsius C"
+    quit 1
+  end
+  let vout = v(vref)
+  echo "$celsius $&vout" >> tc.dat
+end
+.endc
+.end
