@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it at the worst corner, and the table keeps what came out, with the fix and the run that covers it. R1 to R5 came from the review of the plan before any design work. B1 to B6 were found while building the first cut, and C1 came from a second reading of the plan. Figures name their run: S1 is the ``signoff run signoff/gruref.toml`` recorded in the README, and M1 is the ``make review`` run of the same commit.
+The plan was broken by working concrete cases through it at the worst corner, and the table keeps what came out, with the fix and the run that covers it. R1 to R5 came from the review of the plan before any design work. B1 to B6 were found while building the first cut, and C1 came from a second reading of the plan. Figures name their run: S1 is the ``signoff run signoff/gruref.toml`` recorded in the README, M1 is the ``make review`` run of the same commit, and X1 is a set of ``signoff sim ... --samples 0`` runs of the same commit at the supply crossings (slow_cold at 1.32 V, fast_hot at 1.14 V).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was broken by working concrete cases through it at the worst corner, an
      - A release threshold that follows VDD falls onto the offset saddle at slow_cold, where VREF rests near 0.44 V and still settles to itself.
      - serious
      - The release threshold compares a copy of the loop current in a resistor with the VBE of a diode fed by another copy, so it follows the bandgap current and not VDD. The startup bench reports the whole run length when the final VREF is more than 3 % from nominal or the injection still conducts.
-     - startup at every corner in both ranges. The planted fault startup_open leaves VREF near 0.03 V and fails the startup row (S1, faults 2 of 2). M1: release at 76.2 % (tt), 84.8 % (slow_cold) and 65.2 % (fast_hot) of the working current. The run with 2 mV of adverse offset at slow_cold is part of every startup run (C1), 25.2 us (0.50 V) and 32.5 us (0.80 V) with 2.4 mV either way in S1.
+     - startup at every corner in both ranges. The planted fault startup_open leaves VREF near 0.03 V and fails the startup row (S1, faults 2 of 2). M1: release at 76.2 % (tt), 84.8 % (slow_cold) and 65.2 % (fast_hot) of the working current. X1: 85.1 % at slow_cold and 1.32 V, 64.4 % at fast_hot and 1.14 V, so the threshold moves by less than one point with the supply. The run with 2 mV of adverse offset at slow_cold is part of every startup run (C1), 25.2 us (0.50 V) and 32.5 us (0.80 V) with 2.4 mV either way in S1.
    * - R4
      - The offset gain was taken as 4.0 and 6.4, which left out the effect of the R1 currents on VBE1.
      - minor
@@ -76,4 +76,4 @@ The plan was broken by working concrete cases through it at the worst corner, an
 Not run yet
 -----------
 
-The crossings (slow and cold at 1.32 V, fast and hot at 1.14 V, passives against transistors) have not been run, and the release threshold has only been measured at the three corners. The fault that must move a model figure and the layout fault come with the model and the drawn core.
+The supply crossings were run as X1 for dc, startup, loop, toggle and release, and every row held there: VREF within 0.28 %, supply current at most 12.0 uA, start-up at most 30.2 us, phase margin at least 53.2 deg (slow_cold at 1.32 V, the lowest seen) and RANGE settling at most 15.0 us. The crossings of passives against transistors (ss MOS with bcs passives, ff MOS with wcs passives) have not been run. The fault that must move a model figure and the layout fault come with the model and the drawn core.
