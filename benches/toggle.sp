@@ -1,4 +1,5 @@
 * gruref toggle: RANGE up at 150 us and down at 300 us into 5 pF
+* Its row has no range, so the deck drives RANGE through both values itself.
 .include ../ip/gruref.sp
 .include harness.sp
 

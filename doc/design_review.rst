@@ -50,7 +50,7 @@ The plan was broken by working concrete cases through it at the worst corner, an
    * - B3
      - Pulling G low made a relaxation oscillation at slow_cold. The kick overshot to 2.4 times the working current, the loop swung back to near zero current, where the self-biased amplifier has no bias, and the big input-pair capacitance held na and nb apart. A weak pull could not move G at all against the Miller capacitance.
      - serious
-     - The start-up injects about 0.2 uA into na, so the amplifier itself turns the loop on, and the amplifier has a floor bias of about 40 nA from an always-on PMOS so it works from the zero state.
+     - The start-up injects about 0.6 uA into na, so the amplifier itself turns the loop on, and the amplifier has a floor bias of about 50 nA from an always-on PMOS so it works from the zero state.
      - startup at every corner, with the skewed ramps of C1.
    * - B4
      - At -20 C the DC operating point either did not converge or converged to a wrong state with KCL visibly broken (VREF 0.18 to 0.46 V), so DC benches gave 400 to 6800 ppm/C.

@@ -36,4 +36,4 @@ The larger mirror gates put more capacitance on g and the phase margin fell to 3
 Noise above the stretch goal
 ----------------------------
 
-Output noise at tt is 327 uVrms from 10 Hz to 100 kHz, against a stretch goal of 300 uVrms. It was 295 uVrms before the mirror moved to W/L = 2, whose higher gm adds M3 noise at VREF. Not fixed yet.
+Output noise at tt is 327 uVrms from 10 Hz to 100 kHz, against a stretch goal of 300 uVrms. It was 295 uVrms before the mirror moved to W/L = 2. The largest terms in the .noise summary are the flicker noise of M2, of the amplifier load (15/2 um) and of M3. Longer load and second-stage devices (L of 4 um) brought it to 291 uVrms but cut the phase margin to 30 deg at slow_cold, so that change was not kept. Not fixed yet.

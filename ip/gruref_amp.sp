@@ -1,36 +1,36 @@
 * gruref_amp: two-stage Miller error amplifier with the cascode bias
 .subckt gruref_amp vdd vss inp inn g vcas
 
-* bias branch, one eighth of the core branch current taken from g
-XMb nbias g vdd vdd sg13_lv_pmos w=2u l=8u ng=2
-XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+* bias branch
+XMb nbias g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ two M1 fingers, one eighth of the branch current
+XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1 $ unit of the NMOS bias mirror
 
-* floor bias, so the amplifier works while the core current is still near zero
-XMon nbias vss vdd vdd sg13_lv_pmos w=0.15u l=100u
+* floor bias
+XMon nbias vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ about 50 nA, so the amplifier works from the zero state
 
-* vcas stack, VDD minus about 0.2 V minus one cascode VSG
+* vcas stack
 * Rcas times the bias current is a bandgap-like drop, so VSD of M1 to M3 holds over corners
-XRcas1 vdd rc1 vss rhigh w=0.5u l=87u
+XRcas1 vdd rc1 vss rhigh w=0.5u l=87u $ three of these, 0.77 M, for 0.25 V across M1 to M3
 XRcas2 rc1 rc2 vss rhigh w=0.5u l=87u
 XRcas3 rc2 rcs vss rhigh w=0.5u l=87u
-XMxc vcas vcas rcs vdd sg13_lv_pmos w=2u l=1u ng=1
-XMncas vcas nbias vss vss sg13_lv_nmos w=2u l=8u ng=1
+XMxc vcas vcas rcs vdd sg13_lv_pmos w=2u l=1u ng=1 $ one cascode finger at a similar density, so vcas tracks its VSG
+XMncas vcas nbias vss vss sg13_lv_nmos w=2u l=8u ng=1 $ one bias unit
 
-* input pair, WL of 160 um2 for 0.3 mV sigma each
-XMin1 o1a inn tail vss sg13_lv_nmos w=20u l=8u ng=4
-XMin2 o1 inp tail vss sg13_lv_nmos w=20u l=8u ng=4
-XMtail tail nbias vss vss sg13_lv_nmos w=6u l=8u ng=3
+* input pair
+XMin1 o1a inn tail vss sg13_lv_nmos w=20u l=8u ng=4 $ 160 um2 for 0.3 mV sigma
+XMin2 o1 inp tail vss sg13_lv_nmos w=20u l=8u ng=4 $ as XMin1
+XMtail tail nbias vss vss sg13_lv_nmos w=6u l=8u ng=3 $ three bias units
 
-* first-stage load, same density as the second stage for zero systematic offset
-XMl1 o1a o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3
-XMl2 o1 o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3
+* first-stage load
+XMl1 o1a o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3 $ 3 of the 8 fingers of Mp2, at the same density for zero systematic offset
+XMl2 o1 o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3 $ as XMl1
 
-* second stage, weak inversion for gm2 of about 23 uS
-XMp2 g o1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-XMn2 g nbias vss vss sg13_lv_nmos w=8u l=8u ng=4
+* second stage
+XMp2 g o1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ weak inversion for the highest gm2 at four bias units
+XMn2 g nbias vss vss sg13_lv_nmos w=8u l=8u ng=4 $ four bias units
 
-* Miller capacitor, 6 pF, and its nulling resistor of 14 units, 75 k, for 60 degrees at fast_hot
-XCc cz g cap_cmim w=63.2u l=63.2u
+* Miller capacitor and nulling resistor
+XCc cz g cap_cmim w=63.2u l=63.2u $ 6 pF, with 14 units (75 k) in Rz for 60 degrees at fast_hot
 XRz1 o1 rz1 vss rhigh w=1u l=3.5u
 XRz2 rz1 rz2 vss rhigh w=1u l=3.5u
 XRz3 rz2 rz3 vss rhigh w=1u l=3.5u

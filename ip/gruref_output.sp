@@ -1,25 +1,25 @@
 * gruref_output: cascoded PMOS mirror and RANGE switch
 .subckt gruref_output vdd vss g vcas na nb top t050 range vref
 
-* mirror, 128 um2 each for 0.27 % current sigma, W/L of 2 for a low VDSsat
-XM1 s1 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16
-XM2 s2 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16
-XM3 s3 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16
+* mirror
+XM1 s1 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16 $ 128 um2 for 0.27 % sigma, W/L 2 for a low VDSsat
+XM2 s2 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16 $ as M1
+XM3 s3 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16 $ as M1
 
-* cascodes in weak inversion, so M3c needs only 0.1 V
-XM1c na vcas s1 vdd sg13_lv_pmos w=16u l=1u ng=8
-XM2c nb vcas s2 vdd sg13_lv_pmos w=16u l=1u ng=8
-XM3c top vcas s3 vdd sg13_lv_pmos w=16u l=1u ng=8
+* cascodes on vcas
+XM1c na vcas s1 vdd sg13_lv_pmos w=16u l=1u ng=8 $ weak inversion, about 4 VT is enough
+XM2c nb vcas s2 vdd sg13_lv_pmos w=16u l=1u ng=8 $ as M1c
+XM3c top vcas s3 vdd sg13_lv_pmos w=16u l=1u ng=8 $ as M1c, 0.09 V left at slow_cold, just under 4 VT
 
 * RANGE inverter
-XMip rangeb range vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMin rangeb range vss vss sg13_lv_nmos w=0.5u l=0.5u
+XMip rangeb range vdd vdd sg13_lv_pmos w=1u l=0.5u $ drives only four gates
+XMin rangeb range vss vss sg13_lv_nmos w=0.5u l=0.5u $ drives only four gates
 
-* transmission gates, long channel for the lowest threshold
-XT8n top range vref vss sg13_lv_nmos w=4u l=1u
-XT8p top rangeb vref vdd sg13_lv_pmos w=4u l=1u
-XT5n t050 rangeb vref vss sg13_lv_nmos w=4u l=1u
-XT5p t050 range vref vdd sg13_lv_pmos w=4u l=1u
+* transmission gates
+XT8n top range vref vss sg13_lv_nmos w=4u l=1u $ long channel for the lowest threshold, a few k on
+XT8p top rangeb vref vdd sg13_lv_pmos w=4u l=1u $ as XT8n
+XT5n t050 rangeb vref vss sg13_lv_nmos w=4u l=1u $ as XT8n
+XT5p t050 range vref vdd sg13_lv_pmos w=4u l=1u $ as XT8n
 
 * wire loads
 Cw_g g vss 80f

@@ -1,9 +1,9 @@
 * gruref_startup: injects current into na until the core current passes its release threshold
 .subckt gruref_startup vdd vss g na
 
-* sense copy, one eighth of the core branch into Rs, 0.83 V at the working point
-XMs vs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2
-XRs1 vs rs1 vss rhigh w=0.5u l=162u
+* sense copy
+XMs vs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ two M1 fingers, one eighth of the branch current
+XRs1 vs rs1 vss rhigh w=0.5u l=162u $ eight of these, 3.8 M, so vs is 0.83 V at the working point
 XRs2 rs1 rs2 vss rhigh w=0.5u l=162u
 XRs3 rs2 rs3 vss rhigh w=0.5u l=162u
 XRs4 rs3 rs4 vss rhigh w=0.5u l=162u
@@ -12,30 +12,30 @@ XRs6 rs5 rs6 vss rhigh w=0.5u l=162u
 XRs7 rs6 rs7 vss rhigh w=0.5u l=162u
 XRs8 rs7 vss vss rhigh w=0.5u l=162u
 
-* reference diode on its own copy of the current
-* vs falls with the current and VBE only by VT ln, so they cross at 63 to 84 % of the working current
-XMq qs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2
-XQs1 qs qs vss vss npn13G2 Nx=1 selft=0
+* reference diode
+* vs falls with the current and VBE only by VT ln, so they cross at 64 to 85 % of the working current
+XMq qs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ as XMs
+XQs1 qs qs vss vss npn13G2 Nx=1 selft=0 $ two emitters, near the density of Q1
 XQs2 qs qs vss vss npn13G2 Nx=1 selft=0
 
-* always-on weak bias, tens of nA
-XMw nw vss vdd vdd sg13_lv_pmos w=0.15u l=50u
-XMwd nw nw vss vss sg13_lv_nmos w=1u l=4u ng=1
+* always-on weak bias
+XMw nw vss vdd vdd sg13_lv_pmos w=0.15u l=50u $ about 0.1 uA, it sets no threshold
+XMwd nw nw vss vss sg13_lv_nmos w=1u l=4u ng=1 $ unit of the weak mirror
 
-* comparator, vs against the reference diode
-XMc1 cd vs ct vss sg13_lv_nmos w=2u l=4u
-XMc2 y qs ct vss sg13_lv_nmos w=2u l=4u
-XMct ct nw vss vss sg13_lv_nmos w=5u l=4u ng=5
-XMcl1 cd cd vdd vdd sg13_lv_pmos w=1u l=4u
-XMcl2 y cd vdd vdd sg13_lv_pmos w=1u l=4u
+* comparator
+XMc1 cd vs ct vss sg13_lv_nmos w=2u l=4u $ 1.4 mV sigma, 0.2 % of the threshold
+XMc2 y qs ct vss sg13_lv_nmos w=2u l=4u $ as XMc1
+XMct ct nw vss vss sg13_lv_nmos w=5u l=4u ng=5 $ five weak units
+XMcl1 cd cd vdd vdd sg13_lv_pmos w=1u l=4u $ small load, high gain
+XMcl2 y cd vdd vdd sg13_lv_pmos w=1u l=4u $ as XMcl1
 
 * y rests low while nothing flows, so the injection is on from the zero state
-XMyl y nw vss vss sg13_lv_nmos w=1u l=4u ng=1
+XMyl y nw vss vss sg13_lv_nmos w=1u l=4u ng=1 $ one weak unit, a fifth of the tail
 
 * injection into na, switched by y
 * y sits near the comparator tail while the current is low, so a PMOS switch is hard on there
-XMinj inj vss vdd vdd sg13_lv_pmos w=0.15u l=10u
-XMsw na y inj vdd sg13_lv_pmos w=1u l=0.5u
+XMinj inj vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ about 0.6 uA at tt, far above any offset current
+XMsw na y inj vdd sg13_lv_pmos w=1u l=0.5u $ short, so it leaks pA into na when off
 
 * wire loads
 Cw_vs vs vss 20f

@@ -1,43 +1,18 @@
 """Known-answer and bad-input tests of the toggle and start-up settling."""
 
 import math
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from gruref.settling import settling_time, startup_settle, toggle_settle
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+]?(\d|\.\d|nan|inf)", re.IGNORECASE | re.MULTILINE)
-BAD_CASES = ["absent.txt", "empty.txt", "header_only.txt", "garbled.txt", "ragged.txt",
-             "nan.txt", "inf.txt", "short.txt", "descending.txt", "repeated.txt"]
+from cli import BAD_CASES, CASES, FIGURE, figure, run_measure
+
 
 # 10 ns grid over 600 us
 TIME = np.linspace(0.0, 600e-6, 60001)
 EDGES = [200e-6, 400e-6]
-
-
-def run_measure(*args, env_extra=None):
-    env = {key: value for key, value in os.environ.items()
-           if key not in ("SIGNOFF_DIR", "SIGNOFF_RANGE")}
-    env.update(env_extra or {})
-    return subprocess.run([sys.executable, "-m", "gruref.measure", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figure(result, name):
-    assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
-    assert len(lines) == 1, result.stdout
-    key, value = (part.strip() for part in lines[0].split("="))
-    assert key == name
-    return float(value)
 
 
 def toggle_trace(tau_rise, tau_fall, low=0.5, high=0.8):

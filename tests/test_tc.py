@@ -1,21 +1,13 @@
 """Known-answer and bad-input tests of the box-method TC."""
 
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from gruref.tc import box_tc_ppm
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+]?(\d|\.\d|nan|inf)", re.IGNORECASE | re.MULTILINE)
-BAD_CASES = ["absent.txt", "empty.txt", "header_only.txt", "garbled.txt", "ragged.txt",
-             "nan.txt", "inf.txt", "short.txt", "descending.txt", "repeated.txt"]
+from cli import BAD_CASES, CASES, FIGURE, figure, run_measure
+
 
 TEMPERATURE = np.arange(-20.0, 85.0 + 2.5, 5.0)
 V0 = 0.8
@@ -31,23 +23,6 @@ def expected_parabola(curvature):
     # box height is V0 a 3600. Over the 22 points, (T - T0) / 5 runs from -12 to 9,
     # so the mean of (T - T0)^2 is 25 (650 + 285) / 22 = 1062.5.
     return 1e6 * curvature * 3600 / (105 * (1 - 1062.5 * curvature))
-
-
-def run_measure(*args, env_extra=None):
-    env = {key: value for key, value in os.environ.items()
-           if key not in ("SIGNOFF_DIR", "SIGNOFF_RANGE")}
-    env.update(env_extra or {})
-    return subprocess.run([sys.executable, "-m", "gruref.measure", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figure(result, name):
-    assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
-    assert len(lines) == 1, result.stdout
-    key, value = (part.strip() for part in lines[0].split("="))
-    assert key == name
-    return float(value)
 
 
 # known answers
