@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it at the worst corner, and the table keeps what came out, with the fix and the run that covers it. R1 to R5 came from the review of the plan before any design work. B1 to B6 were found while building the first cut, and C1 came from a second reading of the plan. Figures name their run: S1 is the ``signoff run signoff/gruref.toml`` of commit 04bd713 recorded in the README. M1 (the ``make review`` benches at the three corners) and X1 (``signoff sim ... --samples 0`` at the supply crossings, slow_cold at 1.32 V and fast_hot at 1.14 V) were made on commit 6754aa9, whose circuits differ from 04bd713 only in comments.
+The plan was broken by working concrete cases through it at the worst corner, and the table keeps what came out, with the fix and the run that covers it. R1 to R5 came from the review of the plan before any design work. B1 to B6 were found while building the first cut, and C1 came from a second reading of the plan. Figures name their run: S1 is the ``signoff run signoff/gruref.toml`` of commit 04bd713 recorded in the README. M1 (the ``make review`` benches at the three corners) and X1 (``signoff sim ... --samples 0`` at the supply crossings, slow_cold at 1.32 V and fast_hot at 1.14 V) were made with the circuits of commit 5bfa329 and the benches of commit 6754aa9. The circuits of 04bd713 differ from 5bfa329 only in comments.
 
 .. list-table::
    :header-rows: 1
