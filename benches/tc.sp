@@ -9,7 +9,6 @@ Xdut vdd 0 range vref gruref
 
 .control
 set num_threads=1
-set numdgt=10
 
 * power-up transient as each operating point, since the loop also has a zero-current state
 optran 0 0 0 0.1u 100u 0
