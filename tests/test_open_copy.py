@@ -1,0 +1,29 @@
+"""The bench-only copy of the top level must stay the top level, apart from its break and ammeters."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# what the copy changes: the amplifier output apart from g, and ammeters into na and top
+OPEN_NETS = {"gamp": "g", "na_m1": "na", "top_m3": "top"}
+
+
+def body(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split(" $ ", 1)[0].strip()
+        if line and not line.startswith(("*", ".subckt", ".ends")):
+            lines.append(line.split())
+    return lines
+
+
+def test_open_copy_follows_top():
+    top = body(ROOT / "ip" / "gruref.sp")
+    copy = [[OPEN_NETS.get(word, word) for word in line]
+            for line in body(ROOT / "benches" / "gruref_open.sp") if not line[0].startswith("Vm")]
+    assert copy == top
+
+
+def test_open_copy_has_its_ammeters():
+    ammeters = [line for line in body(ROOT / "benches" / "gruref_open.sp") if line[0].startswith("Vm")]
+    assert ammeters == [["Vm1", "na_m1", "na", "0"], ["Vm3", "top_m3", "top", "0"]]
