@@ -30,7 +30,7 @@ It is a current-mode bandgap. VBE of Q1 (8 npn13G2) is turned into a current in 
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads, none from a drawn layout or a model. They were made by run S1, the `signoff run signoff/gruref.toml` that `.ci/run` made on a clean clone of commit 04bd713 on 2026-12-25 (SIGNOFF OPEN, 2 faults caught). Later commits change documents and drop one line of benches/tc.sp that had no effect, and the tc bench rerun at tt after that gives the same 2.60 and 4.11 ppm/C. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.32 V, 85 C) unless the specification names fewer corners.
+Every figure below is from the transistor schematic with estimated wire loads, none from a drawn layout or a model. They were made by run S1, the `signoff run signoff/gruref.toml` that `.ci/run` made on a clean clone of commit 04bd713 on 2026-12-25 (SIGNOFF OPEN, 2 faults caught). The same `.ci/run` on a clean clone of commit 427dc19, whose circuits and benches differ from 04bd713 only in comments and one tc deck setting that had no effect, gave every figure to the last printed digit. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.32 V, 85 C) unless the specification names fewer corners.
 
 | Row | tt figure | Worst over corners | Limit | Source | Run |
 |---|---|---|---|---|---|
