@@ -20,7 +20,8 @@ def test_core_counts():
     text = (IP / "gruref_core.sp").read_text()
     units = make_core.read_units(IP / "units.txt")
     assert text.count(" npn13G2 ") == 72
-    assert text.count(" rhigh ") == units["n0"] + 2 * units["n1"] + units["n_out"]
+    assert text.count(" rhigh ") == units["n0"] + 2 * units["n1"] + units["n_out"] + make_core.TRIM_UNITS - make_core.MIDDLE_UNITS
+    assert text.count(" sg13_hv_nmos ") == 6
     assert " m=" not in text
 
 
