@@ -1,7 +1,7 @@
 * gruref with the amplifier output brought out apart from g, and ammeters in the M1 and M3 drains
 * Bench use only: a copy of the top level, so it must follow ip/gruref.sp.
 .subckt gruref_open vdd vss range vref gamp g
-Xcore na nb top t050 vss gruref_core
+Xcore na nb top t050 vss vdd vdd vdd vdd vdd vss gruref_core
 Xamp vdd vss nb na gamp vcas gruref_amp
 Xout vdd vss g vcas na_m1 nb top_m3 t050 range vref gruref_output
 Xstart vdd vss g na gruref_startup

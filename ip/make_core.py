@@ -8,9 +8,6 @@ UNIT = "w=1u l=3.5u"
 Q1_COUNT = 8
 Q2_COUNT = 64
 
-# wire load estimates, fF, from the planned core floor plan
-WIRE_FF = {"na": 60, "nb": 90, "nq2": 80, "top": 40, "t050": 30, "sbot": 20}
-
 # trim sections below sbot, top first: (name, units in series, strings in parallel)
 TRIM = [("b0", 1, 4), ("b1", 1, 2), ("b2", 1, 1), ("b3", 2, 1), ("b4", 4, 1), ("b5", 8, 1)]
 TRIM_UNITS = sum(series * parallel for _, series, parallel in TRIM)
@@ -92,9 +89,6 @@ def core(units, header=True):
         out.append(f"XMsw{name[1:]} {node} sw{name[1:]} {following} vss sg13_hv_nmos {SWITCH[name]}")
         node = following
     out.append("")
-    out.append("* wire loads")
-    for net, femto in WIRE_FF.items():
-        out.append(f"Cw_{net} {net} vss {femto}f")
     out.append(".ends gruref_core")
     return "\n".join(out) + "\n"
 
