@@ -34,6 +34,13 @@ review: core
 		done; \
 	done
 
+# our own LU.b and wide-metal spacing checks on the drawn core
+GDS ?= build/gds/gruref_core.gds
+
+.PHONY: rules
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS) --cell gruref_core
+
 test: core
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
