@@ -9,8 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: typical
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest klayout
 
 # typed-out core from the committed unit table
 core: deps
