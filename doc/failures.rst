@@ -37,3 +37,8 @@ Noise above the stretch goal
 ----------------------------
 
 Output noise at tt is 327 uVrms from 10 Hz to 100 kHz, against a stretch goal of 300 uVrms. It was 295 uVrms before the mirror moved to W/L = 2. The largest terms in the .noise summary are the flicker noise of M2, of the amplifier load (15/2 um) and of M3. Longer load and second-stage devices (L of 4 um) brought it to 291 uVrms but cut the phase margin to 30 deg at slow_cold, so that change was not kept. Not fixed yet.
+
+Thin-oxide trim switches
+------------------------
+
+The first trim switches were sg13_lv_nmos at the minimum length. Sized for the closed-switch budget (five in series adding at most 0.02 unit at ss, 85 C, 1.14 V against bcs rhigh) they needed 60 to 100 um each, and two things went wrong in a run of the section stack alone with a forced string current. The open b5 switch leaked 1.13 mV off VREF at fast_hot, because the short thin-oxide device passes about 0.8 nA/um at zero gate voltage and 85 C (leakage rises with length in this kit, so a longer device was worse). The closed switches drew 6 nA of gate current at tt and 1.14 V, 16 nA at 1.32 V and 91 nA at fast_hot, and all of it flows down through b5 into VSS, which lifted the string foot by up to 2.6 mV and moved it by 1.6 mV over the supply range (41 dB on its own). The switches are now sg13_hv_nmos with l = 0.45 um, 700 um wide for b0 to b4 and 100 um for b5. Their gate current is below 1 nA at fast_hot, the five closed switches add 0.018 unit at the budget corner, and the open-switch leakage stays under 0.03 mV at codes 31, 32 and 63.
