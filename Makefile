@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 BENCHES := dc startup tc psrr loop toggle noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps core units typical review test clean
+.PHONY: all deps core units typical review layout layout-png test clean
 
 all: typical
 
@@ -34,7 +34,19 @@ review: core
 		done; \
 	done
 
-test: core
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# drawn core from the unit table, needs the kit's PCells; klayout -zz exits 0 on a script error, so test the GDS
+layout: core
+	rm -f build/gds/gruref_core.gds
+	$(KLAYOUT) -r layout/gruref_core.py
+	@test -s build/gds/gruref_core.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/render.py
+	@test -s doc/gruref_core.png
+
+test: core layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
