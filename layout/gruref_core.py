@@ -34,7 +34,7 @@ TRACK_PITCH = 0.6
 PAD = 0.38
 CUT_SIZE = 0.19
 HEAD_GAP = 0.45
-ROWS = 9
+ROWS = 11
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -168,6 +168,15 @@ for row in all_rows:
             owners.pop(0)
     row_slots.append(slots + ["dummy"])
 
+# shorter rows get more dummies at both ends, so every row spans the same width; an odd one goes left
+# below the centre row and right above it, which cancels in the centroids of mirrored rows
+width = max(len(slots) for slots in row_slots)
+width += (width - len(row_slots[centre])) % 2
+for row, slots in enumerate(row_slots):
+    missing = width - len(slots)
+    left_pad = (missing + 1) // 2 if row < centre else missing // 2
+    row_slots[row] = ["dummy"] * left_pad + slots + ["dummy"] * (missing - left_pad)
+
 # chain walk: rows upward, alternating direction; heads as (row, side, slot)
 connections = []   # (net, key, [(row, side, slot), ...])
 for name, start, end, _ in chains + trim_chains:
@@ -191,7 +200,7 @@ for name, start, end, _ in chains + trim_chains:
             previous = (row, side, slot)
     connections.append((end, end, [previous]))
 for row in all_rows:
-    for slot in (0, len(row_slots[row]) - 1):
+    for slot in [slot for slot, owner in enumerate(row_slots[row]) if owner == "dummy"]:
         connections.append(("vss", "vss", [(row, "top", slot), (row, "bottom", slot)]))
 
 # centroids in slot pitches and rows, relative to the array centre
@@ -301,10 +310,15 @@ for net, key, heads in connections:
 array_bottom = 0.0
 array_top = cursor + 1.0
 
-# switches below the rows, bulk ties between them
+COLUMNS, NPN_ROWS = 9, 8
+npn_right = x_array - 6.0
+npn_left = npn_right - (COLUMNS + 2) * NPN_PITCH_X
+npn_bottom = array_top - (NPN_ROWS + 2) * NPN_PITCH_Y - 2.0
+
+# switches below the NPN array, bulk ties between them
 switch_cells = []
-y_cursor = array_bottom - 2.0
-switch_x = rows_left + 1.0
+y_cursor = npn_bottom - 1.0
+switch_x = npn_left + 1.0
 bars = {}
 for name, drain, source, sizes in reversed(switches):
     fingers = int(sizes["ng"])
@@ -318,8 +332,8 @@ for name, drain, source, sizes in reversed(switches):
     for k, x in enumerate(strips):
         via(x, source_y if k % 2 == 0 else drain_y, 0, 1)
     right = strips[-1] + 0.2
-    bars[(name, "drain")] = (drain, drain_y, right)
-    bars[(name, "source")] = (source, source_y, right)
+    bars[(name, "drain")] = (drain, drain_y, strips[0] - 0.2)
+    bars[(name, "source")] = (source, source_y, strips[0] - 0.2)
     # gate bar across the finger ends
     gates = [switch_x + 0.565 + k * 0.83 for k in range(fingers)]
     rect("poly", gates[0] - 0.225, y0 + finger_w + 0.18, gates[-1] + 0.225, y0 + finger_w + 0.5)
@@ -335,9 +349,14 @@ for name, drain, source, sizes in reversed(switches):
 
 ties = [tie_y for _, _, tie_y in switch_cells]
 
-for (name, role), (net, y, right) in bars.items():
-    hbar("m2", riser_x[net], right, y, 0.38)
-    via(riser_x[net], y, 1, 2)
+# the bars climb to Metal4 at the switch's end, because the rows' Metal2 tracks reach the risers at these heights
+switch_right = right
+for (name, role), (net, y, start) in bars.items():
+    turn = switch_right + 1.0
+    hbar("m2", start, turn, y, 0.38)
+    via(turn, y, 1, 3)
+    hbar("m4", turn, riser_x[net], y, 0.38)
+    via(riser_x[net], y, 2, 3)
     riser_span.setdefault((net, net), []).append(y)
 
 # NPN array left of the risers: 9 x 8 devices, dummies all round
@@ -346,11 +365,7 @@ kit.read(str(KIT_CELLS))
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 
-COLUMNS, NPN_ROWS = 9, 8
 q1_sites = {(4, 3), (4, 4), (2, 2), (6, 5), (6, 2), (2, 5), (4, 1), (4, 6)}
-npn_right = x_array - 6.0
-npn_left = npn_right - (COLUMNS + 2) * NPN_PITCH_X
-npn_bottom = array_top - (NPN_ROWS + 2) * NPN_PITCH_Y - 2.0
 npn_map = []
 vss_x = (npn_left - 3.0, npn_right + 3.2)
 na_spine = npn_left - 1.2
@@ -433,10 +448,10 @@ for x1, x2 in ((left, left + RING), (right - RING, right)):
     rect("psd", x1 - 0.1, bottom - 0.1, x2 + 0.1, top_edge + 0.1)
     rect("m1", x1, bottom, x2, top_edge)
 for tie_y in ties:
-    tie(switch_x - 1.0, tie_y - 0.3, right - RING - 0.5, tie_y + 0.3)
-    rect("activ", switch_x - 1.0, tie_y - 0.3, right, tie_y + 0.3)
-    rect("psd", switch_x - 1.1, tie_y - 0.4, right, tie_y + 0.4)
-    rect("m1", switch_x - 1.0, tie_y - 0.3, right, tie_y + 0.3)
+    tie(left + RING + 0.5, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
+    rect("activ", left, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
+    rect("psd", left, tie_y - 0.4, switch_right + 1.1, tie_y + 0.4)
+    rect("m1", left, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
 
 for x in vss_x:
     rect("m1", x - 0.5, npn_bottom, x + 0.5, npn_top)
