@@ -21,13 +21,13 @@ units: deps
 	$(PYTHON) ip/pick_units.py
 	$(PYTHON) ip/make_core.py
 
-typical: core
+typical: core layout
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/gruref.toml $$bench --corner tt || exit 1; \
 	done
 
 # design-review runs with no row: start-up release threshold and offset gain
-review: core
+review: core layout
 	@for corner in tt slow_cold fast_hot; do \
 		for bench in release offset; do \
 			signoff sim signoff/gruref.toml $$bench --corner $$corner || exit 1; \

@@ -80,6 +80,10 @@ def label(metal, text, x, y, w=0.4, h=0.4):
         top.shapes(index[layer]).insert(pya.Text(text, pya.Trans(um(x), um(y))))
 
 
+def shapes_of(cell, layer):
+    return [shape.box for shape in cell.shapes(index[layer]).each() if shape.is_box()]
+
+
 def place(cell, x, y):
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
 
@@ -242,7 +246,6 @@ unit_cell = layout.create_cell("rhigh", "SG13_dev", {"w": UNIT_W, "l": UNIT_L})
 HEAD_BOTTOM = (-0.41, -0.15)
 HEAD_TOP = (3.65, 3.91)
 
-y_switch_top = 0.0
 cursor = 2.0
 row_y = []
 track_y = {}
@@ -307,10 +310,11 @@ for net, key, heads in connections:
         used[(row, side, track_key)].append((x1, x2, net))
         hbar("m2", x1, x2, y)
 
-array_bottom = 0.0
 array_top = cursor + 1.0
 
 COLUMNS, NPN_ROWS = 9, 8
+if COLUMNS * NPN_ROWS != make_core.Q1_COUNT + make_core.Q2_COUNT:
+    fail(f"the {COLUMNS} x {NPN_ROWS} NPN array does not hold Q1 and Q2")
 npn_right = x_array - 6.0
 npn_left = npn_right - (COLUMNS + 2) * NPN_PITCH_X
 npn_bottom = array_top - (NPN_ROWS + 2) * NPN_PITCH_Y - 2.0
@@ -326,21 +330,23 @@ for name, drain, source, sizes in reversed(switches):
     finger_w = float(sizes["w"].rstrip("u")) / fingers
     y0 = y_cursor - finger_w - 1.2
     place(cell, switch_x, y0)
-    strips = [switch_x + 0.15 + k * 0.83 for k in range(fingers + 1)]
+    strips = sorted(switch_x + box.center().x * layout.dbu for box in shapes_of(cell, "m1"))
+    gates = sorted(switch_x + box.center().x * layout.dbu for box in shapes_of(cell, "poly"))
+    if len(strips) != fingers + 1 or len(gates) != fingers:
+        fail(f"{name}: the PCell drew {len(strips)} source/drain strips and {len(gates)} gates for ng={fingers}")
     drain_y = y0 + finger_w * 0.75
     source_y = y0 + finger_w * 0.25
     for k, x in enumerate(strips):
         via(x, source_y if k % 2 == 0 else drain_y, 0, 1)
-    right = strips[-1] + 0.2
+    switch_end = strips[-1] + 0.2
     bars[(name, "drain")] = (drain, drain_y, strips[0] - 0.2)
     bars[(name, "source")] = (source, source_y, strips[0] - 0.2)
     # gate bar across the finger ends
-    gates = [switch_x + 0.565 + k * 0.83 for k in range(fingers)]
     rect("poly", gates[0] - 0.225, y0 + finger_w + 0.18, gates[-1] + 0.225, y0 + finger_w + 0.5)
     rect("m1", gates[0] - 0.2, y0 + finger_w + 0.2, gates[-1] + 0.2, y0 + finger_w + 0.48)
     for x in gates:
         rect("cont", x - 0.08, y0 + finger_w + 0.26, x + 0.08, y0 + finger_w + 0.42)
-    rect("tgo", switch_x - 0.27, y0 - 0.52, right + 0.27, y0 + finger_w + 0.9)
+    rect("tgo", switch_x - 0.27, y0 - 0.52, switch_end + 0.27, y0 + finger_w + 0.9)
     label("m1", name, gates[len(gates) // 2], y0 + finger_w + 0.34, 0.3, 0.2)
     # bulk tie strip below the switch
     tie_y = y0 - 1.6
@@ -350,7 +356,7 @@ for name, drain, source, sizes in reversed(switches):
 ties = [tie_y for _, _, tie_y in switch_cells]
 
 # the bars climb to Metal4 at the switch's end, because the rows' Metal2 tracks reach the risers at these heights
-switch_right = right
+switch_right = switch_end
 for (name, role), (net, y, start) in bars.items():
     turn = switch_right + 1.0
     hbar("m2", start, turn, y, 0.38)
@@ -365,7 +371,10 @@ kit.read(str(KIT_CELLS))
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 
+# Q1 on a cross about the array centre, point and mirror symmetric
 q1_sites = {(4, 3), (4, 4), (2, 2), (6, 5), (6, 2), (2, 5), (4, 1), (4, 6)}
+if len(q1_sites) != make_core.Q1_COUNT:
+    fail("the Q1 sites do not match the Q1 count")
 npn_map = []
 vss_x = (npn_left - 3.0, npn_right + 3.2)
 na_spine = npn_left - 1.2
@@ -474,6 +483,7 @@ label("m1", "vss", left + RING / 2, (bottom + top_edge) / 2, 0.6, 0.6)
 TARGET.parent.mkdir(parents=True, exist_ok=True)
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
+options.gds2_write_timestamps = False
 layout.write(str(TARGET), options)
 
 width, height = right - left, top_edge - bottom

@@ -24,7 +24,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
 # implants and markers hide the devices at this scale
-hidden = {(7, 0), (14, 0), (111, 0), (28, 0), (44, 0), (52, 0), (51, 0), (128, 0), (63, 0), (26, 0), (1, 20), (7, 21)}
+hidden = {(7, 0), (14, 0), (111, 0), (28, 0), (44, 0), (52, 0), (51, 0), (63, 0), (26, 0), (1, 20), (7, 21)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()
