@@ -27,8 +27,6 @@ CUT = ["via1", "via2", "via3"]
 NPN_PITCH_X = 6.7
 NPN_PITCH_Y = 7.11
 UNIT_PITCH = 1.36
-UNIT_W = "1u"
-UNIT_L = "3.5u"
 TRACK = 0.24
 TRACK_PITCH = 0.6
 PAD = 0.38
@@ -229,22 +227,28 @@ for net, key, heads in connections:
 
 # resistor rows, bottom up
 x_array = 0.0
-longest = max(len(slots) for slots in row_slots)
-riser_left = [net for net in ["vss", "na", "nb", "nq2", "top", "t050"] + trim_nodes[:-1]]
+riser_left = ["vss", "na", "nb", "nq2", "top", "t050"] + trim_nodes[:-1]
 riser_left += [(name, "left") for name, *_ in chains + trim_chains]
 riser_right = [(name, "right") for name, *_ in chains + trim_chains]
 riser_x = {}
 for k, key in enumerate(riser_left):
     riser_x[key] = x_array + k * TRACK_PITCH
 rows_left = x_array + len(riser_left) * TRACK_PITCH + 1.0
-row_centre = rows_left + longest * UNIT_PITCH / 2
-rows_right = rows_left + longest * UNIT_PITCH
+row_centre = rows_left + width * UNIT_PITCH / 2
+rows_right = rows_left + width * UNIT_PITCH
 for k, key in enumerate(riser_right):
     riser_x[key] = rows_right + 1.0 + k * TRACK_PITCH
 
-unit_cell = layout.create_cell("rhigh", "SG13_dev", {"w": UNIT_W, "l": UNIT_L})
-HEAD_BOTTOM = (-0.41, -0.15)
-HEAD_TOP = (3.65, 3.91)
+# unit from the generator; heads from the PCell's Metal1, at the foot and the top of the body
+unit_size = dict(re.findall(r"(\w+)=(\S+)", make_core.UNIT))
+unit_cell = layout.create_cell("rhigh", "SG13_dev", {"w": unit_size["w"], "l": unit_size["l"]})
+heads = sorted(shapes_of(unit_cell, "m1"), key=lambda box: box.bottom)
+if len(heads) != 2 or unit_cell.bbox().width() > um(UNIT_PITCH) + 40:
+    fail(f"the rhigh PCell for {make_core.UNIT} does not fit the {UNIT_PITCH} um pitch")
+HEAD_BOTTOM = (heads[0].bottom * layout.dbu, heads[0].top * layout.dbu)
+HEAD_TOP = (heads[1].bottom * layout.dbu, heads[1].top * layout.dbu)
+HEAD_X = (heads[0].left * layout.dbu, heads[0].right * layout.dbu)
+HEAD_CENTRE = sum(HEAD_X) / 2
 
 cursor = 2.0
 row_y = []
@@ -263,11 +267,11 @@ for row in all_rows:
 
 
 def slot_x(row, slot):
-    return row_centre + (slot - (len(row_slots[row]) - 1) / 2) * UNIT_PITCH - 0.5
+    return row_centre + (slot - (len(row_slots[row]) - 1) / 2) * UNIT_PITCH - HEAD_CENTRE
 
 
 def head(row, side, slot):
-    x = slot_x(row, slot) + 0.5
+    x = slot_x(row, slot) + HEAD_CENTRE
     y = row_y[row] + (HEAD_TOP[0] if side == "top" else HEAD_BOTTOM[1])
     return x, y
 
@@ -279,7 +283,7 @@ for row in all_rows:
 for (row, side, slot), (row2, side2, slot2) in jumpers:
     low, high = sorted((slot, slot2))
     y1, y2 = (HEAD_TOP if side == "top" else HEAD_BOTTOM)
-    rect("m1", slot_x(row, low) + 0.02, row_y[row] + y1, slot_x(row, high) + 0.98, row_y[row] + y2)
+    rect("m1", slot_x(row, low) + HEAD_X[0], row_y[row] + y1, slot_x(row, high) + HEAD_X[1], row_y[row] + y2)
 
 riser_span = {}
 used = {}
