@@ -15,7 +15,7 @@ KIT_CELLS = PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 TARGET = ROOT / "build/gds/gruref_core.gds"
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "m1": (8, 0), "m1pin": (8, 2),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
     "m1text": (8, 25), "m2": (10, 0), "m2pin": (10, 2), "m2text": (10, 25), "psd": (14, 0),
     "via1": (19, 0), "via2": (29, 0), "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25),
     "tgo": (44, 0), "via3": (49, 0), "m4": (50, 0),
