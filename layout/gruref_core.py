@@ -134,14 +134,29 @@ all_rows = list(range(ROWS))
 outer_rows = [row for row in all_rows if row != centre]
 middle_rows = [centre - 1, centre, centre + 1]
 share = {
-    "r1a": spread(units["n1"], outer_rows),
-    "r1b": spread(units["n1"], outer_rows),
     "rup": spread(units["n_out"] - units["n_t050"], all_rows),
     "rlo": spread(units["n_t050"] - make_core.MIDDLE_UNITS, all_rows),
     "r0": spread(units["n0"], middle_rows),
 }
 for name, _, _, series in trim_chains:
     share[name] = {centre: series}
+
+# R1a and R1b fill the outer rows in mirrored pairs, shortest pair first, to even out the row lengths
+length = {row: sum(counts.get(row, 0) for counts in share.values()) for row in all_rows}
+r1 = {row: 0 for row in outer_rows}
+left_over = units["n1"]
+while left_over:
+    if left_over >= 2:
+        low = min((row for row in outer_rows if row < centre), key=lambda row: (length[row], -row))
+        rows = (low, ROWS - 1 - low)
+    else:
+        rows = (min(outer_rows, key=lambda row: (length[row], abs(row - centre), row)),)
+    for row in rows:
+        r1[row] += 1
+        length[row] += 2
+    left_over -= len(rows)
+share["r1a"] = dict(r1)
+share["r1b"] = dict(r1)
 
 # slots per row: each section's units at evenly spaced targets, so every section's centroid sits on the
 # row centre; ties break in mirrored order on the two halves to keep pairs such as R1a and R1b symmetric
