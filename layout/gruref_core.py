@@ -243,8 +243,10 @@ for net, key, heads in connections:
 # resistor rows, bottom up
 x_array = 0.0
 riser_left = ["vss", "na", "nb", "nq2", "top", "t050"] + trim_nodes[:-1]
-riser_left += [(name, "left") for name, *_ in chains + trim_chains]
-riser_right = [(name, "right") for name, *_ in chains + trim_chains]
+# a chain links rows on the right after its first row and on the left after its second
+riser_left += [key for _, key, _ in connections if isinstance(key, tuple) and key[1] == "left"]
+riser_right = [key for _, key, _ in connections if isinstance(key, tuple) and key[1] == "right"]
+riser_left, riser_right = list(dict.fromkeys(riser_left)), list(dict.fromkeys(riser_right))
 riser_x = {}
 for k, key in enumerate(riser_left):
     riser_x[key] = x_array + k * TRACK_PITCH
