@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 BENCHES := dc startup tc psrr loop toggle noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps core units typical review test clean
+.PHONY: all deps core units typical review layout layout-png test clean
 
 all: typical
 
@@ -21,28 +21,41 @@ units: deps
 	$(PYTHON) ip/pick_units.py
 	$(PYTHON) ip/make_core.py
 
-typical: core
+typical: core layout
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/gruref.toml $$bench --corner tt || exit 1; \
 	done
 
 # design-review runs with no row: start-up release threshold and offset gain
-review: core
+review: core layout
 	@for corner in tt slow_cold fast_hot; do \
 		for bench in release offset; do \
 			signoff sim signoff/gruref.toml $$bench --corner $$corner || exit 1; \
 		done; \
 	done
 
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# drawn core from the unit table, needs the kit's PCells; klayout -zz exits 0 on a script error, so test the GDS
+layout: core
+	rm -f build/gds/gruref_core.gds
+	$(KLAYOUT) -r layout/gruref_core.py
+	@test -s build/gds/gruref_core.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/render.py
+	@test -s doc/gruref_core.png
+
 # our own LU.b and wide-metal spacing checks on the drawn core
 GDS ?= build/gds/gruref_core.gds
 
 .PHONY: rules
-rules: $(GDS)
+rules: layout
 	$(PYTHON) layout/rules.py $(GDS) --cell gruref_core
 
-test: core
+test: core layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py $(GDS) --cell gruref_core
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
