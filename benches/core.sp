@@ -25,15 +25,15 @@ foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 
   option temp=$celsius
 
   * coarse sweep, then a fine one around the crossing
-  dc vab 0.35 0.85 5m
+  dc vab 0.45 0.75 10m
   let unbalance = i(vna) - i(vnb)
   meas dc m_coarse find v(ab) when unbalance=0 cross=last
-  let low = m_coarse - 6m
-  let high = m_coarse + 6m
+  let low = m_coarse - 3m
+  let high = m_coarse + 3m
   set low = $&low
   set high = $&high
   destroy all
-  dc vab $low $high 0.1m
+  dc vab $low $high 0.25m
   let unbalance = i(vna) - i(vnb)
   let branch = i(vna)
   meas dc m_equal find branch when unbalance=0 cross=last
