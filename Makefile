@@ -26,13 +26,15 @@ typical: core
 		signoff sim signoff/gruref.toml $$bench --corner tt || exit 1; \
 	done
 
-# design-review runs with no row: start-up release threshold and offset gain
+# design-review runs with no row: start-up release threshold and offset gain,
+# and the amplifier's own DC gain at typical
 review: core
 	@for corner in tt slow_cold fast_hot; do \
 		for bench in release offset; do \
 			signoff sim signoff/gruref.toml $$bench --corner $$corner || exit 1; \
 		done; \
 	done
+	signoff sim signoff/gruref.toml amp_gain --corner tt
 
 test: core
 	$(PYTHON) -m pytest -q tests

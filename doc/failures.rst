@@ -37,3 +37,17 @@ Noise above the stretch goal
 ----------------------------
 
 Output noise at tt is 327 uVrms from 10 Hz to 100 kHz, against a stretch goal of 300 uVrms. It was 295 uVrms before the mirror moved to W/L = 2. The largest terms in the .noise summary are the flicker noise of M2, of the amplifier load (15/2 um) and of M3. Longer load and second-stage devices (L of 4 um) brought it to 291 uVrms but cut the phase margin to 30 deg at slow_cold, so that change was not kept. Not fixed yet.
+
+Phase margin where fast MOS meets cold wcs passives
+---------------------------------------------------
+
+At ff MOS with wcs res, cap and hbt, -20 C and 1.32 V the loop had 28.4 deg (0.50 V) and 29.1 deg (0.80 V), with the crossover at 1.6 MHz against 0.55 MHz at tt. The amplifier currents hardly moved there, and gm1 rose only 16 % and the mirror's gm times Z_B - Z_A about 27 %. The nulling resistor did the damage. Rz is rhigh, 1.39 times its typical value in the cold at wcs, while fast MOS lowers 1/gm2, so Rz - 1/gm2 grew from 43 k to 76 k and the left-half-plane zero of Rz and Cc fell to about 0.3 MHz. Above that zero the loop gain levels off at about gm1 (Rz - 1/gm2) gm_M (Z_B - Z_A), which was 0.65 at tt and 1.7 there. So the gain never crossed 0 dB on the integrator slope, and the crossover slid out to the poles at g and on the core nodes near 2 MHz.
+
+Rz alone could not mend it. With 11 units ff_wcs_cold came to 62 deg but ss MOS with bcs passives at 85 C and 1.14 V fell to 48 deg, and with 9 units the fast_hot margin fell to 46 deg. rhigh spans 0.65 to 1.39 times its typical value over the corners, and the hot bcs corners need the zero low to offset the pole at g, so no single count serves both ends. The tail now has two bias units instead of three, which lowers gm1 and with it the level above the zero, and Rz has 13 units. To hold zero systematic offset with the smaller tail, Mp2 has 12 fingers and the load keeps its 3 fingers (30 um2 each, for matching and flicker). The loop now keeps 68.3 and 76.1 deg there and at least 63.3 deg at every other corner and crossing, and at least 56.8 deg with 400 fF more on na, nb and g. A one-unit tail gave 74 deg or more everywhere but raised the noise at tt from 327 to 393 uVrms, so it was not kept.
+
+Note that the 30-sample mismatch figure moved from 1.41 % to 1.55 % with this change, and that dropping one Rz unit alone gives the same move. Removing an instance shifts the random draws of every instance after it, and the tail change alone gives 1.41 %, so the move is sampling scatter and not the amplifier.
+
+DC loop gain read low by the loop bench
+---------------------------------------
+
+The loop bench reads a DC loop gain of 34 to 43 dB at the corners and 24 dB with ss MOS and bcs passives at 85 C, and we took that for a low amplifier gain. The amp_gain bench, which holds the amplifier alone at the working point of g with its own bias following g, gives 74.5 dB at tt. The loss is in the bench, because the probe breaks the loop at g only. The amplifier makes vcas from its own bias branch, so vcas follows the amplifier output (about 2.9 V/V at tt) and moves the VSD of M1 to M3 through their cascodes. That path is a second negative loop of about 39 dB that the probe leaves closed, and the bench then reads about gm_M / (gds_M dvcas/dvout), whatever the amplifier gain. With the mirror's vcas held quiet for AC through 1 GH and 1 F, the same bench read 82.3 dB at tt, 76.8 dB at ff_wcs_cold and 85.1 dB at the hot ss bcs crossing. The supply rejection there (49.0 dB in the 0.80 V range) is set by the M3 to M1 ratio, which moves 0.059 % over the step, and not by the loop gain.

@@ -19,18 +19,18 @@ XMncas vcas nbias vss vss sg13_lv_nmos w=2u l=8u ng=1 $ one bias unit
 * input pair
 XMin1 o1a inn tail vss sg13_lv_nmos w=20u l=8u ng=4 $ 160 um2 for 0.3 mV sigma
 XMin2 o1 inp tail vss sg13_lv_nmos w=20u l=8u ng=4 $ as XMin1
-XMtail tail nbias vss vss sg13_lv_nmos w=6u l=8u ng=3 $ three bias units
+XMtail tail nbias vss vss sg13_lv_nmos w=4u l=8u ng=2 $ two bias units, because gm1 Rz sets the gain above the Rz zero, highest with cold wcs rhigh
 
 * first-stage load
-XMl1 o1a o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3 $ 3 of the 8 fingers of Mp2, at the same density for zero systematic offset
+XMl1 o1a o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3 $ 3 of the 12 fingers of Mp2, at the same density for zero systematic offset
 XMl2 o1 o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3 $ as XMl1
 
 * second stage
-XMp2 g o1 vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ weak inversion for the highest gm2 at four bias units
+XMp2 g o1 vdd vdd sg13_lv_pmos w=60u l=2u ng=12 $ weak inversion for the highest gm2 at four bias units, 12 fingers to keep the load at 30 um2
 XMn2 g nbias vss vss sg13_lv_nmos w=8u l=8u ng=4 $ four bias units
 
 * Miller capacitor and nulling resistor
-XCc cz g cap_cmim w=63.2u l=63.2u $ 6 pF, with 14 units (75 k) in Rz for 60 degrees at fast_hot
+XCc cz g cap_cmim w=63.2u l=63.2u $ 6 pF, with 13 units (69 k) in Rz, which balances the hot bcs corners against ff_wcs_cold
 XRz1 o1 rz1 vss rhigh w=1u l=3.5u
 XRz2 rz1 rz2 vss rhigh w=1u l=3.5u
 XRz3 rz2 rz3 vss rhigh w=1u l=3.5u
@@ -43,8 +43,7 @@ XRz9 rz8 rz9 vss rhigh w=1u l=3.5u
 XRz10 rz9 rz10 vss rhigh w=1u l=3.5u
 XRz11 rz10 rz11 vss rhigh w=1u l=3.5u
 XRz12 rz11 rz12 vss rhigh w=1u l=3.5u
-XRz13 rz12 rz13 vss rhigh w=1u l=3.5u
-XRz14 rz13 cz vss rhigh w=1u l=3.5u
+XRz13 rz12 cz vss rhigh w=1u l=3.5u
 
 * wire loads
 Cw_o1 o1 vss 20f

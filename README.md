@@ -55,7 +55,7 @@ The noise stretch row is missed and model_agreement has no figure yet. Both stan
 |---|---|
 | `make` | regenerates the core netlist and runs every bench at tt with `signoff sim`, printing its figures |
 | `make test` | runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make review` | the design-review runs with no row (release threshold, offset gain) at the three corners |
+| `make review` | the design-review runs with no row (release threshold, offset gain) at the three corners, and the amplifier's own DC gain at tt |
 | `make units` | picks the core's unit counts again from the typical VBE(T) sweep, about a minute |
 
 `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy and pytest when they are missing. The project needs ngspice, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are still open.
