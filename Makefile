@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 BENCHES := dc startup tc psrr loop toggle noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps core units typical review layout layout-png test clean
+.PHONY: all deps core units typical review crossings layout layout-png test clean
 
 all: typical
 
@@ -35,6 +35,21 @@ review: core layout
 		done; \
 	done
 	signoff sim signoff/gruref.toml amp_gain --corner tt
+
+# each bench once at the crossings of process, passives, supply and temperature, outside CI
+CROSSINGS := ss_bcs_hot ss_bcs_cold ss_bcs_hot_high ss_bcs_cold_high ff_wcs_hot ff_wcs_hot_low ff_wcs_cold_low slow_cold_high fast_hot_low
+CROSSING_BENCHES := dc loop psrr startup toggle core switches
+RANGED := dc loop psrr startup core
+
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+
+crossings-%: core layout
+	@status=0; for corner in $(CROSSINGS); do \
+		signoff sim review/crossings.toml $* --corner $$corner --samples 0 \
+			$(if $(filter $*,$(RANGED)),--at range=0$(comma)1) || status=1; \
+	done; exit $$status
+
+comma := ,
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
