@@ -56,3 +56,53 @@ DC loop gain read low by the loop bench
 ---------------------------------------
 
 The loop bench reads a DC loop gain of 34 to 43 dB at the corners and 24 dB with ss MOS and bcs passives at 85 C, and we took that for a low amplifier gain. The amp_gain bench, which holds the amplifier alone at the working point of g with its own bias following g, gives 74.5 dB at tt. The loss is in the bench, because the probe breaks the loop at g only. The amplifier makes vcas from its own bias branch, so vcas follows the amplifier output (about 2.9 V/V at tt) and moves the VSD of M1 to M3 through their cascodes. That path is a second negative loop of about 39 dB that the probe leaves closed, and the bench then reads about gm_M / (gds_M dvcas/dvout), whatever the amplifier gain. With the mirror's vcas held quiet for AC through 1 GH and 1 F, the same bench read 82.3 dB at tt, 76.8 dB at ff_wcs_cold and 85.1 dB at the hot ss bcs crossing. The supply rejection there (49.0 dB in the 0.80 V range) is set by the M3 to M1 ratio, which moves 0.059 % over the step, and not by the loop gain.
+
+Drawn core
+----------
+
+These came up while drawing gruref_core with layout/gruref_core.py. DRC and LVS figures are from ``signoff run signoff/gruref_core.toml --only drc,lvs``, the net counts from ``signoff extract signoff/gruref_core.toml gruref_core``.
+
+Script errors that passed
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first build printed nothing, returned 0 and wrote no GDS. ``klayout -zz -r`` swallows SystemExit and exits with status 0, so a stop raised by the script looked like a success. The script now stops through ``os._exit(1)`` after printing the reason, and ``make layout`` deletes the GDS first and fails when it is missing.
+
+Dummies clashing on their own track
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The track check stopped the build with a clash on the vss track of the top row. The dummies at both ends of a row share that track, and the check treated the two ends as different nets. It now reports a clash only between different nets.
+
+Centroids of the parallel trim strings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first placement gave every string of b0 and b1 its own evenly spread target. With one unit per string all targets fell on the row centre, and the four b0 units sat side by side up to 3 pitches from it. R1a and R1b were 1 pitch apart, because a tie between equal targets always put R1a first. Targets are now set per section (b0 as four units), and ties break in mirrored order on the two halves of a row. Every centroid is now within 0.2 pitch of the array centre.
+
+Shared risers
+~~~~~~~~~~~~~
+
+The first LVS found 27 nets in the layout against 18 in the schematic and port top open. Every row-to-row link of a resistor on one side got a single riser from its lowest to its highest track, which shorted all the links of that side together. The top label was also placed 0.2 um beside the only via pad of its riser. Each link now has its own riser segment, which is disjoint from the next one of the same resistor because the rows alternate direction, and a label sits on its pad centre.
+
+Implant gaps between rhigh units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At a unit pitch of 1.6 um DRC reported pSD.b (1150), EXTB.b (2660), EXTB.c (760) and Sal.b (380). The PCell's pSD, nSD and EXTBlock are 1.36 um wide and its SalBlock 1.4 um, so neighbours left gaps of 0.2 to 0.24 um, below the 0.31 and 0.42 um rules. The pitch is now 1.36 um, at which the implants abut and the SalBlock overlaps. Poly spacing is then 0.36 um and the heads are 0.4 um apart.
+
+Substrate ring corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+pSD.b then reported 10 errors at the ring corners and at the ends of the tie strips between the switches. The ring sides were drawn as separate tie strips, 0.5 um apart to keep their contacts clear of each other, which left 0.3 um between their pSD edges. The sides now have continuous Activ and pSD under the contact rows, and the tie strips run into the ring.
+
+Switch bars across the resistor tracks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Moving the switches below the NPN array gave M2.b (2) and an LVS short of nb with tb1 to tb5 (17 nets against 18). The drain and source bars ran on Metal2 to their risers at the heights of the lower resistor rows, where the rows' Metal2 tracks also reach the left risers. The bars now climb to Metal4 at the end of each switch.
+
+Fill density in the kit deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit deck run alone (run_drc.py, one thread) reports M1.j to M5.j, TM1.c, TM2.c, AFil.g and GFil.g on the core, which are the density rules of a finished chip. signoff runs them only on cells marked ``density = true``, and the deck passes with ``--no_density``. The core is not filled, because fill belongs to the chip level.
+
+Slow operating points of the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first core bench on the extracted netlist ran for more than ten minutes where the schematic took 19 s. The extraction has 407 floating metal pieces (one over each rhigh slot) tied to ground only through 1e15 ohm, and every operating point went through dynamic gmin stepping, 40 s for one op. With ``rshunt=1e12`` in the core configuration, as the whole-reference configuration already had, the same op takes 1.6 s, and the core bench sweeps in two coarser steps (10 mV, then 0.25 mV around the crossing). Note that the shunts load each string node with 1 pA per volt, which moves the string by about 30 ppm and its box TC by 0.4 ppm/C against a run without them.
