@@ -39,9 +39,13 @@ def range_nominal():
     key = os.environ.get("SIGNOFF_RANGE")
     if key is None:
         raise ValueError("no nominal VREF, give --nominal or set SIGNOFF_RANGE")
-    if key.strip() not in NOMINAL_BY_RANGE:
+    # a run with --at range=0,1 gives the value as 0.0 or 1.0
+    text = key.strip()
+    if text in ("0.0", "1.0"):
+        text = text[0]
+    if text not in NOMINAL_BY_RANGE:
         raise ValueError(f"SIGNOFF_RANGE is {key!r}, expected 0 or 1")
-    return NOMINAL_BY_RANGE[key.strip()]
+    return NOMINAL_BY_RANGE[text]
 
 
 def measure_tc(args):

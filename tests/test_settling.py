@@ -164,7 +164,7 @@ def write_startup(path, nominal, final_pull=0.0):
     write_trace(path, startup_trace(nominal, 4e-6), pull, header="time v(vref) v(pull)")
 
 
-@pytest.mark.parametrize("signoff_range, nominal", [("0", 0.5), ("1", 0.8)])
+@pytest.mark.parametrize("signoff_range, nominal", [("0", 0.5), ("1", 0.8), ("0.0", 0.5), ("1.0", 0.8)])
 def test_cli_startup_range(tmp_path, signoff_range, nominal):
     write_startup(tmp_path / "startup.txt", nominal)
     result = run_measure("startup", "startup.txt",
@@ -211,7 +211,7 @@ def test_cli_startup_dead(tmp_path):
     assert figure(result, "t_settle_us") == pytest.approx(600.0)
 
 
-@pytest.mark.parametrize("signoff_range", [None, "2"])
+@pytest.mark.parametrize("signoff_range", [None, "2", "0.5", "1.00", "x"])
 def test_cli_startup_without_nominal(signoff_range):
     env = {"SIGNOFF_RANGE": signoff_range} if signoff_range else {}
     result = run_measure("startup", str(CASES / "good.txt"), env_extra=env)
