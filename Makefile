@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 BENCHES := dc startup tc psrr loop toggle noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps core units typical review crossings layout layout-png test clean
+.PHONY: all deps core units typical review crossings layout extracted layout-png test clean
 
 all: typical
 
@@ -21,14 +21,14 @@ units: deps
 	$(PYTHON) ip/pick_units.py
 	$(PYTHON) ip/make_core.py
 
-typical: core layout
+typical: core extracted
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/gruref.toml $$bench --corner tt || exit 1; \
 	done
 
 # design-review runs with no row: start-up release threshold and offset gain,
 # and the amplifier's own DC gain at typical
-review: core layout
+review: core extracted
 	@for corner in tt slow_cold fast_hot; do \
 		for bench in release offset; do \
 			signoff sim signoff/gruref.toml $$bench --corner $$corner || exit 1; \
@@ -43,7 +43,7 @@ RANGED := dc loop psrr startup core
 
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 
-crossings-%: core layout
+crossings-%: core extracted
 	@status=0; for corner in $(CROSSINGS); do \
 		signoff sim review/crossings.toml $* --corner $$corner --samples 0 \
 			$(if $(filter $*,$(RANGED)),--at range=0$(comma)1) || status=1; \
@@ -59,6 +59,11 @@ layout: core
 	$(KLAYOUT) -r layout/gruref_core.py
 	@test -s build/gds/gruref_core.gds
 
+# extracted core for simulation, with the npn13G2 self-heating off as in the schematic
+extracted: layout
+	signoff extract layout/extract.toml gruref_core
+	$(PYTHON) layout/no_self_heating.py build/extracted/gruref_core.spice build/extracted/gruref_core.sim.spice
+
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py
 	@test -s doc/gruref_core.png
@@ -70,7 +75,7 @@ GDS ?= build/gds/gruref_core.gds
 rules: layout
 	$(PYTHON) layout/rules.py $(GDS) --cell gruref_core
 
-test: core layout
+test: core extracted
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py $(GDS) --cell gruref_core
 	@status=0; for config in $(CONFIGS); do \
