@@ -73,7 +73,117 @@ The plan was broken by working concrete cases through it at the worst corner, an
      - The startup bench repeats the ramp with the input device on na shifted by 0, +2.4 and -2.4 mV (4 sigma of the input offset) and reports the slowest, keeping the check of the final VREF.
      - startup at every corner in both ranges (S1). The M1 release thresholds lie above the saddle at every corner.
 
-Not run yet
------------
+Supply crossings of the first cut
+---------------------------------
 
-The supply crossings were run as X1 for dc, startup, loop, toggle and release, and every row held there: VREF within 0.28 %, supply current at most 12.0 uA, start-up at most 30.2 us, phase margin at least 53.2 deg (slow_cold at 1.32 V, the lowest seen) and RANGE settling at most 15.0 us. The crossings of passives against transistors (ss MOS with bcs passives, ff MOS with wcs passives) have not been run. The fault that must move a model figure and the layout fault come with the model and the drawn core.
+The supply crossings were run as X1 for dc, startup, loop, toggle and release on the first cut, and every row held there: VREF within 0.28 %, supply current at most 12.0 uA, start-up at most 30.2 us, phase margin at least 53.2 deg (slow_cold at 1.32 V, the lowest seen) and RANGE settling at most 15.0 us.
+
+Second review: the first cut, the trim sections and the drawn core
+-----------------------------------------------------------------
+
+The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core. The runs named here are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Run
+     - Command
+     - Circuits
+   * - A2
+     - ``signoff sim signoff/gruref.toml BENCH --corner C --samples 0`` for every bench at tt, slow_cold, fast_hot and ff_wcs_cold, and ``signoff sim signoff/gruref.toml amp_gain --corner tt``
+     - commit 35b7b61, the mended amplifier with the first cut's schematic core
+   * - X2
+     - ``make -j7 -k crossings`` (dc, psrr, toggle, core and switches at the nine crossings of review/crossings.toml)
+     - commit eabf645, extracted core with the kit's default npn13G2 self-heating
+   * - X3
+     - ``make -k crossings-startup crossings-loop``
+     - commit 3337e64, extracted core with ``selft=0``
+   * - W1
+     - ``signoff sim signoff/gruref_core.toml switches --corner C`` at tt and fast_hot
+     - commit 3337e64, extracted core
+   * - M2
+     - ``signoff sim signoff/gruref.toml psrr --corner C --samples 30 --at range=0,1`` and the same for startup, at slow_cold and fast_hot
+     - commit 3337e64, extracted core
+   * - S2
+     - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
+     - as recorded in the README
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - The loop bench reads a DC loop gain of only 34 to 39 dB, which was taken for a low amplifier gain.
+     - minor
+     - None needed for the rows. The amplifier alone gives 74.5 dB at tt (A2, amp_gain bench). The bench breaks the loop at g only, while vcas follows the amplifier output (about 2.9 V/V) through the amplifier's bias branch and moves the VSD of M1 to M3. That second loop stays closed and sets the reading. With vcas held quiet for AC in a scratch copy the bench read 82.3 dB at tt. The loop bench is unchanged, and its figure is stated as what it is.
+     - loop prints dc_gain_db at every corner (S2), ``make review`` prints amp_dc_gain_db at tt.
+   * - F2
+     - The phase margin was thin (53.2 deg at slow_cold and 1.32 V) with only estimated wire loads on na and nb.
+     - minor
+     - After the F6 mend the margin was checked with 200 fF and 400 fF added to na, nb and g (at least 55.9 and 56.8 deg, scratch runs of A2). The extracted core gives na 88 fF and nb 13 fF of wiring.
+     - loop at every corner on the extracted core (S2), and at the nine crossings (X3).
+   * - F3
+     - An untrimmed part can be 4 % off.
+     - minor
+     - The trim sections cover -13 to +13 % (0.50 V) and -8 to +8 % (0.80 V) in the plan. The sections and switches are built, the trim cells, register and search are not.
+     - mismatch row (S2). The trim bench and search are not built yet (signoff/pending).
+   * - F4
+     - The npn13G2 runs below its fitted VBE range.
+     - minor
+     - The README states it. VBE1 at the working point is 0.599 V at tt, 0.669 V at slow_cold and 0.513 V at fast_hot (dc bench, na_v, S2).
+     - the datasheet is not written yet (signoff/pending).
+   * - F5
+     - The supply current is above its plan.
+     - minor
+     - None needed. The amplifier now takes 2.63 uA and the whole reference 8.26 uA at tt (A2).
+     - supply_current at tt (S2).
+   * - F6
+     - At ff MOS with wcs passives, -20 C and 1.32 V the loop had 28.4 and 29.1 deg. Rz (rhigh, 1.39 times typical there) put the left-half-plane zero near 0.3 MHz, and above it the loop gain levelled off above 0 dB.
+     - serious
+     - Two tail bias units instead of three (lower gm1), Rz of 13 units, and Mp2 of 12 fingers to keep the first-stage load at its density. 68.3 and 76.1 deg there (A2). The crossing is a fourth corner, ff_wcs_cold, of both configurations, so every row is judged there in CI.
+     - every row at ff_wcs_cold (S2), loop at the crossings (X3).
+   * - T1
+     - The kit mux does not invert, so a bit of 1 would close its switch and the trim would run backwards.
+     - serious
+     - A kit inverter between each mux and its switch gate, in the plan.
+     - not built yet: the trim cells and the trim bench are in signoff/pending.
+   * - T2
+     - The register is volatile, and the codes are lost at every power-up.
+     - serious
+     - The host holds RESET_N low until VDD is valid and reloads both codes, in the plan.
+     - not built yet: the register, its bench and the datasheet are in signoff/pending.
+   * - T3
+     - Five closed switches in series add resistance that does not track rhigh, and open switches leak.
+     - serious
+     - Thick-oxide switches (sg13_hv_nmos, l = 0.45 um, 700 um for b0 to b4 and 100 um for b5), because thin-oxide switches leaked 1.13 mV at fast_hot and their gate current moved the string foot by 1.6 mV over the supply range (doc/failures.rst). On the extracted core the five closed switches add at most 0.0184 unit, at ss MOS with bcs passives, 85 C and 1.14 V (X2), against 0.02 allowed. Open-switch leakage moves VREF by at most 0.019 mV at code 32, 0.052 mV at code 31 and 0.029 mV at code 63 (X2, ff MOS with wcs passives at 85 C), and by 0.012, 0.032 and 0.018 mV at fast_hot (W1), against 0.1 mV allowed.
+     - switches bench (``make crossings``, W1), core_tc and tc at every corner on the extracted core (S2). The trim bench's step row is not built yet.
+   * - T4
+     - The model as first planned could not carry supply ramps.
+     - serious
+     - Fitted against VDD from a slow ramp, with the release supply and delay, in the plan.
+     - not built yet: the model is in signoff/pending.
+   * - T5
+     - Our own LU.b check had nothing to measure, because the npn13G2 cell and rhigh have no N+ area.
+     - minor
+     - The switches are drawn inside the core's tie ring, and layout/rules.py fails when its N+ input is empty. On the drawn core it finds 116 N+ areas and 111 ties, worst distance 6.85 um, and a worst wide-metal space of 0.25 um against 0.22 um (M1.e).
+     - tests/test_rules.py (empty input fails, a tie at 19 um passes and at 21 um fails, wide pairs at the limit and 10 nm inside) and the rule run in every ``make test``.
+   * - L1
+     - The extracted core ran with the kit's default npn13G2 self-heating, because the extraction carries only nx. The 38 dummy transistors at zero power gave NaN in the thermal limiting, and the loop bench lost its second operating point in 7 of its 18 runs, at the four hot crossings (X2).
+     - serious
+     - ``make extracted`` sets ``selft=0`` on every extracted npn13G2 (layout/no_self_heating.py, with its tests), and both configurations simulate that netlist through their ``extracted`` key, which signoff matches against the schematic.
+     - loop at the nine crossings (X3) and at every corner (S2).
+
+Crossings and mismatch at the corners
+-------------------------------------
+
+The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff MOS with wcs passives, each at both ends of the temperature range and both supply ends (ff MOS with wcs passives at -20 C and 1.32 V is the fourth corner of the configurations), and the supply crossings slow_cold at 1.32 V and fast_hot at 1.14 V. Every block works there, and no row is missed:
+
+CROSSINGS_TABLE
+
+MISMATCH_TEXT
