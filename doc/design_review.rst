@@ -184,6 +184,90 @@ Crossings and mismatch at the corners
 
 The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff MOS with wcs passives, each at both ends of the temperature range and both supply ends (ff MOS with wcs passives at -20 C and 1.32 V is the fourth corner of the configurations), and the supply crossings slow_cold at 1.32 V and fast_hot at 1.14 V. Every block works there, and no row is missed:
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VREF error, % (0.50 / 0.80 V, X2)
+     - Supply current, uA (X2)
+     - psrr, dB (X2)
+     - Phase margin, deg (X3)
+     - Start-up, us (X3)
+     - RANGE settling, us (X2)
+     - core_tc, ppm/C (X2)
+   * - ss_bcs_hot (ss, bcs, 85 C, 1.14 V)
+     - -0.16 / -0.18
+     - 11.12
+     - 54.0 / 49.8
+     - 65.6 / 64.3
+     - 25.6 / 28.5
+     - 6.2
+     - 0.92 / 1.18
+   * - ss_bcs_cold (ss, bcs, -20 C, 1.14 V)
+     - -0.13 / -0.14
+     - 9.21
+     - 64.9 / 60.2
+     - 68.4 / 68.5
+     - 21.3 / 24.9
+     - 7.9
+     - 0.92 / 1.18
+   * - ss_bcs_hot_high (ss, bcs, 85 C, 1.32 V)
+     - -0.09 / -0.11
+     - 11.61
+     - 54.0 / 49.8
+     - 70.8 / 67.6
+     - 20.9 / 23.7
+     - 6.2
+     - 1.07 / 1.30
+   * - ss_bcs_cold_high (ss, bcs, -20 C, 1.32 V)
+     - -0.11 / -0.12
+     - 9.91
+     - 64.9 / 60.2
+     - 73.1 / 72.3
+     - 18.5 / 22.0
+     - 7.8
+     - 1.07 / 1.30
+   * - ff_wcs_hot (ff, wcs, 85 C, 1.32 V)
+     - +0.12 / -0.15
+     - 8.21
+     - 50.8 / 53.3
+     - 78.7 / 78.5
+     - 22.3 / 27.6
+     - 12.0
+     - 1.96 / 1.92
+   * - ff_wcs_hot_low (ff, wcs, 85 C, 1.14 V)
+     - +0.02 / -0.20
+     - 7.67
+     - 50.8 / 53.3
+     - 74.4 / 72.8
+     - 24.6 / 29.9
+     - 12.0
+     - 2.06 / 1.98
+   * - ff_wcs_cold_low (ff, wcs, -20 C, 1.14 V)
+     - -0.05 / -0.19
+     - 6.73
+     - 54.4 / 55.9
+     - 74.6 / 74.2
+     - 23.8 / 30.6
+     - 15.3
+     - 2.06 / 1.98
+   * - slow_cold_high (ss, wcs, -20 C, 1.32 V)
+     - -0.02 / -0.03
+     - 6.79
+     - 64.6 / 60.7
+     - 83.8 / 87.2
+     - 24.1 / 31.1
+     - 15.4
+     - 2.38 / 2.17
+   * - fast_hot_low (ff, bcs, 85 C, 1.14 V)
+     - -0.14 / -0.27
+     - 11.64
+     - 51.6 / 51.2
+     - 64.0 / 63.3
+     - 19.9 / 22.7
+     - 6.2
+     - 1.09 / 1.34
+
+The psrr bench steps the supply from 1.14 to 1.32 V itself, so the two supply ends of one crossing give the same figure. The lowest rejection, 49.8 dB in the 0.80 V range with ss MOS and bcs passives at 85 C, is set by the M3 to M1 ratio, which moves 0.059 % over the step. During every RANGE toggle the injection switch of the start-up saw at most 0.037 V of VSG (it conducts above about 0.2 V), so the start-up never fired. core_tc follows the switches' gate drive and not the MOS corner's temperature, because the core bench sweeps the temperature itself.
 
 MISMATCH_TEXT

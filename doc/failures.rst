@@ -106,3 +106,8 @@ Slow operating points of the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first core bench on the extracted netlist ran for more than ten minutes where the schematic took 19 s. The extraction has 407 floating metal pieces (one over each rhigh slot) tied to ground only through 1e15 ohm, and every operating point went through dynamic gmin stepping, 40 s for one op. With ``rshunt=1e12`` in the core configuration, as the whole-reference configuration already had, the same op takes 1.6 s, and the core bench sweeps in two coarser steps (10 mV, then 0.25 mV around the crossing). Note that the shunts load each string node with 1 pA per volt, which moves the string by about 30 ppm and its box TC by 0.4 ppm/C against a run without them.
+
+Self-heating back in the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn core in every bench, the loop bench failed at the four hot crossings (7 of its 18 runs in ``make crossings``) with "Transient op failed, timestep too small" on its second operating point, and the runs printed that the thermal limiting received NaN. The extraction writes each npn13G2 with nx alone, so the kit's default ``selft=1`` came back, and the 38 dummy transistors at zero power have a thermal node with nothing to set it. ``make extracted`` now puts ``selft=0`` on every extracted npn13G2, as the schematic has, and the configurations simulate that netlist. The same crossings then gave 63.3 to 87.2 deg.
