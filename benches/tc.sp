@@ -11,7 +11,9 @@ Xdut vdd 0 range vref gruref
 set num_threads=1
 
 * power-up transient as each operating point, since the loop also has a zero-current state
-optran 0 0 0 0.1u 100u 0
+* 60 us is past the slowest start-up (35 us at slow_cold), and a transient at each of the 22
+* temperatures is the slow part with the extracted core.
+optran 0 0 0 0.1u 60u 0
 option reltol=1e-6
 
 * one operating point each 5 C, each checked by its supply current
