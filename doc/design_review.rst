@@ -270,4 +270,6 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
 
 The psrr bench steps the supply from 1.14 to 1.32 V itself, so the two supply ends of one crossing give the same figure. The lowest rejection, 49.8 dB in the 0.80 V range with ss MOS and bcs passives at 85 C, is set by the M3 to M1 ratio, which moves 0.059 % over the step. During every RANGE toggle the injection switch of the start-up saw at most 0.037 V of VSG (it conducts above about 0.2 V), so the start-up never fired. core_tc follows the switches' gate drive and not the MOS corner's temperature, because the core bench sweeps the temperature itself.
 
-MISMATCH_TEXT
+The mismatch runs M2 used 30 fixed-seed samples in both ranges. The lowest supply rejection over the samples was 55.9 dB at slow_cold and 47.9 dB at fast_hot, both in the 0.80 V range (the row is 45 dB). The M3 to M1 ratio moved by at most 0.016 % over the supply step at slow_cold and 0.077 % at fast_hot.
+
+Every start-up sample at slow_cold started. Each of the 180 ramps (30 samples, two ranges, and the amplifier pair skewed by 0 and +-2.4 mV) ended with the injection switch off (VSG at most 0.046 V) and VREF between 0.477 and 0.522 V (0.50 V range) or 0.762 and 0.834 V (0.80 V range). Read against each ramp's own final value with gruref.settling.settling_time, the slowest settled to 1 % in 27.9 us (0.50 V) and 35.1 us (0.80 V). The startup bench itself reported its run length (200 us) for 18 and 15 samples, because it also requires the final VREF within 3 % of nominal, and a sample's own mismatch plus the bench's 2.4 mV skew (about 2.3 % of VREF) exceeds that. This is a limit of the bench's window under mismatch, not a failed start, and the row itself is judged without mismatch. The start-up run with mismatch at fast_hot was stopped before it finished, to leave the machine to the CI run, and is not recorded.

@@ -111,3 +111,8 @@ Self-heating back in the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the drawn core in every bench, the loop bench failed at the four hot crossings (7 of its 18 runs in ``make crossings``) with "Transient op failed, timestep too small" on its second operating point, and the runs printed that the thermal limiting received NaN. The extraction writes each npn13G2 with nx alone, so the kit's default ``selft=1`` came back, and the 38 dummy transistors at zero power have a thermal node with nothing to set it. ``make extracted`` now puts ``selft=0`` on every extracted npn13G2, as the schematic has, and the configurations simulate that netlist. The same crossings then gave 63.3 to 87.2 deg.
+
+tc runs past signoff's time-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run with the extracted core stopped every tc run after 30 minutes, 13 of 22 temperatures in. Each operating point comes from its own 100 us power-up transient, and a transient of the extracted core (about 4,800 wiring capacitors) is far slower than one of the schematic. A temperature sweep (``dc temp``) starting from one such point did not help, because ngspice computes a new operating point at every temperature and failed at 20 C on a dummy npn13G2 at slow_cold. The transient is now 60 us, which is past the slowest start-up (35 us at slow_cold), and the tc bench may run for 60 minutes.
