@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it at the worst corner, and the table keeps what came out, with the fix and the run that covers it. R1 to R5 came from the review of the plan before any design work. B1 to B6 were found while building the first cut, and C1 came from a second reading of the plan. Figures name their run: S1 is the ``signoff run signoff/gruref.toml`` of commit 04bd713 recorded in the README. M1 (the ``make review`` benches at the three corners) and X1 (``signoff sim ... --samples 0`` at the supply crossings, slow_cold at 1.32 V and fast_hot at 1.14 V) were made with the circuits of commit 5bfa329 and the benches of commit 6754aa9. The circuits of 04bd713 differ from 5bfa329 only in comments.
+The plan was broken by working concrete cases through it at the worst corner, and the table keeps what came out, with the fix and the run that covers it. R1 to R5 came from the review of the plan before any design work. B1 to B6 were found while building the first cut, and C1 came from a second reading of the plan. Figures name their run: S1 is the ``signoff run signoff/gruref.toml`` of commit 04bd713, whose README recorded it. M1 (the ``make review`` benches at the three corners) and X1 (``signoff sim ... --samples 0`` at the supply crossings, slow_cold at 1.32 V and fast_hot at 1.14 V) were made with the circuits of commit 5bfa329 and the benches of commit 6754aa9. The circuits of 04bd713 differ from 5bfa329 only in comments.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - commit 3337e64, extracted core
    * - S2
      - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
-     - as recorded in the README
+     - commit 736719a, extracted core
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - F4
      - The npn13G2 runs below its fitted VBE range.
      - minor
-     - The README states it. VBE1 at the working point is 0.599 V at tt, 0.669 V at slow_cold and 0.513 V at fast_hot (dc bench, na_v, S2).
+     - The README states it. VBE1 at the working point is 0.599 V at tt, 0.670 V at slow_cold and 0.513 V at fast_hot (dc bench, na_v, S2).
      - the datasheet is not written yet (signoff/pending).
    * - F5
      - The supply current is above its plan.

@@ -37,24 +37,30 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads, none from a drawn layout or a model. They were made by run S1, the `signoff run signoff/gruref.toml` that `.ci/run` made on a clean clone of commit 04bd713 on 2026-12-25 (SIGNOFF OPEN, 2 faults caught). The same `.ci/run` on a clean clone of commit 427dc19, whose circuits and benches differ from 04bd713 only in comments and one tc deck setting that had no effect, gave every figure to the last printed digit. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C) and fast_hot (ff, bcs, 1.32 V, 85 C) unless the specification names fewer corners.
+The figures below come from run S2, the `.ci/run` on a clean clone of commit 736719a with an empty HOME on 2026-12-25. It took 31 min 26 s on 8 cores, above the 30-minute aim (tc is the long bench, about 15 minutes a run with the extracted core). `signoff run signoff/gruref.toml` ended SIGNOFF OPEN (every failed item is in signoff/pending, faults 2 of 2 caught) and `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). The pytest suite passed 150 tests.
 
-| Row | tt figure | Worst over corners | Limit | Source | Run |
+In every row of the whole reference the core is the extracted layout, and the amplifier, output and start-up cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
+
+| Row | tt | slow_cold | fast_hot | ff_wcs_cold | Limit |
 |---|---|---|---|---|---|
-| vref_typ (VREF error, untrimmed) | -0.235 % (0.50 V), -0.271 % (0.80 V) | tt only | within 1 % | schematic | S1 |
-| vref_corners | as above | -0.271 % at tt | within 3 % | schematic | S1 |
-| supply_current | 8.53 uA | tt only | at most 13 uA | schematic | S1 |
-| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.41 % | tt only | at most 2.0 % | schematic | S1 |
-| tc (box method, -20 to 85 C) | 2.60 ppm/C (0.50 V), 4.11 ppm/C (0.80 V) | 4.48 ppm/C at slow_cold | at most 60 ppm/C | schematic | S1 |
-| tc_typ (stretch) | 4.11 ppm/C | tt only | at most 30 ppm/C | schematic | S1 |
-| psrr (1.14 to 1.32 V) | 59.3 dB (0.50 V), 57.5 dB (0.80 V) | 50.5 dB at fast_hot | at least 45 dB | schematic | S1 |
-| phase_margin | 69.9 deg (0.50 V), 75.8 deg (0.80 V) | 60.6 deg at fast_hot | at least 50 deg | schematic | S1 |
-| startup (10 us ramp, pair skewed by 0 and +-2.4 mV) | 20.2 us (0.50 V), 25.2 us (0.80 V) | 32.5 us at slow_cold | at most 100 us | schematic | S1 |
-| range_toggle (slower edge) | 9.98 us | 15.1 us at slow_cold | at most 50 us | schematic | S1 |
-| noise (stretch, 10 Hz to 100 kHz, 0.80 V) | 327 uVrms | tt only | at most 300 uVrms | schematic, from .noise | S1 |
-| model_agreement | not built | | at most 2 mV | | |
+| vref_typ, vref_corners (untrimmed error, %) | -0.233 / -0.274 | -0.038 / -0.049 | -0.041 / -0.211 | +0.015 / -0.151 | within 1 % at tt, 3 % elsewhere |
+| supply_current (uA) | 8.26 | | | | at most 13 |
+| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.35 % | | | | at most 2.0 % |
+| tc (box, -20 to 85 C, ppm/C) | 2.42 / 4.11 | 4.71 / 3.85 | 4.52 / 2.64 | 10.15 / 1.98 | at most 60 |
+| tc_typ (stretch, ppm/C) | 4.11 | | | | at most 30 |
+| psrr (1.14 to 1.32 V, dB) | 60.8 / 59.0 | 64.6 / 60.7 | 51.6 / 51.2 | 54.3 / 55.9 | at least 45 |
+| phase_margin (deg) | 75.2 / 72.6 | 83.8 / 78.7 | 66.6 / 66.2 | 75.4 / 65.6 | at least 50 |
+| startup (10 us ramp, us) | 22.1 / 26.7 | 27.0 / 34.0 | 17.7 / 20.5 | 22.2 / 29.2 | at most 100 |
+| range_toggle (slower edge, us) | 10.2 | 15.4 | 6.2 | 15.3 | at most 50 |
+| noise (stretch, 10 Hz to 100 kHz, 0.80 V, from .noise) | 318.8 uVrms | | | | at most 300, missed |
+| core_tc (extracted core alone, ppm/C) | 4.93 / 5.21 | 2.61 / 2.32 | 1.24 / 1.42 | 2.02 / 1.94 | at most 60 |
+| model_agreement | not built | | | | at most 2 mV |
 
-The noise stretch row is missed and model_agreement has no figure yet. Both stand in signoff/pending with every part that is not built.
+The benches print more beside their rows in S2. The DC loop gain read by the loop bench is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge G moves by at most 4.0 mV and the start-up's injection switch sees at most 0.040 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot.
+
+The drawn core is 151 x 158 um (24,000 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in S2) find a worst LU.b distance of 6.85 um against 20 um, over 116 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature and with 30 mismatch samples at slow_cold and fast_hot, are recorded in doc/design_review.rst. Every block worked there and no row was missed. The start-up run with mismatch at fast_hot has not been made.
+
+The noise stretch row, model_agreement, the logic and flow rows and the parts not built yet stand in signoff/pending.
 
 ## Use
 
@@ -70,7 +76,7 @@ The noise stretch row is missed and model_agreement has no figure yet. Both stan
 | `make crossings` | every bench once at the crossings of process, passives, supply and temperature in review/crossings.toml, outside CI (`make -j7 -k crossings` takes about 20 minutes on 8 cores) |
 | `make units` | picks the core's unit counts again from the typical VBE(T) sweep, about a minute |
 
-`make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are still open.
+`make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the whole reference ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are still open, and the drawn core's own configuration ends in SIGNOFF PASS.
 
 ## Simulation notes
 
@@ -78,6 +84,7 @@ The noise stretch row is missed and model_agreement has no figure yet. Both stan
 - `rshunt=1e12` is set for all runs, which gives the cold operating points a pivot at 1 pA per volt.
 - npn13G2 runs with `selft=0`. At microamperes its self-heating is far below a millikelvin, and the thermal node stalls the solver at zero current. The extraction carries only nx, so `make extracted` puts `selft=0` back on every extracted instance (layout/no_self_heating.py), and the configurations simulate that netlist through their `extracted` key. Without it the dummy transistors at zero power gave NaN in the thermal limiting and the loop bench lost its operating point at the hot crossings.
 - The extraction leaves 407 floating metal pieces, so the core configuration sets `rshunt=1e12` as well. These shunts move the string by about 30 ppm and its box TC by 0.4 ppm/C.
+- The loop bench breaks the loop at g only, and vcas follows the amplifier output through the amplifier's own bias branch, so a second loop through the cascodes stays closed. The DC loop gain that it prints (34 to 43 dB at the corners, 24 dB with ss MOS and bcs passives at 85 C and 1.14 V) is set by that path, not by the amplifier, whose own DC gain is 74.5 dB at tt (`make review`, amp_gain bench).
 - The npn13G2 model is fitted for VBE from 0.65 to 0.96 V. Q1 and Q2 run at 0.51 to 0.67 V over the corners, below that range.
 
 ## Repository
