@@ -272,4 +272,4 @@ The psrr bench steps the supply from 1.14 to 1.32 V itself, so the two supply en
 
 The mismatch runs M2 used 30 fixed-seed samples in both ranges. The lowest supply rejection over the samples was 55.9 dB at slow_cold and 47.9 dB at fast_hot, both in the 0.80 V range (the row is 45 dB). The M3 to M1 ratio moved by at most 0.016 % over the supply step at slow_cold and 0.077 % at fast_hot.
 
-Every start-up sample at slow_cold started. Each of the 180 ramps (30 samples, two ranges, and the amplifier pair skewed by 0 and +-2.4 mV) ended with the injection switch off (VSG at most 0.046 V) and VREF between 0.477 and 0.522 V (0.50 V range) or 0.762 and 0.834 V (0.80 V range). Read against each ramp's own final value with gruref.settling.settling_time, the slowest settled to 1 % in 27.9 us (0.50 V) and 35.1 us (0.80 V). The startup bench itself reported its run length (200 us) for 18 and 15 samples, because it also requires the final VREF within 3 % of nominal, and a sample's own mismatch plus the bench's 2.4 mV skew (about 2.3 % of VREF) exceeds that. This is a limit of the bench's window under mismatch, not a failed start, and the row itself is judged without mismatch. The start-up run with mismatch at fast_hot was stopped before it finished, to leave the machine to the CI run, and is not recorded.
+Every start-up sample at slow_cold started. Each of the 180 ramps (30 samples, two ranges, and the amplifier pair skewed by 0 and +-2.4 mV) ended with the injection switch off (VSG at most 0.046 V) and VREF between 0.477 and 0.522 V (0.50 V range) or 0.762 and 0.834 V (0.80 V range). Read against each ramp's own final value with gruref.settling.settling_time, the slowest settled to 1 % in 27.9 us (0.50 V) and 35.1 us (0.80 V). The startup bench itself reported its run length (200 us) for 18 and 15 samples, because it also requires the final VREF within 3 % of nominal, and a sample's own mismatch plus the bench's 2.4 mV skew (about 2.3 % of VREF) exceeds that. This is a limit of the bench's window under mismatch, not a failed start, and the row itself is judged without mismatch. At fast_hot every sample started as well. All 180 ramps ended with the injection switch off (VSG at most 0.036 V) and VREF between 0.477 and 0.523 V or 0.761 and 0.837 V, and the slowest settled to its own final value in 18.3 us (0.50 V) and 21.1 us (0.80 V). The bench's 3 % window flagged 21 samples in each range there. The fast_hot start-up run was made on commit 3bc3014, after S2, whose circuits and benches equal those of 736719a.
