@@ -9,12 +9,14 @@ OPEN_NETS = {"gamp": "g", "na_m1": "na", "top_m3": "top"}
 
 
 def body(path):
-    lines = []
+    joined = []
     for line in path.read_text().splitlines():
         line = line.split(" $ ", 1)[0].strip()
-        if line and not line.startswith(("*", ".subckt", ".ends")):
-            lines.append(line.split())
-    return lines
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line:
+            joined.append(line)
+    return [line.split() for line in joined if not line.startswith(("*", ".subckt", ".ends"))]
 
 
 def test_open_copy_follows_top():
