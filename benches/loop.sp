@@ -42,5 +42,7 @@ let pm_deg = 180 + m_phase
 let ugf_khz = m_ugf / 1000
 echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
+set wr_singlescale
+wrdata loop.dat loop_db loop_deg
 .endc
 .end

@@ -16,7 +16,7 @@ set num_threads=1
 optran 0 0 0 0.1u 60u 0
 option reltol=1e-6
 
-* one operating point each 5 C, each checked by its supply current
+* one operating point each 5 C, each checked by its supply current, with VBE1 beside VREF
 shell rm -f tc.dat
 foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
   option temp=$celsius
@@ -27,7 +27,8 @@ foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 
     quit 1
   end
   let vout = v(vref)
-  echo "$celsius $&vout" >> tc.dat
+  let vbe1 = v(xdut.na)
+  echo "$celsius $&vout $&vbe1" >> tc.dat
 end
 .endc
 .end
