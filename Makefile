@@ -85,3 +85,10 @@ test: core extracted
 
 clean:
 	rm -rf build spec
+
+# trim register: reset test in Icarus and the d_cosim bench around the compiled model
+MODEL_OSDI ?= build/model/gruref.osdi
+
+.PHONY: logic
+logic: $(MODEL_OSDI)
+	$(PYTHON) -m gruref.logic --osdi $(MODEL_OSDI)
