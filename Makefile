@@ -92,3 +92,8 @@ MODEL_OSDI ?= build/model/gruref.osdi
 .PHONY: logic
 logic: $(MODEL_OSDI)
 	$(PYTHON) -m gruref.logic --osdi $(MODEL_OSDI)
+
+# stock OpenROAD flow on the trim register, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh
