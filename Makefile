@@ -4,13 +4,20 @@ export PDK_ROOT ?= /opt/pdk
 BENCHES := dc startup tc psrr loop toggle noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps core units typical review crossings layout extracted layout-png test clean
+.PHONY: all deps core units typical review crossings layout extracted layout-png test clean model
 
 all: typical
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest klayout
+
+# Verilog-A model of the whole reference
+model: build/model/gruref.osdi
+
+build/model/gruref.osdi: model/gruref.va
+	@mkdir -p build/model
+	openvaf model/gruref.va -o $@
 
 # typed-out core from the committed unit table
 core: deps

@@ -1,0 +1,145 @@
+// gruref_model: behavioural model of the gruref current-mode bandgap reference.
+// The core current is I = VBE1/R1 + (VT ln N + g_os vos)/R0, mirrored into the output string,
+// and VREF is that current times the string resistance below the selected tap, trim switches
+// included. A start-up state, released above a supply threshold, gates VREF and most of the
+// supply current, so the model draws nothing and gives 0 V at VDD = 0.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gruref_model(vdd, vss, range, vref,
+    code050_5, code050_4, code050_3, code050_2, code050_1, code050_0,
+    code080_5, code080_4, code080_3, code080_2, code080_1, code080_0);
+
+inout vdd, vss, range, vref;
+inout code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
+inout code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
+electrical vdd, vss, range, vref;
+electrical code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
+electrical code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
+
+// start-up states, in volts from 0 to 1
+electrical start1, start2;
+
+// VBE1 at 27 C, its slope and curvature
+parameter real vbe0 = 0.599 from (0:1.2);
+parameter real vbe_slope = -1.52e-3;
+parameter real vbe_curv = 3.0;
+
+// PTAT term: ln of the density ratio and the amplifier offset referred to it
+parameter real ln_ratio = 2.0794 from (0:inf);
+parameter real vos = 0.0;
+parameter real g_os = 1.27;
+
+// resistors in rhigh units
+parameter real n0 = 16 from (0:inf);
+parameter real n1 = 123 from (0:inf);
+parameter real n_top = 88 from (0:inf);
+parameter real n_t050 = 52 from (0:inf);
+parameter real r_unit = 5330 from (0:inf);
+parameter real r_tc1 = -2.3e-3;
+parameter real r_tc2 = 0.0;
+
+// closed trim switches, b0 to b4 and the narrower b5
+parameter real r_sw = 21 from [0:inf);
+parameter real r_sw5 = 147 from [0:inf);
+parameter real sw_tc1 = 3e-3;
+
+// M3/M1 ratio and its slope
+parameter real mirror = 1.0 from (0:inf);
+parameter real mirror_tc = 0.0;
+
+// supply: working point, headroom and rejection
+parameter real vdd0 = 1.2 from (0:inf);
+parameter real psr = 0.0;
+parameter real v_head080 = 0.95;
+parameter real v_head050 = 0.85;
+parameter real w_head = 0.02 from (0:inf);
+
+// start-up release and delay
+parameter real v_release = 0.8 from (0:inf);
+parameter real w_release = 0.02 from (0:inf);
+parameter real tau_start = 4e-6 from (0:inf);
+
+// supply current: share proportional to the core current, the rest, and the pre-release draw
+parameter real idd_gain = 5.3 from [0:inf);
+parameter real idd_fixed = 0.0;
+parameter real idd_psr = 0.0;
+parameter real idd_pre = 0.3e-6 from [0:inf);
+parameter real w_supply = 0.1 from (0:inf);
+
+// logic threshold width
+parameter real w_logic = 0.02 from (0:inf);
+
+real supply, t_kelvin, dt, vt, vbe1, r, core_current, out_current;
+real sel, b5, b4, b3, b2, b1, b0;
+real tap_units, r_switches, r_tap, headroom, gate, state, on, vref_target;
+real idd_work, idd;
+
+analog function real bit;
+    input level, threshold, width;
+    real level, threshold, width;
+    bit = 0.5 * (1 + tanh((level - threshold) / width));
+endfunction
+
+// soft minimum of a and b, exact to w exp(-|a - b| / w)
+analog function real smooth_min;
+    input a, b, w;
+    real a, b, w;
+    smooth_min = min(a, b) - w * ln(1 + exp(-abs(a - b) / w));
+endfunction
+
+analog function real smooth_max;
+    input a, b, w;
+    real a, b, w;
+    smooth_max = max(a, b) + w * ln(1 + exp(-abs(a - b) / w));
+endfunction
+
+analog begin
+    supply = V(vdd, vss);
+    t_kelvin = $temperature;
+    dt = t_kelvin - 300.15;
+    vt = $vt;
+
+    // core
+    vbe1 = vbe0 + vbe_slope * dt + vbe_curv * `P_K / `P_Q * (dt - t_kelvin * ln(t_kelvin / 300.15));
+    r = r_unit * (1 + r_tc1 * dt + r_tc2 * dt * dt);
+    core_current = (vbe1 / n1 + (vt * ln_ratio + g_os * vos) / n0) / r;
+    out_current = core_current * mirror * (1 + mirror_tc * dt);
+
+    // code bits of the selected range
+    sel = bit(V(range, vss), supply / 2, w_logic);
+    b5 = sel * bit(V(code080_5, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_5, vss), supply / 2, w_logic);
+    b4 = sel * bit(V(code080_4, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_4, vss), supply / 2, w_logic);
+    b3 = sel * bit(V(code080_3, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_3, vss), supply / 2, w_logic);
+    b2 = sel * bit(V(code080_2, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_2, vss), supply / 2, w_logic);
+    b1 = sel * bit(V(code080_1, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_1, vss), supply / 2, w_logic);
+    b0 = sel * bit(V(code080_0, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_0, vss), supply / 2, w_logic);
+
+    // string below the tap
+    tap_units = sel * n_top + (1 - sel) * n_t050 + 8 * b5 + 4 * b4 + 2 * b3 + b2 + 0.5 * b1 + 0.25 * b0;
+    r_switches = (r_sw5 * (1 - b5) + r_sw * (5 - b4 - b3 - b2 - b1 - b0)) * (1 + sw_tc1 * dt);
+    r_tap = tap_units * r + r_switches;
+
+    // start-up: two first-order stages after the release threshold
+    gate = bit(supply, v_release, w_release);
+    I(start1, vss) <+ V(start1, vss) - gate;
+    I(start1, vss) <+ ddt(tau_start * V(start1, vss));
+    I(start2, vss) <+ V(start2, vss) - V(start1, vss);
+    I(start2, vss) <+ ddt(tau_start * V(start2, vss));
+    state = V(start2, vss);
+
+    // headroom of the mirror and the string at low supply
+    headroom = sel * v_head080 + (1 - sel) * v_head050;
+    on = smooth_min(1 + psr * (supply - vdd0), (supply - headroom) / w_head, 0.05);
+    on = smooth_max(on, 0, 0.01);
+    vref_target = state * on * out_current * r_tap;
+    I(vref, vss) <+ (V(vref, vss) - vref_target) / r_tap;
+
+    // supply current, zero at zero supply
+    idd_work = (idd_gain * core_current + idd_fixed) * (1 + idd_psr * (supply - vdd0));
+    idd = (state * idd_work + (1 - state) * idd_pre) * pow(tanh(supply / w_supply), 2);
+    I(vdd, vss) <+ idd;
+end
+
+endmodule
