@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 BENCHES := dc startup tc psrr loop toggle noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps core units typical review crossings layout extracted layout-png test clean model
+.PHONY: all deps core units typical review crossings layout extracted layout-png test clean model sweeps
 
 all: typical
 
@@ -18,6 +18,11 @@ model: build/model/gruref.osdi
 build/model/gruref.osdi: model/gruref.va
 	@mkdir -p build/model
 	openvaf model/gruref.va -o $@
+
+# the model's temperature sweeps and supply ramps at each corner, from the fits that the
+# model bench left in build/signoff, outside CI
+sweeps: model
+	$(PYTHON) -m gruref.model_sweeps
 
 # typed-out core from the committed unit table
 core: deps

@@ -26,9 +26,11 @@ parameter real vbe0 = 0.599 from (0:1.2);
 parameter real vbe_slope = -1.52e-3;
 parameter real vbe_curv = 3.0;
 
-// PTAT term: ln of the density ratio and the amplifier offset referred to it
+// PTAT term: ln of the density ratio and the amplifier offset V(nb) - V(na) referred to it
 parameter real ln_ratio = 2.0794 from (0:inf);
+parameter real ln_tc = 0.0;
 parameter real vos = 0.0;
+parameter real vos_tc = 0.0;
 parameter real g_os = 1.27;
 
 // resistors in rhigh units
@@ -49,31 +51,32 @@ parameter real sw_tc1 = 3e-3;
 parameter real mirror = 1.0 from (0:inf);
 parameter real mirror_tc = 0.0;
 
-// supply: working point, headroom and rejection
+// VREF against supply, relative to its value at vdd0
 parameter real vdd0 = 1.2 from (0:inf);
 parameter real psr = 0.0;
-parameter real v_head080 = 0.95;
-parameter real v_head050 = 0.85;
+parameter real v_head = 1.0;
+parameter real k_head = 1.0 from (0:inf);
 parameter real w_head = 0.02 from (0:inf);
 
 // start-up release and delay
-parameter real v_release = 0.8 from (0:inf);
-parameter real w_release = 0.02 from (0:inf);
-parameter real tau_start = 4e-6 from (0:inf);
+parameter real v_release = 0.75 from (0:inf);
+parameter real w_release = 0.01 from (0:inf);
+parameter real tau_start = 2e-6 from (0:inf);
 
 // supply current: share proportional to the core current, the rest, and the pre-release draw
-parameter real idd_gain = 5.3 from [0:inf);
-parameter real idd_fixed = 0.0;
-parameter real idd_psr = 0.0;
+parameter real idd_gain = 4.25 from [0:inf);
+parameter real idd_fixed = 1.7e-6;
+parameter real idd_slope = 3.3e-6;
 parameter real idd_pre = 0.3e-6 from [0:inf);
-parameter real w_supply = 0.1 from (0:inf);
+parameter real v_pre = 0.1 from (0:inf);
+parameter real w_supply = 0.05 from (0:inf);
 
 // logic threshold width
 parameter real w_logic = 0.02 from (0:inf);
 
 real supply, t_kelvin, dt, vt, vbe1, r, core_current, out_current;
 real sel, b5, b4, b3, b2, b1, b0;
-real tap_units, r_switches, r_tap, headroom, gate, state, on, vref_target;
+real tap_units, r_switches, r_tap, gate, state, shape, vref_target, offset, ratio;
 real idd_work, idd;
 
 analog function real bit;
@@ -104,7 +107,9 @@ analog begin
     // core
     vbe1 = vbe0 + vbe_slope * dt + vbe_curv * `P_K / `P_Q * (dt - t_kelvin * ln(t_kelvin / 300.15));
     r = r_unit * (1 + r_tc1 * dt + r_tc2 * dt * dt);
-    core_current = (vbe1 / n1 + (vt * ln_ratio + g_os * vos) / n0) / r;
+    ratio = ln_ratio * (1 + ln_tc * dt);
+    offset = vos + vos_tc * dt;
+    core_current = (vbe1 / n1 + (vt * ratio + g_os * offset) / n0) / r;
     out_current = core_current * mirror * (1 + mirror_tc * dt);
 
     // code bits of the selected range
@@ -130,16 +135,15 @@ analog begin
     state = V(start2, vss);
 
     // headroom of the mirror and the string at low supply
-    headroom = sel * v_head080 + (1 - sel) * v_head050;
-    on = smooth_min(1 + psr * (supply - vdd0), (supply - headroom) / w_head, 0.05);
-    on = smooth_max(on, 0, 0.01);
-    vref_target = state * on * out_current * r_tap;
+    shape = smooth_min(1 + psr * (supply - vdd0), 1 + k_head * (supply - v_head), w_head);
+    shape = smooth_max(shape, 0, 0.01);
+    vref_target = state * shape * out_current * r_tap;
     I(vref, vss) <+ (V(vref, vss) - vref_target) / r_tap;
 
     // supply current, zero at zero supply
-    idd_work = (idd_gain * core_current + idd_fixed) * (1 + idd_psr * (supply - vdd0));
-    idd = (state * idd_work + (1 - state) * idd_pre) * pow(tanh(supply / w_supply), 2);
-    I(vdd, vss) <+ idd;
+    idd_work = idd_gain * core_current + idd_fixed + idd_slope * (supply - vdd0);
+    idd = state * idd_work + (1 - state) * idd_pre * exp(min((supply - v_release) / v_pre, 5));
+    I(vdd, vss) <+ idd * pow(tanh(supply / w_supply), 2);
 end
 
 endmodule
