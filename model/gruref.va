@@ -2,7 +2,8 @@
 // The core current is I = VBE1/R1 + (VT ln N + g_os vos)/R0, mirrored into the output string,
 // and VREF is that current times the string resistance below the selected tap, trim switches
 // included. A start-up state, released above a supply threshold, gates VREF and most of the
-// supply current, so the model draws nothing and gives 0 V at VDD = 0.
+// supply current, so the model draws nothing and gives 0 V at VDD = 0. The defaults are the
+// model bench's fit at the typical corner (tt, 1.2 V, 27 C).
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -22,58 +23,61 @@ electrical code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
 electrical start1, start2;
 
 // VBE1 at 27 C, its slope and curvature
-parameter real vbe0 = 0.599 from (0:1.2);
-parameter real vbe_slope = -1.52e-3;
-parameter real vbe_curv = 3.0;
+parameter real vbe0 = 0.5986797 from (0:1.2);
+parameter real vbe_slope = -0.001486961;
+parameter real vbe_curv = 1.504374;
 
-// PTAT term: ln of the density ratio and the amplifier offset referred to it
-parameter real ln_ratio = 2.0794 from (0:inf);
-parameter real vos = 0.0;
-parameter real g_os = 1.27;
+// PTAT term: ln of the density ratio and the amplifier offset V(nb) - V(na) referred to it
+parameter real ln_ratio = 2.128479 from (0:inf);
+parameter real ln_tc = 0.0001660694;
+parameter real vos = 6.721675e-05;
+parameter real vos_tc = 3.196825e-07;
+parameter real g_os = 1.264878;
 
 // resistors in rhigh units
 parameter real n0 = 16 from (0:inf);
 parameter real n1 = 123 from (0:inf);
 parameter real n_top = 88 from (0:inf);
 parameter real n_t050 = 52 from (0:inf);
-parameter real r_unit = 5330 from (0:inf);
-parameter real r_tc1 = -2.3e-3;
-parameter real r_tc2 = 0.0;
+parameter real r_unit = 5333.611 from (0:inf);
+parameter real r_tc1 = -0.002299897;
+parameter real r_tc2 = 2.099001e-06;
 
 // closed trim switches, b0 to b4 and the narrower b5
-parameter real r_sw = 21 from [0:inf);
-parameter real r_sw5 = 147 from [0:inf);
-parameter real sw_tc1 = 3e-3;
+parameter real r_sw = 7.272199 from [0:inf);
+parameter real r_sw5 = 49.50986 from [0:inf);
+parameter real sw_tc1 = 0.003052495;
 
 // M3/M1 ratio and its slope
-parameter real mirror = 1.0 from (0:inf);
-parameter real mirror_tc = 0.0;
+parameter real mirror = 0.9998811 from (0:inf);
+parameter real mirror_tc = -8.747072e-07;
 
-// supply: working point, headroom and rejection
+// VREF against supply, relative to its value at vdd0
 parameter real vdd0 = 1.2 from (0:inf);
-parameter real psr = 0.0;
-parameter real v_head080 = 0.95;
-parameter real v_head050 = 0.85;
-parameter real w_head = 0.02 from (0:inf);
+parameter real psr = 0.001621894;
+parameter real v_head = 0.9441747;
+parameter real k_head = 0.8645204 from (0:inf);
+parameter real w_head = 0.03035166 from (0:inf);
 
 // start-up release and delay
-parameter real v_release = 0.8 from (0:inf);
-parameter real w_release = 0.02 from (0:inf);
-parameter real tau_start = 4e-6 from (0:inf);
+parameter real v_release = 0.7511659 from (0:inf);
+parameter real w_release = 0.01 from (0:inf);
+parameter real tau_start = 2.055445e-06 from (0:inf);
 
 // supply current: share proportional to the core current, the rest, and the pre-release draw
-parameter real idd_gain = 5.3 from [0:inf);
-parameter real idd_fixed = 0.0;
-parameter real idd_psr = 0.0;
-parameter real idd_pre = 0.3e-6 from [0:inf);
-parameter real w_supply = 0.1 from (0:inf);
+parameter real idd_gain = 4.25 from [0:inf);
+parameter real idd_fixed = 1.673663e-06;
+parameter real idd_slope = 3.301223e-06;
+parameter real idd_pre = 5.138253e-07 from [0:inf);
+parameter real v_pre = 0.1119227 from (0:inf);
+parameter real w_supply = 0.05 from (0:inf);
 
 // logic threshold width
 parameter real w_logic = 0.02 from (0:inf);
 
 real supply, t_kelvin, dt, vt, vbe1, r, core_current, out_current;
 real sel, b5, b4, b3, b2, b1, b0;
-real tap_units, r_switches, r_tap, headroom, gate, state, on, vref_target;
+real tap_units, r_switches, r_tap, gate, state, shape, vref_target, offset, ratio;
 real idd_work, idd;
 
 analog function real bit;
@@ -104,7 +108,9 @@ analog begin
     // core
     vbe1 = vbe0 + vbe_slope * dt + vbe_curv * `P_K / `P_Q * (dt - t_kelvin * ln(t_kelvin / 300.15));
     r = r_unit * (1 + r_tc1 * dt + r_tc2 * dt * dt);
-    core_current = (vbe1 / n1 + (vt * ln_ratio + g_os * vos) / n0) / r;
+    ratio = ln_ratio * (1 + ln_tc * dt);
+    offset = vos + vos_tc * dt;
+    core_current = (vbe1 / n1 + (vt * ratio + g_os * offset) / n0) / r;
     out_current = core_current * mirror * (1 + mirror_tc * dt);
 
     // code bits of the selected range
@@ -130,16 +136,15 @@ analog begin
     state = V(start2, vss);
 
     // headroom of the mirror and the string at low supply
-    headroom = sel * v_head080 + (1 - sel) * v_head050;
-    on = smooth_min(1 + psr * (supply - vdd0), (supply - headroom) / w_head, 0.05);
-    on = smooth_max(on, 0, 0.01);
-    vref_target = state * on * out_current * r_tap;
+    shape = smooth_min(1 + psr * (supply - vdd0), 1 + k_head * (supply - v_head), w_head);
+    shape = smooth_max(shape, 0, 0.01);
+    vref_target = state * shape * out_current * r_tap;
     I(vref, vss) <+ (V(vref, vss) - vref_target) / r_tap;
 
     // supply current, zero at zero supply
-    idd_work = (idd_gain * core_current + idd_fixed) * (1 + idd_psr * (supply - vdd0));
-    idd = (state * idd_work + (1 - state) * idd_pre) * pow(tanh(supply / w_supply), 2);
-    I(vdd, vss) <+ idd;
+    idd_work = idd_gain * core_current + idd_fixed + idd_slope * (supply - vdd0);
+    idd = state * idd_work + (1 - state) * idd_pre * exp(min((supply - v_release) / v_pre, 5));
+    I(vdd, vss) <+ idd * pow(tanh(supply / w_supply), 2);
 end
 
 endmodule
