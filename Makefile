@@ -109,3 +109,14 @@ logic: $(MODEL_OSDI)
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# datasheet plots from the run folders of one whole signoff run, named by RUN
+RUNS ?= build/signoff/gruref/spec
+RUN ?=
+
+.PHONY: plots
+plots:
+	@test -n "$(RUN)" || { echo "plots: name the run, e.g. make plots RUN=S3"; exit 1; }
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) -m gruref.plots --runs $(RUNS) --run $(RUN) --sweeps doc/sweeps/model_tc.csv --out doc

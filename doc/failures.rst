@@ -116,3 +116,16 @@ tc runs past signoff's time-out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first CI run with the extracted core stopped every tc run after 30 minutes, 13 of 22 temperatures in. Each operating point comes from its own 100 us power-up transient, and a transient of the extracted core (about 4,800 wiring capacitors) is far slower than one of the schematic. A temperature sweep (``dc temp``) starting from one such point did not help, because ngspice computes a new operating point at every temperature and failed at 20 C on a dummy npn13G2 at slow_cold. The transient is now 60 us, which is past the slowest start-up (35 us at slow_cold), and the tc bench may run for 60 minutes.
+
+Trim register
+-------------
+
+Reset missed at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first logic bench passed a register that never saw its reset. The d_cosim shim starts Icarus with every input at 0 and sends no event until an input changes, so RESET_N held low from time zero looked the same as no reset at all, and the outputs were already 0 before the supply ramp. The bench wrapper now models an unpowered register: its state is unknown below 0.6 V and the reset is unknown there too, so only a reset asserted while the supply is valid gives code 32.
+
+Unknown outputs read as unknown everywhere
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Icarus reset test first flagged an unknown output on every cycle, after reset as well. In Icarus 13, ``$isunknown`` of a concatenation inside an automatic task returns 1 even when every bit is known. The test now checks each output vector on its own.

@@ -34,6 +34,8 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
 | VSS | ground | also the substrate |
 | RANGE | input | CMOS level of VDD, low selects 0.50 V and high selects 0.80 V |
 | VREF | output | 0.50 or 0.80 V into high-impedance gates and 5 pF |
+| TRIM_CLK, TRIM_DATA, TRIM_LOAD | input | serial load of the two trim codes into the trim register, at most 10 MHz |
+| RESET_N | input | low sets both codes to 32, the untrimmed state. The host holds it low until VDD is valid |
 
 ## Results
 
@@ -94,7 +96,10 @@ The noise stretch row, model_agreement, the logic and flow rows and the parts no
 | ip/ | the four leaf cells and the top level, one subcircuit a file. gruref_core.sp is typed out by make_core.py from units.txt, which pick_units.py writes |
 | benches/ | one ngspice deck a bench, the shared harness (supply impedance, RANGE inverters, VREF load), a bench-only copy of the top level with the amplifier output brought out, and the core's own benches (core, switches) |
 | layout/ | the core's klayout.db script, its picture, the extraction filter and our own rule checks |
-| gruref/ | the Python measurements run after the benches (box-method TC, settling) |
+| gruref/ | the Python measurements run after the benches (box-method TC, settling), the model's fit and bench, the logic and flow benches' runners and the datasheet plots |
+| model/ | the Verilog-A model of the whole reference (OpenVAF) |
+| rtl/ | the trim register (SystemVerilog), its Icarus reset test and the d_cosim bench around the model |
+| flow/ | the stock OpenROAD flow's configuration for the trim register, and its run script |
 | signoff/ | the locked limits, the configurations of the whole reference and of the drawn core, and the pending list |
 | review/ | the crossings configuration, which CI does not run |
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
