@@ -120,3 +120,10 @@ plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) -m gruref.plots --runs $(RUNS) --run $(RUN) --sweeps doc/sweeps/model_tc.csv --out doc
+
+# the datasheet's table of every row, from the same run
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run, e.g. make datasheet RUN=S3"; exit 1; }
+	$(PYTHON) -m gruref.datasheet_table --run $(RUN) \
+		--values build/signoff/gruref/spec/values.csv build/signoff/gruref_core/spec/values.csv

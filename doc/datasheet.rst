@@ -87,7 +87,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS
+Every analog row is judged untrimmed, at code 32, in both ranges unless its text names one, and at the corners in its Where column. Every corner means tt, slow_cold (ss MOS, wcs passives, 1.14 V, -20 C), fast_hot (ff MOS, bcs passives, 1.32 V, 85 C) and ff_wcs_cold (ff MOS, wcs passives, 1.32 V, -20 C). The measured column gives the least and greatest figure over those runs.
+
+.. include:: characteristics.rst
 
 Trim
 ----

@@ -16,7 +16,8 @@ from gruref.data import read_wrdata
 FIT_TEMPS = [-20, -5, 10, 25, 40, 55, 70, 85]
 COMPARE_TEMPS = [-20, -5, 10, 27, 40, 55, 70, 85]
 SLOW_RAMP = 500e-6
-SLOW_RAMP_TOP = 1.32
+# past the top of the supply range, since VDD sits 0.1 mV below the source behind the harness
+SLOW_RAMP_TOP = 1.35
 STEP = 1e-6
 RAMP = 10e-6
 TRIAL_TAUS = [0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6]

@@ -204,13 +204,14 @@ wrdata {name} v(vdd) v(vref) idd
 
 def compare_deck(header, netlist, range_value, temps, vdd, keep_temp):
     """Whole circuit after a 1 us supply step, settled VREF and supply current at each temperature."""
+    # A 0.2 us step stalled at 0.63 us in an extracted npn13G2 at slow_cold, -20 C, 0.80 V range.
     netlist_part = whole_netlist(f"PWL(0 0 1u {vdd})", range_value)
     blocks = []
     for temp in temps:
         keep = f"wrdata compare_{range_value}_step v(vref)\n" if temp == keep_temp else ""
         blocks.append(f"""
 option temp={temp}
-tran 0.2u 100u
+tran 0.1u 100u
 let m_vref = -1
 let m_early = -1
 let m_idd = 0
