@@ -127,3 +127,12 @@ datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: name the run, e.g. make datasheet RUN=S3"; exit 1; }
 	$(PYTHON) -m gruref.datasheet_table --run $(RUN) \
 		--values build/signoff/gruref/spec/values.csv build/signoff/gruref_core/spec/values.csv
+
+# production trim search over all 30 mismatch samples, outside CI, recorded in doc/trim_search.csv
+.PHONY: trim-search
+trim-search: core extracted
+	@test -n "$(RUN)" || { echo "trim-search: name the run, e.g. make trim-search RUN=T1"; exit 1; }
+	@status=0; signoff sim signoff/gruref.toml trim_search --corner tt --samples 30 \
+		--out build/trim_search || status=1; \
+	$(PYTHON) -m gruref.trim_search --collect build/trim_search/spec/trim_search \
+		--run $(RUN) --out doc/trim_search.csv || status=1; exit $$status

@@ -129,3 +129,21 @@ Unknown outputs read as unknown everywhere
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The Icarus reset test first flagged an unknown output on every cycle, after reset as well. In Icarus 13, ``$isunknown`` of a concatenation inside an automatic task returns 1 even when every bit is known. The test now checks each output vector on its own.
+
+Output trim
+-----------
+
+Trim steps read before they settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trim bench stepped the code through all 64 values in one transient, holding each for 5 us and reading VREF 3 us in. It found VREF rising over every code, but steps from 0.22 to 0.59 % in the 0.50 V range and 0.11 to 0.40 % in the 0.80 V range, and VREF still moved by two steps within the last microsecond of a hold. A code step leaves a slow tail through the loop: in the 0.80 V range 8 % of a one-code step was still to come 14 us after it. The bench now sets each code with ``alter`` at a stop of the transient and resumes, holds it 40 us and reads the last 2 us, and prints the drift over the 2 us before that.
+
+Code sweep as a DC sweep
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A DC sweep of the code, with the bits made from one swept source, would have been faster, but the first point of every sweep falls back on the power-up transient (``optran``), and that transient stalled on a dummy npn13G2 of the extracted core (all terminals on VSS) with "timestep too small". The same transient succeeds in front of a plain ``op``, and the sweep's continuation is never reached. The trim bench and the trim search are transients.
+
+Resumed transients that stepped over the reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A trim search with ``tran 0.2u 2m 0 2u`` ran in a fraction of the time, because after each resume ngspice took steps of 20 us and more and stopped before the time it was given. The measurement windows then lay past the last point ("out of interval"). With the default largest step (the print step, 0.5 us) the stops land within half a microsecond of their time.

@@ -155,14 +155,18 @@ def plot_loop(plt, root, run, out):
     plt.close(figure)
 
 
-def plot_trim(plt, trim_table, run, out):
-    rows = load_table(trim_table, {"range": int, "code": int, "vref_v": float})
+def load_trim(root, range_value):
+    """Codes and VREF (V) of one trim run, every code from 0 to 63."""
+    code, vref = read_wrdata(run_folder(root, "trim", "tt", range_value) / "trim.dat", 2)
+    if not np.array_equal(code, np.arange(64)):
+        raise ValueError(f"trim, range {range_value}: codes are not 0 to 63")
+    return code, vref
+
+
+def plot_trim(plt, root, run, out):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for range_value, label in RANGES.items():
-        points = sorted((row["code"], row["vref_v"]) for row in rows if row["range"] == range_value)
-        if len(points) != 64:
-            raise ValueError(f"{trim_table}: {len(points)} codes in the {label} range, 64 expected")
-        codes, vref = np.array(points).T
+        codes, vref = load_trim(root, range_value)
         axis.plot(codes, 100 * (vref / vref[32] - 1), ".-", markersize=3, label=f"{label} range")
     axis.set_xlabel("trim code", fontsize=8)
     axis.set_ylabel("VREF against code 32 (%)", fontsize=8)
@@ -178,7 +182,6 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder holding BENCH/CORNER run folders of one signoff run")
     parser.add_argument("--run", required=True, help="name of that run, printed on every plot")
     parser.add_argument("--sweeps", help="the model's temperature sweeps (CSV)")
-    parser.add_argument("--trim", help="VREF at every code (CSV)")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     if not re.fullmatch(r"[A-Za-z0-9]+", args.run):
@@ -194,8 +197,7 @@ def main(argv=None):
         plot_temperature(plt, args.runs, args.run, args.sweeps, out)
         plot_waveforms(plt, args.runs, args.run, out)
         plot_loop(plt, args.runs, args.run, out)
-        if args.trim:
-            plot_trim(plt, args.trim, args.run, out)
+        plot_trim(plt, args.runs, args.run, out)
     except ValueError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

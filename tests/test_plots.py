@@ -44,6 +44,20 @@ def test_tc_with_falling_temperature_fails(tmp_path):
         plots.load_tc(tmp_path, "tt", 0)
 
 
+def test_trim_reads_every_code(tmp_path):
+    write(tmp_path / "trim" / "tt_range_1.0" / "trim.dat",
+          [(code, 0.7 + 0.002 * code, 0.7, 0.4) for code in range(64)])
+    code, vref = plots.load_trim(tmp_path, 1)
+    assert len(code) == 64 and vref[32] == pytest.approx(0.764)
+
+
+def test_trim_with_a_missing_code_fails(tmp_path):
+    write(tmp_path / "trim" / "tt_range_0.0" / "trim.dat",
+          [(code, 0.4 + 0.002 * code, 0.7, 0.4) for code in range(64) if code != 31])
+    with pytest.raises(ValueError):
+        plots.load_trim(tmp_path, 0)
+
+
 def test_table_reads_named_columns(tmp_path):
     path = tmp_path / "trim.csv"
     path.write_text("# made by a test\nrange,code,vref_v\n0,0,0.434\n1,63,0.865\n")

@@ -1,0 +1,169 @@
+* gruref trim: settled VREF at every code of the present range, the other range at code 32
+.include ../ip/gruref.sp
+.include harness.sp
+
+Vsup vsrc 0 PWL(0 0 1u {vdd})
+Erange rin 0 vsrc 0 {range}
+Xh vsrc rin vdd range vref hi lo harness
+Xdut vdd 0 range vref c050_5 c050_4 c050_3 c050_2 c050_1 c050_0
++ c080_5 c080_4 c080_3 c080_2 c080_1 c080_0 gruref
+
+* swept code, set by alter at each stop of the transient, code 32 at power-up
+Vbit5 bit5 0 dc 1
+Vbit4 bit4 0 dc 0
+Vbit3 bit3 0 dc 0
+Vbit2 bit2 0 dc 0
+Vbit1 bit1 0 dc 0
+Vbit0 bit0 0 dc 0
+
+* register outputs: the present range follows the sweep, the other stays at 32
+Vselect select 0 {range}
+B050_5 d050_5 0 V = v(vdd) * ((1 - v(select)) * v(bit5) + v(select))
+B050_4 d050_4 0 V = v(vdd) * (1 - v(select)) * v(bit4)
+B050_3 d050_3 0 V = v(vdd) * (1 - v(select)) * v(bit3)
+B050_2 d050_2 0 V = v(vdd) * (1 - v(select)) * v(bit2)
+B050_1 d050_1 0 V = v(vdd) * (1 - v(select)) * v(bit1)
+B050_0 d050_0 0 V = v(vdd) * (1 - v(select)) * v(bit0)
+B080_5 d080_5 0 V = v(vdd) * (v(select) * v(bit5) + (1 - v(select)))
+B080_4 d080_4 0 V = v(vdd) * v(select) * v(bit4)
+B080_3 d080_3 0 V = v(vdd) * v(select) * v(bit3)
+B080_2 d080_2 0 V = v(vdd) * v(select) * v(bit2)
+B080_1 d080_1 0 V = v(vdd) * v(select) * v(bit1)
+B080_0 d080_0 0 V = v(vdd) * v(select) * v(bit0)
+
+* flip-flop output resistance
+R050_5 d050_5 c050_5 2k
+R050_4 d050_4 c050_4 2k
+R050_3 d050_3 c050_3 2k
+R050_2 d050_2 c050_2 2k
+R050_1 d050_1 c050_1 2k
+R050_0 d050_0 c050_0 2k
+R080_5 d080_5 c080_5 2k
+R080_4 d080_4 c080_4 2k
+R080_3 d080_3 c080_3 2k
+R080_2 d080_2 c080_2 2k
+R080_1 d080_1 c080_1 2k
+R080_0 d080_0 c080_0 2k
+
+.option method=gear
+.control
+set num_threads=1
+* the steps are 0.26 % of VREF, so the default reltol of 1e-3 would blur them
+option reltol=1e-4
+save v(vref) v(xdut.top) v(xdut.t050) v(select) i(vsup) v(xdut.xstart.inj) v(xdut.xstart.y)
+
+* power-up at code 32
+* A code step leaves a slow tail through the loop (8 % of a step after 14 us in the 0.80 V
+* range), so every code is held 40 us and read over its last 2 us.
+let hold = 40u
+let window = 2u
+* The transient ends with the last hold, at 100 us + 64 holds.
+let t_now = 100u
+stop when time > $&t_now
+tran 0.5u 2.66m
+
+* every code from 0 to 63, each settled
+let vcode = vector(64)
+let tap = vector(64)
+let string_top = vector(64)
+let drift = vector(64)
+let supply = vector(64)
+let injecting = vector(64)
+shell rm -f trim.dat
+let k = 0
+while k < 64
+  let level = floor(k / 32) - 2 * floor(k / 64)
+  alter vbit5 dc=$&level
+  let level = floor(k / 16) - 2 * floor(k / 32)
+  alter vbit4 dc=$&level
+  let level = floor(k / 8) - 2 * floor(k / 16)
+  alter vbit3 dc=$&level
+  let level = floor(k / 4) - 2 * floor(k / 8)
+  alter vbit2 dc=$&level
+  let level = floor(k / 2) - 2 * floor(k / 4)
+  alter vbit1 dc=$&level
+  let level = k - 2 * floor(k / 2)
+  alter vbit0 dc=$&level
+  let t_now = t_now + hold
+  let t_read = t_now - window
+  let t_early = t_read - window
+  delete all
+  if k < 63
+    stop when time > $&t_now
+  end
+  resume
+
+  let m_vref = -1
+  let m_early = -1
+  let m_top = -1
+  let m_tap = -1
+  let m_supply = 0
+  let m_inj = 1
+  let m_injy = 0
+  meas tran m_vref avg v(vref) from=$&t_read to=$&t_now
+  meas tran m_early avg v(vref) from=$&t_early to=$&t_read
+  meas tran m_top avg v(xdut.top) from=$&t_read to=$&t_now
+  meas tran m_tap avg v(xdut.t050) from=$&t_read to=$&t_now
+  meas tran m_supply avg i(vsup) from=$&t_read to=$&t_now
+  meas tran m_inj avg v(xdut.xstart.inj) from=$&t_read to=$&t_now
+  meas tran m_injy avg v(xdut.xstart.y) from=$&t_read to=$&t_now
+  if m_vref < 0 or m_early < 0 or m_top < 0 or m_tap < 0
+    echo "trim: no VREF at code $&k"
+    quit 1
+  end
+  let vcode[k] = m_vref
+  let drift[k] = abs(m_vref - m_early)
+  let string_top[k] = m_top
+  let tap[k] = m_tap
+  let supply[k] = -1e6 * m_supply
+  let injecting[k] = m_inj - m_injy
+  echo "$&k $&m_vref $&m_top $&m_tap" >> trim.dat
+  let k = k + 1
+end
+
+* every code on the working branch, the start-up idle
+let supply_min_ua = vecmin(supply)
+let injecting_max_v = vecmax(injecting)
+echo "supply_min_ua = $&supply_min_ua"
+echo "injecting_max_v = $&injecting_max_v"
+if supply_min_ua < 5 or injecting_max_v > 0.2
+  echo "trim: the sweep leaves the working branch"
+  quit 1
+end
+
+* range, steps and carry against code 32
+let middle = vcode[32]
+let bottom = vcode[0]
+let top_code = vcode[63]
+let steps = 100 * (vcode[1,63] - vcode[0,62]) / middle
+let mean_step = 100 * (top_code - bottom) / (63 * middle)
+let low_pct = 100 * (bottom / middle - 1)
+let high_pct = 100 * (top_code / middle - 1)
+let step_max_pct = vecmax(steps)
+let step_min_pct = vecmin(steps)
+let carry_steps = steps[31] / mean_step
+let rises = step_min_pct gt 0
+let drift_steps = vecmax(drift) * 100 / (middle * mean_step)
+
+* units below each output at code 32, from the 36 units between the tap and the top
+let units_tap = 36 * tap[32] / (string_top[32] - tap[32])
+let units_top = 36 * string_top[32] / (string_top[32] - tap[32])
+let present = v(select)[0]
+let units_err = (1 - present) * (units_tap - 60) + present * (units_top - 96)
+
+echo "vref_code0_v = $&bottom"
+echo "vref_code32_v = $&middle"
+echo "vref_code63_v = $&top_code"
+echo "low_pct = $&low_pct"
+echo "high_pct = $&high_pct"
+echo "step_max_pct = $&step_max_pct"
+echo "step_min_pct = $&step_min_pct"
+echo "mean_step_pct = $&mean_step"
+echo "carry_steps = $&carry_steps"
+echo "rises = $&rises"
+echo "drift_steps = $&drift_steps"
+echo "units_tap_32 = $&units_tap"
+echo "units_top_32 = $&units_top"
+echo "units_err_32 = $&units_err"
+.endc
+.end

@@ -2,9 +2,9 @@
 
 gruref is a dual-range, microwatt bandgap voltage reference, a hard IP block on IHP SG13G2 for the analog domain of an optical-link transceiver. It gives 0.50 V or 0.80 V, selected by the RANGE pin, into the high-impedance inputs of the LDO error amplifiers and the bias generator, from a 1.14 to 1.32 V supply over -20 to 85 C.
 
-It is a current-mode bandgap. VBE of Q1 (8 npn13G2) is turned into a current in R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) into a current in R0. An error amplifier holds the two core nodes equal, a cascoded PMOS mirror returns the summed current through a tapped rhigh string, and a transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. A start-up circuit injects current into the core until the loop current passes its release threshold. Six trim sections (1/4 to 8 units) sit at the foot of the string, each shorted by a thick-oxide NMOS switch. Until the trim cells and register exist the switch gates are tied at the middle code (code 32, only b5 in), which is the untrimmed state that every row is judged in.
+It is a current-mode bandgap. VBE of Q1 (8 npn13G2) is turned into a current in R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) into a current in R0. An error amplifier holds the two core nodes equal, a cascoded PMOS mirror returns the summed current through a tapped rhigh string, and a transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. A start-up circuit injects current into the core until the loop current passes its release threshold. Six trim sections (1/4 to 8 units) sit at the foot of the string, each shorted by a thick-oxide NMOS switch. The trim cell (a kit mux and inverter for each section) puts the 6-bit code of the present range on the switch gates, and a synthesised register beside the block holds both codes. Its reset gives the middle code (code 32, only b5 in), which is the untrimmed state that every row is judged in, so the analog benches drive both codes at 32 through kit tie cells.
 
-The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/gruref_core.py and is simulated as extracted in every bench. The other blocks are still schematics with estimated wire loads.
+The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/gruref_core.py and is simulated as extracted in every bench. The amplifier, output, start-up and trim cells are schematics with estimated wire loads. A Verilog-A model of the whole reference (model/gruref.va) is fitted from block runs at each corner and carries the long records, and doc/datasheet.rst is the datasheet.
 
 ![drawn core](doc/gruref_core.png)
 
@@ -20,7 +20,7 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
      VSS         VSS          |
                               sbot
                               trim sections b0..b5, each shorted by a
-                              thick-oxide NMOS (gates sw0..sw5, tied at code 32)
+                              thick-oxide NMOS (gates sw0..sw5 from the trim cell)
                              VSS
    error amplifier: inputs na and nb, output G, cascode bias vcas
    RANGE -- inverter -- gates of both TGs
@@ -77,6 +77,13 @@ The noise stretch row, model_agreement, the logic and flow rows and the parts no
 | `make review` | the design-review runs with no row (release threshold, offset gain) at the three corners, and the amplifier's own DC gain at tt |
 | `make crossings` | every bench once at the crossings of process, passives, supply and temperature in review/crossings.toml, outside CI (`make -j7 -k crossings` takes about 20 minutes on 8 cores) |
 | `make units` | picks the core's unit counts again from the typical VBE(T) sweep, about a minute |
+| `make model` | compiles model/gruref.va with OpenVAF into build/model/gruref.osdi |
+| `make sweeps` | runs the fitted model's dense temperature sweeps and supply ramps at every corner into doc/sweeps.rst and doc/sweeps/, from the fits that the model bench left in build/ |
+| `make logic` | the trim register's reset test in Icarus and its d_cosim bench around the compiled model |
+| `make flow` | the kit's stock OpenROAD flow on the trim register, into build/flow |
+| `make trim-search RUN=NAME` | the production trim search on all 30 mismatch samples at tt, recorded in doc/trim_search.csv |
+| `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
+| `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of a whole signoff run and the model's sweeps |
 
 `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the whole reference ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are still open, and the drawn core's own configuration ends in SIGNOFF PASS.
 
