@@ -9,12 +9,25 @@ Xdut vdd 0 range vref c050_5 c050_4 c050_3 c050_2 c050_1 c050_0
 + c080_5 c080_4 c080_3 c080_2 c080_1 c080_0 gruref
 
 * swept code, set by alter at each stop of the transient, code 32 at power-up
-Vbit5 bit5 0 dc 1
-Vbit4 bit4 0 dc 0
-Vbit3 bit3 0 dc 0
-Vbit2 bit2 0 dc 0
-Vbit1 bit1 0 dc 0
-Vbit0 bit0 0 dc 0
+* An alter steps its source with no breakpoint, so each bit reaches the circuit through 0.1 us.
+Vbit5 set5 0 dc 1
+Vbit4 set4 0 dc 0
+Vbit3 set3 0 dc 0
+Vbit2 set2 0 dc 0
+Vbit1 set1 0 dc 0
+Vbit0 set0 0 dc 0
+Rbit5 set5 bit5 10k
+Rbit4 set4 bit4 10k
+Rbit3 set3 bit3 10k
+Rbit2 set2 bit2 10k
+Rbit1 set1 bit1 10k
+Rbit0 set0 bit0 10k
+Cbit5 bit5 0 10p
+Cbit4 bit4 0 10p
+Cbit3 bit3 0 10p
+Cbit2 bit2 0 10p
+Cbit1 bit1 0 10p
+Cbit0 bit0 0 10p
 
 * register outputs: the present range follows the sweep, the other stays at 32
 Vselect select 0 {range}

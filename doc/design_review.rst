@@ -151,8 +151,8 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - T1
      - The kit mux does not invert, so a bit of 1 would close its switch and the trim would run backwards.
      - serious
-     - A kit inverter between each mux and its switch gate, in the plan.
-     - not built yet: the trim cells and the trim bench are in signoff/pending.
+     - A kit sg13g2_inv_1 between each sg13g2_mux2_1 and its switch gate (ip/gruref_trim.sp), so a bit of 1 puts its section in.
+     - trim bench at tt in both ranges (K2): VREF rises over all 64 codes in both ranges, and code 32 gives 60.006 and 96.005 units.
    * - T2
      - The register is volatile, and the codes are lost at every power-up.
      - serious
@@ -162,7 +162,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - Five closed switches in series add resistance that does not track rhigh, and open switches leak.
      - serious
      - Thick-oxide switches (sg13_hv_nmos, l = 0.45 um, 700 um for b0 to b4 and 100 um for b5), because thin-oxide switches leaked 1.13 mV at fast_hot and their gate current moved the string foot by 1.6 mV over the supply range (doc/failures.rst). On the extracted core the five closed switches add at most 0.0184 unit, at ss MOS with bcs passives, 85 C and 1.14 V (X2), against 0.02 allowed. Open-switch leakage moves VREF by at most 0.019 mV at code 32, 0.052 mV at code 31 and 0.029 mV at code 63 (X2, ff MOS with wcs passives at 85 C), and by 0.012, 0.032 and 0.018 mV at fast_hot (W1), against 0.1 mV allowed.
-     - switches bench (``make crossings``, W1), core_tc and tc at every corner on the extracted core (S2). The trim bench's step row is not built yet.
+     - switches bench (``make crossings``, W1), core_tc and tc at every corner on the extracted core (S2). The trim bench (K2) gives the major carry as 0.996 steps in both ranges, and every step from 0.412 to 0.424 % (0.50 V) and 0.257 to 0.265 % (0.80 V).
    * - T4
      - The model as first planned could not carry supply ramps.
      - serious
@@ -173,6 +173,16 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - minor
      - The switches are drawn inside the core's tie ring, and layout/rules.py fails when its N+ input is empty. On the drawn core it finds 116 N+ areas and 111 ties, worst distance 6.85 um, and a worst wide-metal space of 0.25 um against 0.22 um (M1.e).
      - tests/test_rules.py (empty input fails, a tie at 19 um passes and at 21 um fails, wide pairs at the limit and 10 nm inside) and the rule run in every ``make test``.
+   * - T6
+     - The half-step residual after trim (0.21 % and 0.13 %) holds for ideal parts only. The search nearly always ends beside the major carry (code 31 to 32), because the untrimmed state is code 32, and there the kit's rhigh mismatch (about 2.7 % of one 1 by 3.5 um unit) sets b5 (8 units) against b0 to b4 (7.75 units) with a spread of about 0.1 unit, 0.4 of a step in the 0.50 V range.
+     - serious
+     - Not mended. Larger trim units, or b5 and b4 split into equal segments, would narrow the carry. The searched residual stays in signoff/pending with its best figure.
+     - trim_search in CI (4 samples) and ``make trim-search`` (30 samples, P5, doc/trim_search.csv).
+   * - T7
+     - The toggle bench holds both codes at 32, so a RANGE change between unequal codes, the normal case in a trimmed part, was never simulated. When the trim search raised RANGE with the codes apart, ngspice stalled ("timestep too small" in a Q2 device) as the harness inverter flipped, in 6 to 11 of 30 mismatch samples whatever the edge (P2 to P4, doc/failures.rst). A scratch copy of the toggle bench with code050 at 0 and code080 at 63 ran both edges at tt with no mismatch (VREF 0.4324 and 0.8619 V, injection VSG at most 0.053 V), and with mismatch sample 5 it stalled on the falling edge. itl4 of 50 and 200 did not get past it.
+     - serious
+     - The trim search holds RANGE from power-up in each range's own transient. Whether the stall is the circuit's or the solver's is not known, so the case stays in signoff/pending.
+     - none yet (signoff/pending).
    * - L1
      - The extracted core ran with the kit's default npn13G2 self-heating, because the extraction carries only nx. The 38 dummy transistors at zero power gave NaN in the thermal limiting, and the loop bench lost its second operating point in 7 of its 18 runs, at the four hot crossings (X2).
      - serious

@@ -147,3 +147,15 @@ Resumed transients that stepped over the reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A trim search with ``tran 0.2u 2m 0 2u`` ran in a fraction of the time, because after each resume ngspice took steps of 20 us and more and stopped before the time it was given. The measurement windows then lay past the last point ("out of interval"). With the default largest step (the print step, 0.5 us) the stops land within half a microsecond of their time.
+
+A stepped code stalled the solver in some mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first full trim search (run P1, 30 samples at tt) lost 5 samples to "timestep too small" in extracted npn13G2 instances about 0.05 us after an ``alter``. An ``alter`` at a stop steps its source with no breakpoint, so the solver met a full-swing edge inside one step. Each code bit of the trim bench and the trim search now reaches the circuit through 10 k and 10 pF (0.1 us).
+
+The search then still stalled where RANGE rose between the two searches, in a Q2 device (x805), as the harness inverter flipped: 6 of 30 samples with RANGE through the same RC (run P2), 6 of 30 with a 1 us PWL edge (P3) and 11 of 30 with a 10 us PWL edge (P4). On sample 5, a 0.1 us tmax, the trapezoidal method and a gmin of 1e-10 failed in the same place, and the 1 us edge ran through when code080 had been set equal to code050 beforehand. So the stall comes with a RANGE edge that also changes the trim code. Each range is now searched in its own transient with RANGE held from power-up, as a tester may do. Whether a RANGE edge between unequal codes upsets the circuit or only the solver is open (design review T7).
+
+Major-carry step under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In run P1 one sample trimmed to 0.281 % from 0.50 V and another to 0.168 % from 0.80 V, beyond the plan's half step (0.21 % and 0.13 %). Both searches ended beside the major carry (code 31 to 32), where that sample's step was 2.0 and 1.5 steps. The plan's half step holds for ideal parts. The kit's rhigh mismatch is about 2.7 % of one unit of 1 um by 3.5 um, so b5 (8 units) against b0 to b4 (7.75 units) has a spread of about 0.1 unit, 0.4 of a step, at the major carry. Not mended yet: larger trim units, or a segmented top section, would narrow it (design review T6).

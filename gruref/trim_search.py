@@ -1,9 +1,9 @@
 """Production trim search on the transistors of one mismatch sample.
 
-We power up at code 32 with RANGE low, find code050 by successive approximation on VREF,
-settle the code nearest 0.500 V, then set RANGE high and do the same for code080 and
-0.800 V. Every trial is one hold of a single transient, applied by alter at a stop, so the
-sample keeps its mismatch and the loop never leaves its working state.
+Each range has its own transient: we power up at code 32 with RANGE held, find the code by
+successive approximation on VREF, and settle the code nearest 0.500 V (RANGE low) or
+0.800 V (RANGE high). Every trial is one hold of that transient, applied by alter at a stop,
+so the sample keeps its mismatch and the loop never leaves its working state.
 """
 
 import argparse
@@ -20,7 +20,6 @@ from gruref.model_decks import KIT_CELLS, TIE_CELLS, kit_subckts
 
 ROOT = Path(__file__).resolve().parents[1]
 POWER_UP = 100e-6
-RANGE_SETTLE = 40e-6
 HOLD = 40e-6
 FINAL_HOLD = 40e-6
 WINDOW = 2e-6
@@ -38,15 +37,18 @@ def code_sources():
     for label in TARGETS:
         for bit in range(5, -1, -1):
             level = 1 if bit == 5 else 0
-            lines += [f"Vs{label}_{bit} s{label}_{bit} 0 dc {level}",
+            lines += [f"Vs{label}_{bit} set{label}_{bit} 0 dc {level}",
+                      f"Rs{label}_{bit} set{label}_{bit} s{label}_{bit} 10k",
+                      f"Cs{label}_{bit} s{label}_{bit} 0 10p",
                       f"B{label}_{bit} d{label}_{bit} 0 V = v(vdd) * v(s{label}_{bit})",
                       f"R{label}_{bit} d{label}_{bit} c{label}_{bit} 2k"]
     return "\n".join(lines)
 
 
-def netlist(header, cells, vdd):
-    ports = " ".join(f"c{label}_{bit}" for label in TARGETS for bit in range(5, -1, -1))
-    return f"""* gruref trim search: successive approximation of both codes
+def netlist(header, cells, vdd, label):
+    ports = " ".join(f"c{name}_{bit}" for name in TARGETS for bit in range(5, -1, -1))
+    range_level = 1 if label == "080" else 0
+    return f"""* gruref trim search: successive approximation of code{label}
 .include {header}
 .include {cells}
 .include {ROOT / 'ip/gruref.sp'}
@@ -54,12 +56,16 @@ def netlist(header, cells, vdd):
 .include ties.spice
 
 Vsup vsrc 0 PWL(0 0 1u {vdd})
-Vrsel rsel 0 dc 0
+* RANGE is held from power-up. A RANGE edge that also changed the trim code stalled the
+* solver in Q2 in up to 11 of 30 samples, whatever its rise time.
+Vrsel rsel 0 dc {range_level}
 Brange rin 0 V = v(vsrc) * v(rsel)
 Xh vsrc rin vdd range vref hi lo harness
 Xdut vdd 0 range vref {ports} gruref
 
 * register outputs through the flip-flops' output resistance
+* An alter steps its source at a stop with no breakpoint, which stalled the solver in an
+* extracted npn13G2 in 5 of 30 samples, so every code bit reaches the circuit through 0.1 us.
 {code_sources()}
 .option method=gear reltol=1e-4
 """
@@ -148,18 +154,15 @@ echo "injecting_{label}_v = $&injecting"
 """)
 
 
-def deck(header, cells, vdd):
+def deck(header, cells, vdd, label):
     control = Control()
     control.add("let drift_max = 0")
-    control.search("050", TARGETS["050"])
-    control.add("alter vrsel dc=1")
-    control.hold(RANGE_SETTLE, "m_range")
-    control.search("080", TARGETS["080"], last=True)
-    control.add('echo "drift_max_v = $&drift_max"')
+    control.search(label, TARGETS[label], last=True)
+    control.add(f'echo "drift_max_{label}_v = $&drift_max"')
 
     # the transient ends with the last hold
     body = "\n".join(control.lines).replace("{stop}", f"{control.time:g}")
-    return netlist(header, cells, vdd) + f".control\n{body}\n.endc\n.end\n"
+    return netlist(header, cells, vdd, label) + f".control\n{body}\n.endc\n.end\n"
 
 
 def read_figures(log_text):
@@ -179,9 +182,9 @@ def read_figures(log_text):
 
 def judge(raw):
     """Errors against the targets, in %, from the figures that the deck printed."""
-    needed = ["drift_max_v"] + [f"{name}_{label}{suffix}" for label in TARGETS
-                                for name, suffix in (("untrimmed", "_v"), ("trimmed", "_v"),
-                                                     ("supply", "_ua"), ("injecting", "_v"))]
+    needed = [f"{name}_{label}{suffix}" for label in TARGETS
+              for name, suffix in (("untrimmed", "_v"), ("trimmed", "_v"), ("drift_max", "_v"),
+                                   ("supply", "_ua"), ("injecting", "_v"))]
     needed += [f"code{label}" for label in TARGETS]
     missing = [name for name in needed if name not in raw]
     if missing:
@@ -198,7 +201,7 @@ def judge(raw):
         figures[f"trimmed_{label}_pct"] = trimmed
         figures[f"residual_{label}_pct"] = abs(trimmed)
     figures["settle_drift_steps"] = max(
-        100 * raw["drift_max_v"] / (target * STEPS_PCT[label]) for label, target in TARGETS.items())
+        100 * raw[f"drift_max_{label}_v"] / (target * STEPS_PCT[label]) for label, target in TARGETS.items())
     return figures
 
 
@@ -212,16 +215,22 @@ def run(run_dir, header, cells, vdd):
         (run_dir / "ties.spice").write_text(kit_subckts(pdk_root / KIT_CELLS, TIE_CELLS))
     except ValueError as error:
         raise SearchError(str(error)) from None
-    (run_dir / "trim_search.sp").write_text(deck(header, cells, vdd))
-    with open(run_dir / "trim_search.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "trim_search.sp"], cwd=run_dir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (run_dir / "trim_search.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise SearchError(f"ngspice exit {result.returncode}; {bad[0] if bad else 'see trim_search.log'}")
-    return judge(read_figures(text))
+    raw = {}
+    for label in TARGETS:
+        name = f"trim_search_{label}"
+        (run_dir / f"{name}.sp").write_text(deck(header, cells, vdd, label))
+        with open(run_dir / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
+                                    stdout=log, stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, PDK="ihp-sg13g2"))
+        text = (run_dir / f"{name}.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        if result.returncode != 0 or bad:
+            raise SearchError(f"ngspice exit {result.returncode} in {name}; "
+                              f"{bad[0] if bad else 'see its log'}")
+        raw.update(read_figures(text))
+    return judge(raw)
 
 
 COLUMNS = ["code050", "untrimmed_050_pct", "trimmed_050_pct",

@@ -18,12 +18,14 @@ trimmed_080_v = 0.80032
 code080 = 39
 supply_080_ua = 7.91
 injecting_080_v = 0.0299
-drift_max_v = 1.0e-5
+drift_max_050_v = 2.0e-6
+drift_max_080_v = 1.0e-5
 """
 
 
-def test_deck_ends_with_its_last_hold():
-    deck = search.deck("header.spice", "cells.spice", 1.2)
+@pytest.mark.parametrize("label", ["050", "080"])
+def test_deck_ends_with_its_last_hold(label):
+    deck = search.deck("header.spice", "cells.spice", 1.2, label)
     stops = [float(value) for value in re.findall(r"^stop when time > (\S+)$", deck, re.M)]
     tstop = float(re.search(r"^tran \S+ (\S+)$", deck, re.M).group(1))
     assert stops == sorted(stops)
@@ -32,13 +34,17 @@ def test_deck_ends_with_its_last_hold():
     assert "quit" not in deck
 
 
-def test_deck_searches_both_ranges_from_code_32():
-    deck = search.deck("header.spice", "cells.spice", 1.2)
-    assert "Vs050_5 s050_5 0 dc 1" in deck and "Vs080_5 s080_5 0 dc 1" in deck
-    assert "Vs050_4 s050_4 0 dc 0" in deck
-    assert deck.index("alter vrsel dc=1") > deck.index('echo "code050')
+@pytest.mark.parametrize("label, level, other", [("050", 0, "080"), ("080", 1, "050")])
+def test_deck_searches_one_range_from_code_32(label, level, other):
+    deck = search.deck("header.spice", "cells.spice", 1.2, label)
+    assert "Vs050_5 set050_5 0 dc 1" in deck and "Vs080_5 set080_5 0 dc 1" in deck
+    assert "Vs050_4 set050_4 0 dc 0" in deck
+    assert f"Vrsel rsel 0 dc {level}" in deck
+    assert "alter vrsel" not in deck
     for bit in range(5):
-        assert f"alter vs080_{bit} dc=1" in deck
+        assert f"alter vs{label}_{bit} dc=1" in deck
+        assert f"alter vs{other}_{bit}" not in deck
+    assert f'echo "drift_max_{label}_v = $&drift_max"' in deck
 
 
 def test_figures_from_the_log():
@@ -47,6 +53,7 @@ def test_figures_from_the_log():
     assert figures["trimmed_050_pct"] == pytest.approx(0.1568)
     assert figures["residual_080_pct"] == pytest.approx(0.04)
     assert figures["untrimmed_080_pct"] == pytest.approx(-1.72625)
+    # the larger of 2 uV in 0.42 % of 0.5 V and 10 uV in 0.26 % of 0.8 V, in steps
     assert figures["settle_drift_steps"] == pytest.approx(100 * 1e-5 / (0.8 * 0.26))
 
 
@@ -83,3 +90,9 @@ def test_collect_lists_a_failed_sample(tmp_path):
 def test_collect_of_nothing_fails(tmp_path):
     with pytest.raises(search.SearchError):
         search.collect(tmp_path, "T9", tmp_path / "out.csv")
+
+
+def test_settle_drift_is_the_worse_range_in_steps():
+    log = LOG.replace("drift_max_050_v = 2.0e-6", "drift_max_050_v = 2.0e-5")
+    figures = search.judge(search.read_figures(log))
+    assert figures["settle_drift_steps"] == pytest.approx(100 * 2e-5 / (0.5 * 0.42))
