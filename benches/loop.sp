@@ -16,7 +16,7 @@ Iinj 0 gamp DC 0 AC {iac}
 .control
 set num_threads=1
 * power-up transient as the operating point, since the loop also has a zero-current state
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 0.05u 100u 0
 ac dec 40 10 100meg
 let va = v(gamp)
 let vb = v(g)

@@ -10,7 +10,7 @@ Xdut vdd 0 range vref hi lo lo lo lo lo hi lo lo lo lo lo gruref
 .control
 set num_threads=1
 * power-up transient as the operating point, since the loop also has a zero-current state
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 0.05u 100u 0
 noise v(vref) vsup dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total * 1e6

@@ -11,7 +11,7 @@ Xdut vdd 0 range vref hi lo lo lo lo lo hi lo lo lo lo lo gruref
 set num_threads=1
 
 * power-up transient as the operating point, since the loop also has a zero-current state
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 0.05u 100u 0
 option reltol=1e-6
 op
 alter @n.xdut.xamp.xmin1.nsg13_lv_nmos[delvto] = 1e-3

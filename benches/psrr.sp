@@ -12,7 +12,7 @@ Vclosed g gamp 0
 .control
 set num_threads=1
 * power-up transient as the operating point, since the loop also has a zero-current state
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 0.05u 100u 0
 option reltol=1e-6
 alter vsup dc=1.14
 op

@@ -12,8 +12,9 @@ set num_threads=1
 
 * power-up transient as each operating point, since the loop also has a zero-current state
 * 60 us is past the slowest start-up (35 us at slow_cold), and a transient at each of the 22
-* temperatures is the slow part with the extracted core.
-optran 0 0 0 0.1u 60u 0
+* temperatures is the slow part with the extracted core. At a 0.1 us step the transient stalled
+* at some temperatures once the trim cell's muxes were in, so every optran here takes 0.05 us.
+optran 0 0 0 0.05u 60u 0
 option reltol=1e-6
 
 * one operating point each 5 C, each checked by its supply current, with VBE1 beside VREF
