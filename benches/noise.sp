@@ -10,7 +10,8 @@ Xdut vdd 0 range vref hi lo lo lo lo lo hi lo lo lo lo lo gruref
 .control
 set num_threads=1
 * power-up transient as the operating point, since the loop also has a zero-current state
-optran 0 0 0 0.05u 100u 0
+* Coarser steps stalled at random once the trim cell's muxes were in (0.1 us often, 0.05 us now and then).
+optran 0 0 0 0.02u 100u 0
 noise v(vref) vsup dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total * 1e6

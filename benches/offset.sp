@@ -11,7 +11,8 @@ Xdut vdd 0 range vref hi lo lo lo lo lo hi lo lo lo lo lo gruref
 set num_threads=1
 
 * power-up transient as the operating point, since the loop also has a zero-current state
-optran 0 0 0 0.05u 100u 0
+* Coarser steps stalled at random once the trim cell's muxes were in (0.1 us often, 0.05 us now and then).
+optran 0 0 0 0.02u 100u 0
 option reltol=1e-6
 op
 alter @n.xdut.xamp.xmin1.nsg13_lv_nmos[delvto] = 1e-3

@@ -12,7 +12,8 @@ Vclosed g gamp 0
 .control
 set num_threads=1
 * power-up transient as the operating point, since the loop also has a zero-current state
-optran 0 0 0 0.05u 100u 0
+* Coarser steps stalled at random once the trim cell's muxes were in (0.1 us often, 0.05 us now and then).
+optran 0 0 0 0.02u 100u 0
 option reltol=1e-6
 alter vsup dc=1.14
 op

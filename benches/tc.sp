@@ -12,8 +12,9 @@ set num_threads=1
 
 * power-up transient as each operating point, since the loop also has a zero-current state
 * 60 us is past the slowest start-up (35 us at slow_cold), and a transient at each of the 22
-* temperatures is the slow part with the extracted core. At a 0.1 us step the transient stalled
-* at some temperatures once the trim cell's muxes were in, so every optran here takes 0.05 us.
+* temperatures is the slow part with the extracted core. Once the trim cell's muxes were in, the
+* transient stalled at some temperatures at a 0.1 us step and still does now and then at 0.05 us.
+* The 0.02 us of the other benches would take 22 points past the time-out.
 optran 0 0 0 0.05u 60u 0
 option reltol=1e-6
 
