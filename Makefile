@@ -22,7 +22,8 @@ build/model/gruref.osdi: model/gruref.va
 # the model's temperature sweeps and supply ramps at each corner, from the fits that the
 # model bench left in build/signoff, outside CI
 sweeps: model
-	$(PYTHON) -m gruref.model_sweeps
+	@test -n "$(RUN)" || { echo "sweeps: name the run that made the fits, e.g. make sweeps RUN=S4"; exit 1; }
+	$(PYTHON) -m gruref.model_sweeps --run $(RUN)
 
 # typed-out core from the committed unit table
 core: deps

@@ -101,18 +101,21 @@ The sections b0 to b5 sit in series below the string and weigh 1/4, 1/2, 1, 2, 4
 
    * - Range
      - Units at code 32
-     - Code 0 to 63, against code 32
+     - Code 0 and 63, against code 32
      - Step
+     - Major carry (code 31 to 32)
    * - 0.50 V
-     - 60
-     - -13.3 % to +12.9 %
-     - 0.42 %
+     - 60.006
+     - -13.31 % and +12.88 %
+     - 0.412 to 0.424 %
+     - 0.996 steps
    * - 0.80 V
-     - 96
-     - -8.3 % to +8.1 %
-     - 0.26 %
+     - 96.005
+     - -8.31 % and +8.03 %
+     - 0.257 to 0.265 %
+     - 0.996 steps
 
-These are the ideal figures of the unit counts. The trim bench measures them on the transistors (table above, figure ``vref_trim.png``).
+These figures come from the trim bench at tt on the extracted core (run K2), which sets each of the 64 codes in turn and reads VREF after 40 us (figure ``vref_trim.png``). VREF rises over every code in both ranges. The units at code 32 are VREF at code 32 over the nominal unit current, against the 60 and 96 of the string. The closed switches add at most 0.02 unit at the worst crossing, and their leakage moves VREF by at most 0.052 mV (ff MOS with wcs passives at 85 C).
 
 Trim register
 ~~~~~~~~~~~~~
@@ -135,7 +138,9 @@ TRIM_DATA is sampled on each rising edge of TRIM_CLK while TRIM_LOAD is low. Wit
 Production test
 ~~~~~~~~~~~~~~~
 
-The register is volatile, and the kit has no fuse or one-time-programmable cell, so the codes live in the host's non-volatile store. At 27 C and 1.2 V the tester holds RANGE low, searches code050 for the VREF nearest 0.500 V, then holds RANGE high and searches code080 for the VREF nearest 0.800 V, and writes both codes to the host's store. VREF rises with the code, so a binary search from code 32 converges. The trim-search bench runs this search on the transistors of each mismatch sample (table above).
+The register is volatile, and the kit has no fuse or one-time-programmable cell, so the codes live in the host's non-volatile store. At 27 C and 1.2 V the tester holds RANGE low, searches code050 for the VREF nearest 0.500 V, then holds RANGE high and searches code080 for the VREF nearest 0.800 V, and writes both codes to the host's store. VREF rises with the code, so a binary search from code 32 converges in five trials, after which the tester keeps the nearer of the found code and the next one up.
+
+The trim-search bench runs this search on the transistors of fixed-seed mismatch samples at tt, each range in its own power-up with RANGE held. Over 30 samples (run P5, doc/trim_search.csv) the untrimmed error spread from -2.99 to +1.59 % (0.50 V) and -3.23 to +1.48 % (0.80 V), the codes found were 28 to 39 and 26 to 44, and the trimmed error was at most 0.281 % and 0.168 %. The design target of half a step (0.21 % and 0.13 %) held for 29 of the 30 samples in each range. The two misses lie beside the major carry, where rhigh mismatch between b5 and b0 to b4 can make one step up to twice its size (see Known limits).
 
 Power-up and load sequence
 --------------------------
@@ -158,7 +163,58 @@ Integration notes
 - RANGE may change at any time. The start-up does not fire on a RANGE edge.
 - Every analog row was simulated with static trim inputs. Keep TRIM_CLK idle after the load.
 
+Typical curves
+--------------
+
+Each plot names its run. VREF against temperature shows the model's sweep at each corner with the transistor points of the tc bench on it.
+
+.. image:: vref_temperature.png
+
+.. image:: startup_range.png
+
+.. image:: loop_gain.png
+
+.. image:: vref_trim.png
+
+The drawn core (151 by 158 um):
+
+.. image:: gruref_core.png
+
 Known limits
 ------------
 
-LIMITS
+The figures in this section name their run. S4 is the ``.ci/run`` of the README, P5 the 30-sample trim search, and A2 the amplifier bench of the design review.
+
+npn13G2 below its fitted range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's npn13G2 model is fitted for VBE from 0.65 to 0.96 V. At its working current Q1 runs below that range over most of the temperature range, so the curvature of VBE1, and with it the shape of VREF against temperature, rests on the model's extrapolation:
+
+VBETABLE
+
+The trim removes an error of the absolute value at 27 C but not one of the slope. The temperature coefficients in the table above hold as far as that extrapolation does.
+
+DC loop gain
+~~~~~~~~~~~~
+
+The loop bench reads a DC loop gain of LOOPGAIN. Its probe breaks the loop at G only, and a second loop through the cascode bias vcas stays closed and sets that figure. The amplifier alone has 74.5 dB at tt (A2). The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
+
+Output noise
+~~~~~~~~~~~~
+
+The output noise from 10 Hz to 100 kHz in the 0.80 V range is NOISE at tt, from .noise, against a goal of 300 uVrms. Flicker noise of M2, M3 and the amplifier load dominates. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
+
+Trim residual
+~~~~~~~~~~~~~
+
+The production search trims to within half a step (0.21 % and 0.13 %) for 29 of 30 mismatch samples in each range (P5). The worst samples ended at 0.281 % and 0.168 %, beside the major carry (code 31 to 32), where the mismatch of the b5 section against b0 to b4 made that one step up to twice its size. A system that needs the half step on every part must allow for this.
+
+RANGE change on a trimmed part
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The toggle bench changes RANGE with both codes at 32. A RANGE change between unequal codes, which also switches the trim sections, ran at tt with codes 0 and 63 but stalled the simulator in some mismatch samples, so its settling on a trimmed part has not been shown. The trim search sets RANGE before power-up in each range.
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+The Verilog-A model (doc/model.rst) is continuous-time and gives VREF and the supply current only. It agrees with the transistors on VREF over -20 to 85 C within MODELERR. After a supply ramp it settles 1.2 to 2.7 us earlier than the transistors and ends within 0.16 mV of them. It has no noise, mismatch or loop dynamics.

@@ -81,7 +81,7 @@ The supply crossings were run as X1 for dc, startup, loop, toggle and release on
 Second review: the first cut, the trim sections and the drawn core
 -----------------------------------------------------------------
 
-The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core. The runs named here are:
+The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core, and T6 and T7 in the runs of the trim search. The runs named here are:
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,21 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - S2
      - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
      - commit 736719a, extracted core
+   * - V1
+     - ``signoff sim signoff/gruref.toml model --corner C`` at the four corners, and the planted fault startup_leak at fast_hot
+     - commit fcca3ef, extracted core
+   * - G1
+     - ``signoff sim signoff/gruref.toml logic flow``
+     - register, logic bench and flow of commit fcca3ef
+   * - K2
+     - ``signoff sim signoff/gruref.toml trim --corner tt --at range=0,1``
+     - commit 3cfceff, extracted core
+   * - P1 to P5
+     - ``make trim-search RUN=Pn`` (30 mismatch samples at tt), one run for each state of the search deck in doc/failures.rst
+     - P1 commit 5ba9725, P5 commit 3cfceff, extracted core
+   * - S3
+     - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
+     - commit 3cfceff, extracted core
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +137,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - The loop bench reads a DC loop gain of only 34 to 39 dB, which was taken for a low amplifier gain.
      - minor
      - None needed for the rows. The amplifier alone gives 74.5 dB at tt (A2, amp_gain bench). The bench breaks the loop at g only, while vcas follows the amplifier output (about 2.9 V/V) through the amplifier's bias branch and moves the VSD of M1 to M3. That second loop stays closed and sets the reading. With vcas held quiet for AC in a scratch copy the bench read 82.3 dB at tt. The loop bench is unchanged, and its figure is stated as what it is.
-     - loop prints dc_gain_db at every corner (S2), ``make review`` prints amp_dc_gain_db at tt.
+     - loop prints dc_gain_db at every corner (LOOPGAIN in S4), ``make review`` prints amp_dc_gain_db at tt. The datasheet states both under its known limits.
    * - F2
      - The phase margin was thin (53.2 deg at slow_cold and 1.32 V) with only estimated wire loads on na and nb.
      - minor
@@ -131,13 +146,13 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - F3
      - An untrimmed part can be 4 % off.
      - minor
-     - The trim sections cover -13 to +13 % (0.50 V) and -8 to +8 % (0.80 V) in the plan. The sections and switches are built, the trim cells, register and search are not.
-     - mismatch row (S2). The trim bench and search are not built yet (signoff/pending).
+     - The trim sections cover -13.3 to +12.9 % (0.50 V) and -8.3 to +8.0 % (0.80 V), with the trim cell, the register and a production search.
+     - mismatch row (S4). The trim search over 30 samples (P5) found untrimmed errors of -2.99 to +1.59 % and -3.23 to +1.48 %, all inside the range, and trimmed 29 of 30 samples in each range to within half a step (T6 for the rest).
    * - F4
      - The npn13G2 runs below its fitted VBE range.
      - minor
-     - The README states it. VBE1 at the working point is 0.599 V at tt, 0.670 V at slow_cold and 0.513 V at fast_hot (dc bench, na_v, S2).
-     - the datasheet is not written yet (signoff/pending).
+     - The README and the datasheet's known limits state it, with VBE1 against temperature at the working current at each corner (tc bench, S4). VBE1 at the working point is 0.599 V at tt, 0.670 V at slow_cold and 0.513 V at fast_hot (dc bench, na_v, S4).
+     - tc prints VBE1 beside VREF at every temperature (S4).
    * - F5
      - The supply current is above its plan.
      - minor
@@ -156,8 +171,8 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - T2
      - The register is volatile, and the codes are lost at every power-up.
      - serious
-     - The host holds RESET_N low until VDD is valid and reloads both codes, in the plan.
-     - not built yet: the register, its bench and the datasheet are in signoff/pending.
+     - RESET_N sets both registers to code 32. The host holds it low until VDD is valid and then loads both codes, and the datasheet gives this power-up and load sequence.
+     - the logic bench around the model (supply ramp with RESET_N low, release, middle code, loads in both ranges, power cycle and reload) and the reset test in Icarus report no failure (G1, S4). The planted fault in the register fails the logic bench (S4).
    * - T3
      - Five closed switches in series add resistance that does not track rhigh, and open switches leak.
      - serious
@@ -166,8 +181,8 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - T4
      - The model as first planned could not carry supply ramps.
      - serious
-     - Fitted against VDD from a slow ramp, with the release supply and delay, in the plan.
-     - not built yet: the model is in signoff/pending.
+     - VREF and the supply current are fitted against VDD from a slow supply ramp of the whole circuit, with the release supply and delay from a start-up run and the output pole into 5 pF (doc/model.rst).
+     - the model bench at every corner: err_mv 0.106 (tt), 0.125 (slow_cold), 0.385 (fast_hot) and 0.622 mV (ff_wcs_cold), and its supply ramp settles 1.2 to 2.7 us before the transistors' startup run and ends within 0.16 mV of it (S4). The planted fault startup_leak moves err_mv to 5.04 mV at fast_hot and fails model_agreement (V1, S4).
    * - T5
      - Our own LU.b check had nothing to measure, because the npn13G2 cell and rhigh have no N+ area.
      - minor

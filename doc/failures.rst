@@ -155,6 +155,11 @@ The first full trim search (run P1, 30 samples at tt) lost 5 samples to "timeste
 
 The search then still stalled where RANGE rose between the two searches, in a Q2 device (x805), as the harness inverter flipped: 6 of 30 samples with RANGE through the same RC (run P2), 6 of 30 with a 1 us PWL edge (P3) and 11 of 30 with a 10 us PWL edge (P4). On sample 5, a 0.1 us tmax, the trapezoidal method and a gmin of 1e-10 failed in the same place, and the 1 us edge ran through when code080 had been set equal to code050 beforehand. So the stall comes with a RANGE edge that also changes the trim code. Each range is now searched in its own transient with RANGE held from power-up, as a tester may do. Whether a RANGE edge between unequal codes upsets the circuit or only the solver is open (design review T7).
 
+Power-up transients that stalled once the trim cell was in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole run with the trim cell's muxes in the top level (S3) lost operating points: every tc run missed 3 to 9 of its 22 temperatures, and psrr and loop failed at fast_hot, each with "Transient op failed, timestep too small" in the power-up transient that stands in for the operating point. The same deck at tt failed at -15 C and not at -20 C. With the six switch gates tied straight to the rails, or with the muxes taken out and the inverters fed from the codes, it ran, and with the muxes in it ran at a 0.05 us transient step where it had stalled at 0.1 us (tc at tt from -15 C, psrr and loop at fast_hot). Every power-up transient now takes 0.05 us. A retry with a finer step at the failed temperature would have been cheaper, but ngspice prints the failed attempt as an error, which voids the run under signoff. A DC sweep of temperature, which would need only one power-up, stalled in its first point on a singular matrix at a dummy npn13G2.
+
 Major-carry step under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

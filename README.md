@@ -78,7 +78,7 @@ The noise stretch row, model_agreement, the logic and flow rows and the parts no
 | `make crossings` | every bench once at the crossings of process, passives, supply and temperature in review/crossings.toml, outside CI (`make -j7 -k crossings` takes about 20 minutes on 8 cores) |
 | `make units` | picks the core's unit counts again from the typical VBE(T) sweep, about a minute |
 | `make model` | compiles model/gruref.va with OpenVAF into build/model/gruref.osdi |
-| `make sweeps` | runs the fitted model's dense temperature sweeps and supply ramps at every corner into doc/sweeps.rst and doc/sweeps/, from the fits that the model bench left in build/ |
+| `make sweeps RUN=NAME` | runs the fitted model's dense temperature sweeps (1 C steps, five codes) and supply ramps (1 us to 1 ms) at every corner from the fits that the model bench of run NAME left in build/, into doc/sweeps.rst and doc/sweeps/model_tc.csv, with the ramp waveforms in build/sweeps/ |
 | `make logic` | the trim register's reset test in Icarus and its d_cosim bench around the compiled model |
 | `make flow` | the kit's stock OpenROAD flow on the trim register, into build/flow |
 | `make trim-search RUN=NAME` | the production trim search on all 30 mismatch samples at tt, recorded in doc/trim_search.csv |
@@ -110,4 +110,4 @@ The noise stretch row, model_agreement, the logic and flow rows and the parts no
 | signoff/ | the locked limits, the configurations of the whole reference and of the drawn core, and the pending list |
 | review/ | the crossings configuration, which CI does not run |
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design failure notes and the picture of the drawn core |
+| doc/ | the datasheet with its table and plots, the model description and its sweeps, the trim search record, the design review table, the design failure notes and the picture of the drawn core |
