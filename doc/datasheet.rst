@@ -91,6 +91,8 @@ Every analog row is judged untrimmed, at code 32, in both ranges unless its text
 
 .. include:: characteristics.rst
 
+The tc rows read "not measured" because 5 of the 8 tc runs of S5 lost the operating point at one or more temperatures (the power-up transient stalled, see Known limits). The three complete runs gave 4.71 and 3.85 ppm/C at slow_cold and 4.52 ppm/C at fast_hot in the 0.50 V range. Run S2, before the trim cell was in the top level, met the row at every corner with at most 10.15 ppm/C, and 4.11 ppm/C at tt in the 0.80 V range for the stretch row.
+
 Trim
 ----
 
@@ -115,7 +117,7 @@ The sections b0 to b5 sit in series below the string and weigh 1/4, 1/2, 1, 2, 4
      - 0.257 to 0.265 %
      - 0.996 steps
 
-These figures come from the trim bench at tt on the extracted core (run K2), which sets each of the 64 codes in turn and reads VREF after 40 us (figure ``vref_trim.png``). VREF rises over every code in both ranges. The units at code 32 are VREF at code 32 over the nominal unit current, against the 60 and 96 of the string. The closed switches add at most 0.02 unit at the worst crossing, and their leakage moves VREF by at most 0.052 mV (ff MOS with wcs passives at 85 C).
+These figures come from the trim bench at tt on the extracted core (runs K2 and S5, which agree), which sets each of the 64 codes in turn and reads VREF after 40 us (figure ``vref_trim.png``). VREF rises over every code in both ranges. The units at code 32 are VREF at code 32 over the nominal unit current, against the 60 and 96 of the string. The closed switches add at most 0.02 unit at the worst crossing, and their leakage moves VREF by at most 0.052 mV (ff MOS with wcs passives at 85 C).
 
 Trim register
 ~~~~~~~~~~~~~
@@ -166,9 +168,7 @@ Integration notes
 Typical curves
 --------------
 
-Each plot names its run. VREF against temperature shows the model's sweep at each corner with the transistor points of the tc bench on it.
-
-.. image:: vref_temperature.png
+Each plot names its run. The plot of VREF against temperature, the model's sweep with the tc bench's transistor points on it, is not given, because the tc runs of S5 are incomplete. The model's sweeps are tabulated in doc/sweeps.rst.
 
 .. image:: startup_range.png
 
@@ -183,26 +183,55 @@ The drawn core (151 by 158 um):
 Known limits
 ------------
 
-The figures in this section name their run. S4 is the ``.ci/run`` of the README, P5 the 30-sample trim search, and A2 the amplifier bench of the design review.
+The figures in this section name their run. S5 is the ``.ci/run`` of the README, P5 the 30-sample trim search, and A2 the amplifier bench of the design review.
 
 npn13G2 below its fitted range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit's npn13G2 model is fitted for VBE from 0.65 to 0.96 V. At its working current Q1 runs below that range over most of the temperature range, so the curvature of VBE1, and with it the shape of VREF against temperature, rests on the model's extrapolation:
 
-VBETABLE
+.. list-table:: VBE1 at the working current (tc bench, both ranges, S5)
+   :header-rows: 1
+
+   * - Process corner of the run
+     - -20 C
+     - 25 C
+     - 85 C
+   * - tt
+     - 0.668 V
+     - 0.602 V
+     - 0.512 V
+   * - slow_cold (ss, wcs)
+     - 0.670 V
+     - 0.604 V
+     - 0.514 V
+   * - fast_hot (ff, bcs)
+     - 0.669 V
+     - 0.603 V
+     - 0.513 V
+   * - ff_wcs_cold (ff, wcs)
+     - 0.670 V
+     - 0.604 V
+     - 0.514 V
+
+VBE1 falls below 0.65 V between -10 and -5 C and stays below it up to 85 C.
 
 The trim removes an error of the absolute value at 27 C but not one of the slope. The temperature coefficients in the table above hold as far as that extrapolation does.
 
 DC loop gain
 ~~~~~~~~~~~~
 
-The loop bench reads a DC loop gain of LOOPGAIN. Its probe breaks the loop at G only, and a second loop through the cascode bias vcas stays closed and sets that figure. The amplifier alone has 74.5 dB at tt (A2). The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
+The loop bench reads a DC loop gain of 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (S5). Its probe breaks the loop at G only, and a second loop through the cascode bias vcas stays closed and sets that figure. The amplifier alone has 74.5 dB at tt (A2). The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
 
 Output noise
 ~~~~~~~~~~~~
 
-The output noise from 10 Hz to 100 kHz in the 0.80 V range is NOISE at tt, from .noise, against a goal of 300 uVrms. Flicker noise of M2, M3 and the amplifier load dominates. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
+The output noise from 10 Hz to 100 kHz in the 0.80 V range is 342.9 uVrms at tt, from .noise (S5), against a goal of 300 uVrms. The same bench gave 321.6 uVrms when its operating point came from a power-up transient at a coarser step (S3), which is not understood yet. Flicker noise of M2, M3 and the amplifier load dominates. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
+
+Simulated operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every operating point in the table comes from a power-up transient. Since the trim cell's muxes are in the top level, that transient stalls at some temperatures, which is why tc is incomplete, and the noise and phase margin at tt moved by 6 % and 5 deg when its step was made finer, while VREF and the supply rejection did not move. Until that is traced, take the noise and phase margin as known to about that much.
 
 Trim residual
 ~~~~~~~~~~~~~
@@ -217,4 +246,4 @@ The toggle bench changes RANGE with both codes at 32. A RANGE change between une
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
-The Verilog-A model (doc/model.rst) is continuous-time and gives VREF and the supply current only. It agrees with the transistors on VREF over -20 to 85 C within MODELERR. After a supply ramp it settles 1.2 to 2.7 us earlier than the transistors and ends within 0.16 mV of them. It has no noise, mismatch or loop dynamics.
+The Verilog-A model (doc/model.rst) is continuous-time and gives VREF and the supply current only. It agrees with the transistors on VREF over -20 to 85 C within 0.106 mV at tt, 0.125 mV at slow_cold, 0.385 mV at fast_hot and 0.622 mV at ff_wcs_cold (S5), against 2 mV allowed. After a supply ramp it settles 1.2 to 2.7 us earlier than the transistors and ends within 0.16 mV of them. It has no noise, mismatch or loop dynamics.

@@ -81,7 +81,7 @@ The supply crossings were run as X1 for dc, startup, loop, toggle and release on
 Second review: the first cut, the trim sections and the drawn core
 -----------------------------------------------------------------
 
-The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core, and T6 and T7 in the runs of the trim search. The runs named here are:
+The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core, T6 and T7 in the runs of the trim search, and L2 in run S3. The runs named here are:
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +121,11 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - ``make trim-search RUN=Pn`` (30 mismatch samples at tt), one run for each state of the search deck in doc/failures.rst
      - P1 commit 5ba9725, P5 commit 3cfceff, extracted core
    * - S3
-     - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
+     - the ``signoff run signoff/gruref.toml`` that ``.ci/run`` made on a clean clone, stopped during its faults after the spec stage had failed on tc, psrr and loop (L2)
      - commit 3cfceff, extracted core
+   * - S5
+     - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
+     - commit 0011ff5, extracted core
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +140,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - The loop bench reads a DC loop gain of only 34 to 39 dB, which was taken for a low amplifier gain.
      - minor
      - None needed for the rows. The amplifier alone gives 74.5 dB at tt (A2, amp_gain bench). The bench breaks the loop at g only, while vcas follows the amplifier output (about 2.9 V/V) through the amplifier's bias branch and moves the VSD of M1 to M3. That second loop stays closed and sets the reading. With vcas held quiet for AC in a scratch copy the bench read 82.3 dB at tt. The loop bench is unchanged, and its figure is stated as what it is.
-     - loop prints dc_gain_db at every corner (LOOPGAIN in S4), ``make review`` prints amp_dc_gain_db at tt. The datasheet states both under its known limits.
+     - loop prints dc_gain_db at every corner (38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold in S5), ``make review`` prints amp_dc_gain_db at tt. The datasheet states both under its known limits.
    * - F2
      - The phase margin was thin (53.2 deg at slow_cold and 1.32 V) with only estimated wire loads on na and nb.
      - minor
@@ -147,12 +150,12 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - An untrimmed part can be 4 % off.
      - minor
      - The trim sections cover -13.3 to +12.9 % (0.50 V) and -8.3 to +8.0 % (0.80 V), with the trim cell, the register and a production search.
-     - mismatch row (S4). The trim search over 30 samples (P5) found untrimmed errors of -2.99 to +1.59 % and -3.23 to +1.48 %, all inside the range, and trimmed 29 of 30 samples in each range to within half a step (T6 for the rest).
+     - mismatch row (S5). The trim search over 30 samples (P5) found untrimmed errors of -2.99 to +1.59 % and -3.23 to +1.48 %, all inside the range, and trimmed 29 of 30 samples in each range to within half a step (T6 for the rest).
    * - F4
      - The npn13G2 runs below its fitted VBE range.
      - minor
-     - The README and the datasheet's known limits state it, with VBE1 against temperature at the working current at each corner (tc bench, S4). VBE1 at the working point is 0.599 V at tt, 0.670 V at slow_cold and 0.513 V at fast_hot (dc bench, na_v, S4).
-     - tc prints VBE1 beside VREF at every temperature (S4).
+     - The README and the datasheet's known limits state it, with VBE1 against temperature at the working current at each corner (tc bench, S5). VBE1 at the working point is 0.599 V at tt, 0.670 V at slow_cold and 0.513 V at fast_hot (dc bench, na_v, S5).
+     - tc prints VBE1 beside VREF at every temperature (S5).
    * - F5
      - The supply current is above its plan.
      - minor
@@ -172,7 +175,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - The register is volatile, and the codes are lost at every power-up.
      - serious
      - RESET_N sets both registers to code 32. The host holds it low until VDD is valid and then loads both codes, and the datasheet gives this power-up and load sequence.
-     - the logic bench around the model (supply ramp with RESET_N low, release, middle code, loads in both ranges, power cycle and reload) and the reset test in Icarus report no failure (G1, S4). The planted fault in the register fails the logic bench (S4).
+     - the logic bench around the model (supply ramp with RESET_N low, release, middle code, loads in both ranges, power cycle and reload) and the reset test in Icarus report no failure (G1, S5). The planted fault trim_reset_zero (reset to code 0) fails the logic bench with 22 failures (S5).
    * - T3
      - Five closed switches in series add resistance that does not track rhigh, and open switches leak.
      - serious
@@ -182,7 +185,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - The model as first planned could not carry supply ramps.
      - serious
      - VREF and the supply current are fitted against VDD from a slow supply ramp of the whole circuit, with the release supply and delay from a start-up run and the output pole into 5 pF (doc/model.rst).
-     - the model bench at every corner: err_mv 0.106 (tt), 0.125 (slow_cold), 0.385 (fast_hot) and 0.622 mV (ff_wcs_cold), and its supply ramp settles 1.2 to 2.7 us before the transistors' startup run and ends within 0.16 mV of it (S4). The planted fault startup_leak moves err_mv to 5.04 mV at fast_hot and fails model_agreement (V1, S4).
+     - the model bench at every corner: err_mv 0.106 (tt), 0.125 (slow_cold), 0.385 (fast_hot) and 0.622 mV (ff_wcs_cold), and its supply ramp settles 1.2 to 2.7 us before the transistors' startup run and ends within 0.16 mV of it (S5). The planted fault startup_leak moves err_mv to 5.04 mV at fast_hot (V1) and to 8.09 mV at ff_wcs_cold (S5) and fails model_agreement.
    * - T5
      - Our own LU.b check had nothing to measure, because the npn13G2 cell and rhigh have no N+ area.
      - minor
@@ -203,6 +206,11 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - serious
      - ``make extracted`` sets ``selft=0`` on every extracted npn13G2 (layout/no_self_heating.py, with its tests), and both configurations simulate that netlist through their ``extracted`` key, which signoff matches against the schematic.
      - loop at the nine crossings (X3) and at every corner (S2).
+   * - L2
+     - With the trim cell's muxes in the top level, the power-up transient that gives the operating points of tc, psrr, loop and noise stalled at random ("timestep too small", then NaN): S3 lost points in every tc run and psrr and loop at fast_hot.
+     - serious
+     - A 0.02 us transient step in the benches with one or two operating points, and 0.05 us in tc, whose 22 power-ups would not fit its time-out at 0.02 us (doc/failures.rst has the cases run). tc can still lose a point and is listed in signoff/pending.
+     - psrr, loop and noise at every corner (S5), tc at every corner (S5, pending).
 
 Crossings and mismatch at the corners
 -------------------------------------

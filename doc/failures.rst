@@ -158,7 +158,24 @@ The search then still stalled where RANGE rose between the two searches, in a Q2
 Power-up transients that stalled once the trim cell was in
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first whole run with the trim cell's muxes in the top level (S3) lost operating points: every tc run missed 3 to 9 of its 22 temperatures, and psrr and loop failed at fast_hot, each with "Transient op failed, timestep too small" in the power-up transient that stands in for the operating point. The same deck at tt failed at -15 C and not at -20 C. With the six switch gates tied straight to the rails, or with the muxes taken out and the inverters fed from the codes, it ran, and with the muxes in it ran at a 0.05 us transient step where it had stalled at 0.1 us (tc at tt from -15 C, psrr and loop at fast_hot). Every power-up transient now takes 0.05 us. A retry with a finer step at the failed temperature would have been cheaper, but ngspice prints the failed attempt as an error, which voids the run under signoff. A DC sweep of temperature, which would need only one power-up, stalled in its first point on a singular matrix at a dummy npn13G2.
+The first whole run with the trim cell's muxes in the top level (S3) lost operating points: every tc run missed 3 to 9 of its 22 temperatures, and psrr and loop failed at fast_hot, each with "Transient op failed, timestep too small" in the power-up transient (``optran``) that stands in for the operating point, after which every node read NaN. The tc deck at tt in the 0.80 V range fails at -20 C every time, which made it the test case. These were run on it, one at a time, in scratch copies:
+
+- the six switch gates tied straight to the rails, as before the trim cell: runs;
+- the muxes taken out and the inverters fed from the codes: runs;
+- the muxes' select tied to VDD instead of the RANGE net: runs;
+- the codes from the rails instead of the kit tie cells: fails;
+- a transient step of 0.02 us instead of 0.1 us: runs;
+- 0.05 us: runs there, but a tc run at tt in the 0.50 V range then failed at 0 C;
+- rshunt of 1e10, gmin of 1e-9, cshunt of 1e-18 to 1e-15, maxord=1, trtol=50 or the trapezoidal method: fails, or runs at one temperature and fails at another;
+- the 38 dummy npn13G2 of the extracted core left out: fails, now naming a Q2 device;
+- a supply ramp in the optran's source: the transient runs, but the operating point lands in the zero-current state.
+
+So the stall comes with the muxes switching during the power-up transient, which starts with every node at 0 V and the supply at its full value, and a fine enough step gets through it. The benches with one or two operating points (psrr, loop, noise and the offset review) now use 0.02 us. tc takes one power-up at each of 22 temperatures, and at 0.02 us it would pass its time-out, so it stays at 0.05 us and is listed in signoff/pending while a point can still be lost. A retry with a finer step at a failed temperature would be cheap, but ngspice prints the failed attempt as an error, which voids the run under signoff. A DC sweep of temperature, which needs one power-up only, stalled in its first point on a singular matrix at a dummy npn13G2. The way out is an operating point that does not start from an instant supply step, for example a ramped transient at each temperature read after it has settled.
+
+Operating point that depends on the power-up step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the finer power-up step, run S5 read 342.9 uVrms of noise at tt where S3 read 321.6 uVrms, and a phase margin of 80.3 and 77.4 deg where S3 read 75.2 and 72.7 deg, while VREF, the supply rejection and the DC loop gain agreed to four digits. The circuits were the same, so some node whose DC level hardly moves VREF settles differently after the two power-up transients, a high-impedance node of the start-up or a stack node of the muxes being the likely places. Not traced yet, and listed in signoff/pending.
 
 Major-carry step under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -39,30 +39,37 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
 
 ## Results
 
-The figures below come from run S2, the `.ci/run` on a clean clone of commit 736719a with an empty HOME on 2026-12-25. It took 31 min 26 s on 8 cores, above the 30-minute aim (tc is the long bench, about 15 minutes a run with the extracted core). `signoff run signoff/gruref.toml` ended SIGNOFF OPEN (every failed item is in signoff/pending, faults 2 of 2 caught) and `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). The pytest suite passed 150 tests.
+The figures below come from run S5, the `.ci/run` on a clean clone of commit 0011ff5 with an empty HOME on 2026-12-25. It took 64 min 22 s on 8 cores, above the 30-minute aim. The pytest suite passed 240 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF OPEN: the lock passed, the planted faults were caught 4 of 4, and 24 of 26 spec items passed, the two open ones being tc (5 of its 8 runs lost a temperature, L2 in doc/design_review.rst) and the own row trim_residual_050, both in signoff/pending. `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). So the whole reference is not signed off.
 
-In every row of the whole reference the core is the extracted layout, and the amplifier, output and start-up cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
+In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
 | Row | tt | slow_cold | fast_hot | ff_wcs_cold | Limit |
 |---|---|---|---|---|---|
 | vref_typ, vref_corners (untrimmed error, %) | -0.233 / -0.274 | -0.038 / -0.049 | -0.041 / -0.211 | +0.015 / -0.151 | within 1 % at tt, 3 % elsewhere |
-| supply_current (uA) | 8.26 | | | | at most 13 |
-| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.35 % | | | | at most 2.0 % |
-| tc (box, -20 to 85 C, ppm/C) | 2.42 / 4.11 | 4.71 / 3.85 | 4.52 / 2.64 | 10.15 / 1.98 | at most 60 |
-| tc_typ (stretch, ppm/C) | 4.11 | | | | at most 30 |
+| supply_current (uA) | 8.27 | | | | at most 13 |
+| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.31 % | | | | at most 2.0 % |
+| tc (box, -20 to 85 C, ppm/C) | not measured | 4.71 / 3.85 | 4.52 / not measured | not measured | at most 60, open |
+| tc_typ (stretch, ppm/C) | not measured | | | | at most 30 |
 | psrr (1.14 to 1.32 V, dB) | 60.8 / 59.0 | 64.6 / 60.7 | 51.6 / 51.2 | 54.3 / 55.9 | at least 45 |
-| phase_margin (deg) | 75.2 / 72.6 | 83.8 / 78.7 | 66.6 / 66.2 | 75.4 / 65.6 | at least 50 |
-| startup (10 us ramp, us) | 22.1 / 26.7 | 27.0 / 34.0 | 17.7 / 20.5 | 22.2 / 29.2 | at most 100 |
+| phase_margin (deg) | 80.3 / 77.4 | 86.8 / 85.1 | 69.2 / 68.6 | 72.4 / 71.4 | at least 50 |
+| startup (10 us ramp, us) | 22.1 / 26.7 | 27.0 / 34.0 | 17.7 / 20.5 | 22.2 / 29.1 | at most 100 |
 | range_toggle (slower edge, us) | 10.2 | 15.4 | 6.2 | 15.3 | at most 50 |
-| noise (stretch, 10 Hz to 100 kHz, 0.80 V, from .noise) | 318.8 uVrms | | | | at most 300, missed |
+| noise (stretch, 10 Hz to 100 kHz, 0.80 V, from .noise) | 342.9 uVrms | | | | at most 300, missed |
 | core_tc (extracted core alone, ppm/C) | 4.93 / 5.21 | 2.61 / 2.32 | 1.24 / 1.42 | 2.02 / 1.94 | at most 60 |
-| model_agreement | not built | | | | at most 2 mV |
+| model_agreement (mV) | 0.106 | 0.125 | 0.385 | 0.622 | at most 2 |
+| logic_bench (failures) | 0 | | | | 0 |
+| flow_setup, flow_hold (worst slack, ns) | 43.50, 0.137 | | | | at least 0 |
+| flow_route (violations) | 0 | | | | 0 |
 
-The benches print more beside their rows in S2. The DC loop gain read by the loop bench is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge G moves by at most 4.0 mV and the start-up's injection switch sees at most 0.040 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot.
+The trim rows are our own and are judged at tt. In S5 the trim bench gave, in the 0.50 V and 0.80 V ranges, -13.31 / -8.31 % at code 0 and +12.88 / +8.03 % at code 63 against code 32, a largest step of 0.424 / 0.265 %, a major carry of 0.996 / 0.996 steps, VREF rising over all 64 codes, and 60.006 / 96.005 units at code 32. The trim search on CI's 4 mismatch samples trimmed to at most 0.281 % (sample 3, open) and 0.119 %, and settled within 0.0001 step. `make trim-search` on all 30 samples (run P5, doc/trim_search.csv) trimmed 29 of 30 in each range to within half a step, the worst being 0.281 % and 0.168 % (signoff/pending). The model also follows the transistors' startup run: its supply ramp settles 1.2 to 2.7 us earlier and ends within 0.16 mV.
 
-The drawn core is 151 x 158 um (24,000 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in S2) find a worst LU.b distance of 6.85 um against 20 um, over 116 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature and with 30 mismatch samples at slow_cold and fast_hot, are recorded in doc/design_review.rst. Every block worked there and no row was missed.
+The planted faults were caught in S5 as follows: trim_reset_zero (register reset to code 0) by logic_bench with 22 failures, range_swapped by vref_typ at +59.6 %, startup_open by startup at the whole 200 us run, startup_leak by model_agreement at 8.09 mV (ff_wcs_cold), and the moved core unit by LVS.
 
-The noise stretch row, model_agreement, the logic and flow rows and the parts not built yet stand in signoff/pending.
+The benches print more beside their rows in S5. The DC loop gain read by the loop bench is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge G moves by at most 4.0 mV and the start-up's injection switch sees at most 0.040 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot. The noise and the phase margin differ from run S3 (321.6 uVrms, 75.2 / 72.7 deg at tt), whose power-up transient took a coarser step, with the same circuits (signoff/pending).
+
+The drawn core is 151 x 158 um (24,000 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in S5) find a worst LU.b distance of 6.85 um against 20 um, over 116 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature and with 30 mismatch samples at slow_cold and fast_hot, are recorded in doc/design_review.rst.
+
+signoff/pending lists what is open: tc, which loses operating points since the trim cell went in, the noise stretch row, the trim residual beside the major carry, a RANGE change between unequal codes, the operating point's dependence on the power-up step, and the CI time.
 
 ## Use
 
@@ -85,11 +92,11 @@ The noise stretch row, model_agreement, the logic and flow rows and the parts no
 | `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
 | `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of a whole signoff run and the model's sweeps |
 
-`make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the whole reference ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are still open, and the drawn core's own configuration ends in SIGNOFF PASS.
+`make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the whole reference ends in SIGNOFF OPEN, because the rows in signoff/pending are still open, and the drawn core's own configuration ends in SIGNOFF PASS.
 
 ## Simulation notes
 
-- Every bench that needs an operating point (tc, psrr, loop, noise) takes it from a 100 us power-up transient (`optran`), because the loop also has a zero-current state and plain Newton, gmin and source stepping either fail at -20 C or land in a wrong state. signoff notes this for each such bench. The tc bench checks the supply current at every temperature, and the psrr result was checked against longer and finer transients (the same step to 10 nV).
+- Every bench that needs an operating point (tc, psrr, loop, noise) takes it from a power-up transient (`optran`, 100 us, or 60 us in tc), because the loop also has a zero-current state and plain Newton, gmin and source stepping either fail at -20 C or land in a wrong state. signoff notes this for each such bench. The tc bench checks the supply current at every temperature, and the psrr result was checked against longer and finer transients (the same step to 10 nV). Since the trim cell's muxes are in the top level, this transient can stall at a coarse step, so psrr, loop and noise use a 0.02 us step and tc 0.05 us, at which tc can still lose a temperature (signoff/pending, doc/failures.rst).
 - `rshunt=1e12` is set for all runs, which gives the cold operating points a pivot at 1 pA per volt.
 - npn13G2 runs with `selft=0`. At microamperes its self-heating is far below a millikelvin, and the thermal node stalls the solver at zero current. The extraction carries only nx, so `make extracted` puts `selft=0` back on every extracted instance (layout/no_self_heating.py), and the configurations simulate that netlist through their `extracted` key. Without it the dummy transistors at zero power gave NaN in the thermal limiting and the loop bench lost its operating point at the hot crossings.
 - The extraction leaves 407 floating metal pieces, so the core configuration sets `rshunt=1e12` as well. These shunts move the string by about 30 ppm and its box TC by 0.4 ppm/C.
