@@ -126,6 +126,9 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - S5
      - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
      - commit 0011ff5, extracted core
+   * - S6
+     - ``.ci/run`` on a clean clone with the shared folder beside it and CI=true, to compare the tc points lost with S5
+     - commit 4fb55d0, extracted core
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +210,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - ``make extracted`` sets ``selft=0`` on every extracted npn13G2 (layout/no_self_heating.py, with its tests), and both configurations simulate that netlist through their ``extracted`` key, which signoff matches against the schematic.
      - loop at the nine crossings (X3) and at every corner (S2).
    * - L2
-     - With the trim cell's muxes in the top level, the power-up transient that gives the operating points of tc, psrr, loop and noise stalled at random ("timestep too small", then NaN): S3 lost points in every tc run and psrr and loop at fast_hot.
+     - With the trim cell's muxes in the top level, the power-up transient that gives the operating points of tc, psrr, loop and noise stalled at some temperatures and corners, the same ones on every run of the same deck ("timestep too small", then NaN): S3 lost points in every tc run and psrr and loop at fast_hot.
      - serious
      - A 0.02 us transient step in the benches with one or two operating points, and 0.05 us in tc, whose 22 power-ups would not fit its time-out at 0.02 us (doc/failures.rst has the cases run). tc can still lose a point and is listed in signoff/pending.
      - psrr, loop and noise at every corner (S5), tc at every corner (S5, pending).

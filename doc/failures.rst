@@ -170,7 +170,7 @@ The first whole run with the trim cell's muxes in the top level (S3) lost operat
 - the 38 dummy npn13G2 of the extracted core left out: fails, now naming a Q2 device;
 - a supply ramp in the optran's source: the transient runs, but the operating point lands in the zero-current state.
 
-So the stall comes with the muxes switching during the power-up transient, which starts with every node at 0 V and the supply at its full value, and a fine enough step gets through it. The benches with one or two operating points (psrr, loop, noise and the offset review) now use 0.02 us. tc takes one power-up at each of 22 temperatures, and at 0.02 us it would pass its time-out, so it stays at 0.05 us and is listed in signoff/pending while a point can still be lost. A retry with a finer step at a failed temperature would be cheap, but ngspice prints the failed attempt as an error, which voids the run under signoff. A DC sweep of temperature, which needs one power-up only, stalled in its first point on a singular matrix at a dummy npn13G2. The way out is an operating point that does not start from an instant supply step, for example a ramped transient at each temperature read after it has settled.
+So the stall comes with the muxes switching during the power-up transient, which starts with every node at 0 V and the supply at its full value, and a fine enough step gets through it. The benches with one or two operating points (psrr, loop, noise and the offset review) now use 0.02 us. tc takes one power-up at each of 22 temperatures, and at 0.02 us it would pass its time-out, so it stays at 0.05 us and is listed in signoff/pending while a point can still be lost. The stalls are not random: run S6 (commit 4fb55d0, whose benches equal those of S5) lost exactly the same temperatures (for example 0 and 5 C at tt in the 0.50 V range, and -5, 0, 35, 40 and 45 C at fast_hot in the 0.80 V range). A retry with a finer step at a failed temperature would be cheap, but ngspice prints the failed attempt as an error, which voids the run under signoff. A DC sweep of temperature, which needs one power-up only, stalled in its first point on a singular matrix at a dummy npn13G2. The way out is an operating point that does not start from an instant supply step, for example a ramped transient at each temperature read after it has settled.
 
 Operating point that depends on the power-up step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
