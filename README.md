@@ -39,7 +39,7 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
 
 ## Results
 
-The figures below come from run S5, the `.ci/run` on a clean clone of commit 0011ff5 with an empty HOME on 2026-12-25. It took 64 min 22 s on 8 cores, above the 30-minute aim. The pytest suite passed 240 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF OPEN: the lock passed, the planted faults were caught 4 of 4, and 24 of 26 spec items passed, the two open ones being tc (5 of its 8 runs lost a temperature, L2 in doc/design_review.rst) and the own row trim_residual_050, both in signoff/pending. `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). So the whole reference is not signed off.
+The figures below come from run S5, the `.ci/run` on a clean clone of commit 0011ff5 with an empty HOME on 2026-12-25. It took 64 min 22 s on 8 cores, above the 30-minute aim. The pytest suite passed 240 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF OPEN: the lock passed, the planted faults were caught 4 of 4, and 24 of 26 spec items passed, the two open ones being tc (5 of its 8 runs lost a temperature, L2 in doc/design_review.rst) and the own row trim_residual_050, both in signoff/pending. `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). So the whole reference is not signed off. Run S6, `.ci/run` on a clean clone of commit 4fb55d0 with the shared folder beside it and CI=true, gave every spec figure of the whole reference exactly as S5, with the same two open items (spec stage 2705 s); its faults and the core configuration had not finished when this was written.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
