@@ -1,36 +1,42 @@
-* gruref tc: VREF over -20 to 85 C from a checked operating point
+* gruref tc: VREF over -20 to 85 C, each point the settled end of a power-up transient
 .include ../ip/gruref.sp
 .include harness.sp
 
-Vsup vsrc 0 {vdd}
+* 10 us supply ramp from 0 V, as the startup bench, since the loop also has a zero-current state
+Vsup vsrc 0 PWL(0 0 10u {vdd})
 Erange rin 0 vsrc 0 {range}
 Xh vsrc rin vdd range vref hi lo harness
 Xdut vdd 0 range vref hi lo lo lo lo lo hi lo lo lo lo lo gruref
 
 .control
 set num_threads=1
+save v(vref) v(xdut.na) i(vsup)
 
-* power-up transient as each operating point, since the loop also has a zero-current state
-* 60 us is past the slowest start-up (35 us at slow_cold), and a transient at each of the 22
-* temperatures is the slow part with the extracted core. Once the trim cell's muxes were in, the
-* transient stalled at some temperatures at a 0.1 us step and still does now and then at 0.05 us.
-* The 0.02 us of the other benches would take 22 points past the time-out.
-optran 0 0 0 0.05u 60u 0
-option reltol=1e-6
-
-* one operating point each 5 C, each checked by its supply current, with VBE1 beside VREF
+* One power-up transient at each temperature, read at its end. Since the trim cell's muxes went
+* in, the held-supply power-up behind each operating point (optran) stalled with "timestep too
+* small" at some temperatures; the ramped supply of the startup bench does not. The 0.80 V
+* range in the cold still moves 17 uV between 60 and 70 us, and about 0.2 uV after 100 us, so
+* each run lasts 120 us and VREF must move under 5 uV over the last 20 us (0.1 ppm/C of the box).
 shell rm -f tc.dat
 foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
   option temp=$celsius
-  op
-  let supply_ua = -i(vsup) * 1e6
+  tran 0.1u 120u
+  meas tran vlate find v(vref) at=100u
+  meas tran vout find v(vref) at=120u
+  meas tran vbe1 find v(xdut.na) at=120u
+  meas tran isup find i(vsup) at=120u
+  let supply_ua = -isup * 1e6
+  let settle_uv = abs(vout - vlate) * 1e6
   if supply_ua < 3
     echo "tc: no working state at $celsius C"
     quit 1
   end
-  let vout = v(vref)
-  let vbe1 = v(xdut.na)
+  if settle_uv > 5
+    echo "tc: VREF moved $&settle_uv uV over the last 20 us at $celsius C"
+    quit 1
+  end
   echo "$celsius $&vout $&vbe1" >> tc.dat
+  destroy all
 end
 .endc
 .end

@@ -129,6 +129,9 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - S6
      - ``.ci/run`` on a clean clone with the shared folder beside it and CI=true, to compare the tc points lost with S5
      - commit 4fb55d0, extracted core
+   * - H1
+     - ``signoff sim signoff/gruref.toml tc --corner C --out build/signoff/tc.C`` at tt, slow_cold, fast_hot and ff_wcs_cold
+     - tc deck with a ramped power-up at each temperature, on commit c2a8b3c, extracted core
 
 .. list-table::
    :header-rows: 1
@@ -212,8 +215,8 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - L2
      - With the trim cell's muxes in the top level, the power-up transient that gives the operating points of tc, psrr, loop and noise stalled at some temperatures and corners, the same ones on every run of the same deck ("timestep too small", then NaN): S3 lost points in every tc run and psrr and loop at fast_hot.
      - serious
-     - A 0.02 us transient step in the benches with one or two operating points, and 0.05 us in tc, whose 22 power-ups would not fit its time-out at 0.02 us (doc/failures.rst has the cases run). tc can still lose a point and is listed in signoff/pending.
-     - psrr, loop and noise at every corner (S5), tc at every corner (S5, pending).
+     - A 0.02 us transient step in the benches with one or two operating points (doc/failures.rst has the cases run). tc takes no operating point now. Each of its 22 points is the settled end of a power-up transient with a 10 us supply ramp, as in the startup bench.
+     - psrr, loop and noise at every corner (S5), tc at every corner (H1).
 
 Crossings and mismatch at the corners
 -------------------------------------

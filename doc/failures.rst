@@ -172,6 +172,8 @@ The first whole run with the trim cell's muxes in the top level (S3) lost operat
 
 So the stall comes with the muxes switching during the power-up transient, which starts with every node at 0 V and the supply at its full value, and a fine enough step gets through it. The benches with one or two operating points (psrr, loop, noise and the offset review) now use 0.02 us. tc takes one power-up at each of 22 temperatures, and at 0.02 us it would pass its time-out, so it stays at 0.05 us and is listed in signoff/pending while a point can still be lost. The stalls are not random: run S6 (commit 4fb55d0, whose benches equal those of S5) lost exactly the same temperatures (for example 0 and 5 C at tt in the 0.50 V range, and -5, 0, 35, 40 and 45 C at fast_hot in the 0.80 V range). A retry with a finer step at a failed temperature would be cheap, but ngspice prints the failed attempt as an error, which voids the run under signoff. A DC sweep of temperature, which needs one power-up only, stalled in its first point on a singular matrix at a dummy npn13G2. The way out is an operating point that does not start from an instant supply step, for example a ramped transient at each temperature read after it has settled.
 
+tc now reads each point at the end of its own power-up transient with the startup bench's 10 us supply ramp, and no longer takes an operating point. In run H1 no point was lost at any corner, and the box TC was 2.42 / 4.11 ppm/C at tt, 4.71 / 3.82 at slow_cold, 4.52 / 2.64 at fast_hot and 10.15 / 1.98 at ff_wcs_cold (0.50 V range / 0.80 V range). A run of 70 us was still moving by 17 uV over its last 10 us in the 0.80 V range at slow_cold and -20 C, and about 0.2 uV after 100 us, so each transient lasts 120 us and the deck fails if VREF moves more than 5 uV over the last 20 us or the supply current is under 3 uA. The points agree with the optran ones that S5 kept (for example 0.498926 V at -20 C at tt in the 0.50 V range), and a corner's two ranges take about 11 minutes.
+
 Operating point that depends on the power-up step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
