@@ -131,7 +131,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - commit 4fb55d0, extracted core
    * - H1
      - ``signoff sim signoff/gruref.toml tc --corner C --out build/signoff/tc.C`` at tt, slow_cold, fast_hot and ff_wcs_cold
-     - tc deck with a ramped power-up at each temperature, on commit c2a8b3c, extracted core
+     - the tc deck of commit 011ca59 (a ramped power-up at each temperature), extracted core
 
 .. list-table::
    :header-rows: 1
