@@ -15,9 +15,17 @@ Iinj 0 gamp DC 0 AC {iac}
 
 .control
 set num_threads=1
-* power-up transient as the operating point, since the loop also has a zero-current state
+* power-up transient to the working state, since the loop also has a zero-current state
 * Coarser steps stalled at random once the trim cell's muxes were in (0.1 us often, 0.05 us now and then).
 optran 0 0 0 0.02u 100u 0
+op
+print all > solution.txt
+
+* AC from a DC solve started at that state. Straight after the transient, every npn13G2 still
+* carries its last step's capacitor conductances (gruref/nodeset.py), and the phase follows the step.
+shell rm -f dc.sp
+shell python3 $ROOT/gruref/nodeset.py run.sp solution.txt dc.sp
+source dc.sp
 ac dec 40 10 100meg
 let va = v(gamp)
 let vb = v(g)

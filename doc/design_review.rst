@@ -81,7 +81,7 @@ The supply crossings were run as X1 for dc, startup, loop, toggle and release on
 Second review: the first cut, the trim sections and the drawn core
 -----------------------------------------------------------------
 
-The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core, T6 and T7 in the runs of the trim search, and L2 in run S3. The runs named here are:
+The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core, T6 and T7 in the runs of the trim search, L2 in run S3, and L3 in comparing S3 with S5. The runs named here are:
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +129,12 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - S6
      - ``.ci/run`` on a clean clone with the shared folder beside it and CI=true, to compare the tc points lost with S5
      - commit 4fb55d0, extracted core
+   * - D1
+     - scratch copies of the noise deck at tt with power-up steps of 0.1, 0.05 and 0.02 us, printing every node and the npn13G2 small-signal parameters, without and with the nodeset copy
+     - commit beaabb8, extracted core
+   * - D2
+     - ``signoff sim signoff/gruref.toml loop --corner C`` at the four corners and ``noise --corner tt``, each with its own ``--out``
+     - the loop and noise decks with the nodeset copy, on commit beaabb8, extracted core
    * - H1
      - ``signoff sim signoff/gruref.toml tc --corner C --out build/signoff/tc.C`` at tt, slow_cold, fast_hot and ff_wcs_cold
      - the tc deck of commit 011ca59 (a ramped power-up at each temperature), extracted core
@@ -217,6 +223,11 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - serious
      - A 0.02 us transient step in the benches with one or two operating points (doc/failures.rst has the cases run). tc takes no operating point now. Each of its 22 points is the settled end of a power-up transient with a 10 us supply ramp, as in the startup bench.
      - psrr, loop and noise at every corner (S5), tc at every corner (H1).
+   * - L3
+     - The phase margin and the noise followed the step of the power-up transient (optran) with every node voltage the same: 321.6 and 342.9 uVrms at 0.1 and 0.02 us at tt. ngspice's VBIC leaves each npn13G2 with the capacitor conductances of the last transient step in its small-signal state.
+     - serious
+     - The loop and noise benches take a DC solve from a copy of the deck with the transient's solution as nodesets (gruref/nodeset.py), and a check fails the run if that solve falls back on a transient.
+     - noise at 307.8 uVrms for all three steps (D1), loop at every corner (D2), tests/test_dcsolve.py.
 
 Crossings and mismatch at the corners
 -------------------------------------

@@ -174,10 +174,12 @@ So the stall comes with the muxes switching during the power-up transient, which
 
 tc now reads each point at the end of its own power-up transient with the startup bench's 10 us supply ramp, and no longer takes an operating point. In run H1 no point was lost at any corner, and the box TC was 2.42 / 4.11 ppm/C at tt, 4.71 / 3.82 at slow_cold, 4.52 / 2.64 at fast_hot and 10.15 / 1.98 at ff_wcs_cold (0.50 V range / 0.80 V range). A run of 70 us was still moving by 17 uV over its last 10 us in the 0.80 V range at slow_cold and -20 C, and about 0.2 uV after 100 us, so each transient lasts 120 us and the deck fails if VREF moves more than 5 uV over the last 20 us or the supply current is under 3 uA. The points agree with the optran ones that S5 kept (for example 0.498926 V at -20 C at tt in the 0.50 V range), and a corner's two ranges take about 11 minutes.
 
-Operating point that depends on the power-up step
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Small-signal state that depends on the power-up step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the finer power-up step, run S5 read 342.9 uVrms of noise at tt where S3 read 321.6 uVrms, and a phase margin of 80.3 and 77.4 deg where S3 read 75.2 and 72.7 deg, while VREF, the supply rejection and the DC loop gain agreed to four digits. The circuits were the same, so some node whose DC level hardly moves VREF settles differently after the two power-up transients, a high-impedance node of the start-up or a stack node of the muxes being the likely places. Not traced yet, and listed in signoff/pending.
+With the finer power-up step, run S5 read 342.9 uVrms of noise at tt where S3 read 321.6 uVrms, and a phase margin of 80.3 and 77.4 deg where S3 read 75.2 and 72.7 deg, while VREF, the supply rejection and the DC loop gain agreed to four digits. The circuits were the same. In scratch copies of the noise deck at tt (run D1) the power-up step gave 321.6, 332.3 and 342.9 uVrms at 0.1, 0.05 and 0.02 us, and 342.9 uVrms again with a 300 us transient, while every node voltage agreed to 1e-8. So the operating point was the same, and the small-signal state was not. The PSP103 MOS parameters agreed to 1e-4, but every npn13G2 showed an extra gpi and a gmu equal to its junction capacitances times the integration coefficient of the last transient step (for example gmu of 1.03e-8 S at 0.1 us and 7.20e-8 S at 0.02 us). ngspice's VBIC adds the capacitor companion conductance to its junction conductances during a transient, and the small-signal load before ``ac`` or ``noise`` does not store them again, so they stay as left by the power-up transient.
+
+The loop and noise benches now write the transient's solution out, load a copy of the deck with a ``.nodeset`` at every node (gruref/nodeset.py), and run their small-signal analyses there, where ngspice reaches the same state by gmin stepping. A check after each run (``gruref.measure dcsolve``) fails it if that solve fell back on a power-up transient. The noise is then 307.8 uVrms at all three steps (D1), and ``signoff sim`` gave 307.8 uVrms and a phase margin of 72.4 / 71.7 deg at tt (run D2). The DC figures (VREF, psrr, tc) never saw this, because they read node voltages only. Each small-signal analysis costs about 80 s more for the gmin stepping.
 
 Major-carry step under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

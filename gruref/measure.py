@@ -68,6 +68,20 @@ def measure_startup(args):
     return "t_settle_us", max(times) * 1e6
 
 
+def measure_dcsolve(args):
+    """The DC solve after the power-up transient must converge without falling back on it."""
+    text = resolve(args.file).read_text()
+    start = text.rfind("nodeset: ")
+    if start < 0:
+        raise ValueError(f"{args.file}: no DC solve from the power-up state")
+    words = text[start:].split("\n", 1)[0].split()
+    if len(words) < 3 or words[2] != "nodes" or not words[1].isdigit():
+        raise ValueError(f"{args.file}: unreadable nodeset line")
+    if "Transient op started" in text[start:]:
+        raise ValueError(f"{args.file}: the DC solve fell back on a power-up transient")
+    return "dc_nodes", int(words[1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gruref.measure")
     kinds = parser.add_subparsers(dest="kind", required=True)
@@ -87,8 +101,11 @@ def main(argv=None):
                          help="pull value above which the start-up device counts as on")
     startup.set_defaults(measure=measure_startup)
 
-    for kind in (tc, toggle, startup):
-        kind.add_argument("file", help="wrdata file, relative to SIGNOFF_DIR when set")
+    dcsolve = kinds.add_parser("dcsolve", help="check of the DC solve in a run log after the power-up state")
+    dcsolve.set_defaults(measure=measure_dcsolve)
+
+    for kind in (tc, toggle, startup, dcsolve):
+        kind.add_argument("file", help="data file, relative to SIGNOFF_DIR when set")
 
     # several ramps of one bench, the slowest counts
     startup.add_argument("more", nargs="*", help="more wrdata files of the same bench")
@@ -96,7 +113,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         name, value = args.measure(args)
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         print(f"gruref.measure {args.kind}: {error}", file=sys.stderr)
         return 1
     print(f"{name} = {value:.6g}")
