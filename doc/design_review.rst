@@ -134,7 +134,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - commit beaabb8, extracted core
    * - D2
      - ``signoff sim signoff/gruref.toml loop --corner C`` at the four corners and ``noise --corner tt``, each with its own ``--out``
-     - the loop and noise decks with the nodeset copy, on commit beaabb8, extracted core
+     - the loop and noise decks of commit bad7d59 (the nodeset copy), extracted core
    * - H1
      - ``signoff sim signoff/gruref.toml tc --corner C --out build/signoff/tc.C`` at tt, slow_cold, fast_hot and ff_wcs_cold
      - the tc deck of commit 011ca59 (a ramped power-up at each temperature), extracted core
