@@ -135,6 +135,9 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - D2
      - ``signoff sim signoff/gruref.toml loop --corner C`` at the four corners and ``noise --corner tt``, each with its own ``--out``
      - the loop and noise decks of commit bad7d59 (the nodeset copy), extracted core
+   * - D3
+     - ``signoff sim review/crossings.toml loop --corner C --samples 0 --at range=0,1`` at the nine crossings, each with its own ``--out``
+     - the loop deck of commit bad7d59, extracted core
    * - H1
      - ``signoff sim signoff/gruref.toml tc --corner C --out build/signoff/tc.C`` at tt, slow_cold, fast_hot and ff_wcs_cold
      - the tc deck of commit 011ca59 (a ramped power-up at each temperature), extracted core
@@ -227,7 +230,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - The phase margin and the noise followed the step of the power-up transient (optran) with every node voltage the same: 321.6 and 342.9 uVrms at 0.1 and 0.02 us at tt. ngspice's VBIC leaves each npn13G2 with the capacitor conductances of the last transient step in its small-signal state.
      - serious
      - The loop and noise benches take a DC solve from a copy of the deck with the transient's solution as nodesets (gruref/nodeset.py), and a check fails the run if that solve falls back on a transient.
-     - noise at 307.8 uVrms for all three steps (D1), loop at every corner (D2), tests/test_dcsolve.py.
+     - noise at 307.8 uVrms for all three steps (D1), loop at every corner (D2) and at the nine crossings (D3), tests/test_dcsolve.py.
 
 Crossings and mismatch at the corners
 -------------------------------------
@@ -241,7 +244,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - VREF error, % (0.50 / 0.80 V, X2)
      - Supply current, uA (X2)
      - psrr, dB (X2)
-     - Phase margin, deg (X3)
+     - Phase margin, deg (D3)
      - Start-up, us (X3)
      - RANGE settling, us (X2)
      - core_tc, ppm/C (X2)
@@ -249,7 +252,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - -0.16 / -0.18
      - 11.12
      - 54.0 / 49.8
-     - 65.6 / 64.3
+     - 63.0 / 62.6
      - 25.6 / 28.5
      - 6.2
      - 0.92 / 1.18
@@ -257,7 +260,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - -0.13 / -0.14
      - 9.21
      - 64.9 / 60.2
-     - 68.4 / 68.5
+     - 67.6 / 66.8
      - 21.3 / 24.9
      - 7.9
      - 0.92 / 1.18
@@ -265,7 +268,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - -0.09 / -0.11
      - 11.61
      - 54.0 / 49.8
-     - 70.8 / 67.6
+     - 65.2 / 64.7
      - 20.9 / 23.7
      - 6.2
      - 1.07 / 1.30
@@ -273,7 +276,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - -0.11 / -0.12
      - 9.91
      - 64.9 / 60.2
-     - 73.1 / 72.3
+     - 71.4 / 70.5
      - 18.5 / 22.0
      - 7.8
      - 1.07 / 1.30
@@ -281,7 +284,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - +0.12 / -0.15
      - 8.21
      - 50.8 / 53.3
-     - 78.7 / 78.5
+     - 75.7 / 75.1
      - 22.3 / 27.6
      - 12.0
      - 1.96 / 1.92
@@ -289,7 +292,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - +0.02 / -0.20
      - 7.67
      - 50.8 / 53.3
-     - 74.4 / 72.8
+     - 71.3 / 70.8
      - 24.6 / 29.9
      - 12.0
      - 2.06 / 1.98
@@ -297,7 +300,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - -0.05 / -0.19
      - 6.73
      - 54.4 / 55.9
-     - 74.6 / 74.2
+     - 69.6 / 68.4
      - 23.8 / 30.6
      - 15.3
      - 2.06 / 1.98
@@ -305,7 +308,7 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - -0.02 / -0.03
      - 6.79
      - 64.6 / 60.7
-     - 83.8 / 87.2
+     - 74.1 / 72.8
      - 24.1 / 31.1
      - 15.4
      - 2.38 / 2.17
@@ -313,10 +316,12 @@ The nine crossings of review/crossings.toml are ss MOS with bcs passives and ff 
      - -0.14 / -0.27
      - 11.64
      - 51.6 / 51.2
-     - 64.0 / 63.3
+     - 62.2 / 61.8
      - 19.9 / 22.7
      - 6.2
      - 1.09 / 1.34
+
+The phase margins come from D3, with the small-signal state of a DC solve (L3). X3 had read 63.3 to 87.2 deg with the power-up transient's conductances still in every npn13G2, and the lowest margin is now 61.8 deg (fast_hot_low, 0.80 V range).
 
 The psrr bench steps the supply from 1.14 to 1.32 V itself, so the two supply ends of one crossing give the same figure. The lowest rejection, 49.8 dB in the 0.80 V range with ss MOS and bcs passives at 85 C, is set by the M3 to M1 ratio, which moves 0.059 % over the step. During every RANGE toggle the injection switch of the start-up saw at most 0.037 V of VSG (it conducts above about 0.2 V), so the start-up never fired. core_tc follows the switches' gate drive and not the MOS corner's temperature, because the core bench sweeps the temperature itself.
 
