@@ -129,6 +129,11 @@ datasheet:
 	$(PYTHON) -m gruref.datasheet_table --run $(RUN) \
 		--values build/signoff/gruref/spec/values.csv build/signoff/gruref_core/spec/values.csv
 
+# RANGE edges between unequal codes over 30 mismatch samples at tt, outside CI (design review T7)
+.PHONY: toggle-codes
+toggle-codes: core extracted
+	signoff sim signoff/gruref.toml toggle_codes --corner tt --samples 30
+
 # production trim search over all 30 mismatch samples, outside CI, recorded in doc/trim_search.csv
 .PHONY: trim-search
 trim-search: core extracted

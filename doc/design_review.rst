@@ -138,6 +138,9 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - D3
      - ``signoff sim review/crossings.toml loop --corner C --samples 0 --at range=0,1`` at the nine crossings, each with its own ``--out``
      - the loop deck of commit bad7d59, extracted core
+   * - E1
+     - ``signoff sim signoff/gruref.toml toggle_codes --corner tt --samples 30 --out build/signoff/t7c``
+     - the toggle_codes deck of commit b2039f0, extracted core
    * - H1
      - ``signoff sim signoff/gruref.toml tc --corner C --out build/signoff/tc.C`` at tt, slow_cold, fast_hot and ff_wcs_cold
      - the tc deck of commit 011ca59 (a ramped power-up at each temperature), extracted core
@@ -212,10 +215,10 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - Not mended. Larger trim units, or b5 and b4 split into equal segments, would narrow the carry. The searched residual stays in signoff/pending with its best figure.
      - trim_search in CI (4 samples) and ``make trim-search`` (30 samples, P5, doc/trim_search.csv).
    * - T7
-     - The toggle bench holds both codes at 32, so a RANGE change between unequal codes, the normal case in a trimmed part, was never simulated. When the trim search raised RANGE with the codes apart, ngspice stalled ("timestep too small" in a Q2 device) as the harness inverter flipped, in 6 to 11 of 30 mismatch samples whatever the edge (P2 to P4, doc/failures.rst). A scratch copy of the toggle bench with code050 at 0 and code080 at 63 ran both edges at tt with no mismatch (VREF 0.4324 and 0.8619 V, injection VSG at most 0.053 V), and with mismatch sample 5 it stalled on the falling edge. itl4 of 50 and 200 did not get past it.
+     - The toggle bench holds both codes at 32, so it never simulates a RANGE change between unequal codes, the normal case in a trimmed part. When the trim search raised RANGE with the codes apart, ngspice stalled ("timestep too small" in a Q2 device) as the harness inverter flipped, in 6 to 11 of 30 mismatch samples whatever the edge (P2 to P4, doc/failures.rst). The review bench toggle_codes (code050 at 0, code080 at 63, every section switching on both edges) stalled in 18 of 30 samples (E1), 14 of them within 50 ns of the falling RANGE edge, one at the rising edge and 3 during the supply ramp, always in the first Q2 device while every core node was still at rest.
      - serious
-     - The trim search holds RANGE from power-up in each range's own transient. Whether the stall is the circuit's or the solver's is not known, so the case stays in signoff/pending.
-     - none yet (signoff/pending).
+     - The trim search holds RANGE from power-up in each range's own transient. The 12 samples of E1 that ran through settled to 1 % in 12.55 to 12.64 us (the row is 50 us), with at most 0.041 V of VSG on the injection switch, so the circuit behaves wherever the solver gets through. A charge tolerance of 10 pC in the truncation-error control, which E1 used, let the nominal run through, and in a scratch copy of the equal-code toggle run at tt it moved the settling by 0.004 us (10.226 against 10.230 us). itl4 of 50 and 200 did not help, and the stall stays in signoff/pending.
+     - toggle_codes at tt with 30 samples (E1, ``make toggle-codes``), not in CI.
    * - L1
      - The extracted core ran with the kit's default npn13G2 self-heating, because the extraction carries only nx. The 38 dummy transistors at zero power gave NaN in the thermal limiting, and the loop bench lost its second operating point in 7 of its 18 runs, at the four hot crossings (X2).
      - serious

@@ -155,6 +155,8 @@ The first full trim search (run P1, 30 samples at tt) lost 5 samples to "timeste
 
 The search then still stalled where RANGE rose between the two searches, in a Q2 device (x805), as the harness inverter flipped: 6 of 30 samples with RANGE through the same RC (run P2), 6 of 30 with a 1 us PWL edge (P3) and 11 of 30 with a 10 us PWL edge (P4). On sample 5, a 0.1 us tmax, the trapezoidal method and a gmin of 1e-10 failed in the same place, and the 1 us edge ran through when code080 had been set equal to code050 beforehand. So the stall comes with a RANGE edge that also changes the trim code. Each range is now searched in its own transient with RANGE held from power-up, as a tester may do. Whether a RANGE edge between unequal codes upsets the circuit or only the solver is open (design review T7).
 
+The review bench toggle_codes (run E1) toggles RANGE with code050 at 0 and code080 at 63. With a charge tolerance of 10 pC it still stalled in 18 of 30 samples, always in the first Q2 device and with the core's nodes at rest, while the 12 samples that ran through settled in 12.55 to 12.64 us. So the stall looks like the solver's, though it is not shown, and it stays open.
+
 Power-up transients that stalled once the trim cell was in
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -89,6 +89,7 @@ signoff/pending lists what is open: tc, which loses operating points since the t
 | `make logic` | the trim register's reset test in Icarus and its d_cosim bench around the compiled model |
 | `make flow` | the kit's stock OpenROAD flow on the trim register, into build/flow |
 | `make trim-search RUN=NAME` | the production trim search on all 30 mismatch samples at tt, recorded in doc/trim_search.csv |
+| `make toggle-codes` | runs the review bench of RANGE edges between unequal trim codes over 30 mismatch samples at tt, outside CI (design review T7) |
 | `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
 | `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of a whole signoff run and the model's sweeps |
 
