@@ -88,14 +88,14 @@ def _style(axis, title):
     axis.tick_params(labelsize=8)
 
 
-def plot_temperature(plt, root, run, sweeps, out):
+def plot_temperature(plt, root, run, sweeps, out, sweeps_run=None):
     model = {}
     if sweeps is not None:
         for row in load_table(sweeps, {"corner": str, "range": int, "code": int, "temp_c": float, "vref_v": float}):
             if row["code"] == 32:
                 model.setdefault((row["corner"], row["range"]), []).append((row["temp_c"], row["vref_v"]))
 
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    figure, axes = plt.subplots(1, 2, figsize=(10, 3.4))
     for axis, (range_value, label) in zip(axes, RANGES.items()):
         for corner in CORNERS:
             temperature, vref, _ = load_tc(root, corner, range_value)
@@ -106,8 +106,9 @@ def plot_temperature(plt, root, run, sweeps, out):
         axis.set_xlabel("temperature (C)", fontsize=8)
         axis.set_ylabel("VREF (mV)", fontsize=8)
         _style(axis, f"{label} range, code 32")
-    axes[1].legend(fontsize=6, ncol=2)
-    figure.suptitle(f"VREF against temperature (run {run})", fontsize=10)
+    axes[1].legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1))
+    source = f"run {run}" if sweeps_run is None else f"transistors from run {run}, model fitted in run {sweeps_run}"
+    figure.suptitle(f"VREF against temperature ({source})", fontsize=10)
     figure.tight_layout()
     figure.savefig(out / "vref_temperature.png", dpi=110)
     plt.close(figure)
@@ -182,10 +183,12 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder holding BENCH/CORNER run folders of one signoff run")
     parser.add_argument("--run", required=True, help="name of that run, printed on every plot")
     parser.add_argument("--sweeps", help="the model's temperature sweeps (CSV)")
+    parser.add_argument("--sweeps-run", help="name of the run whose fits made the sweeps")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
-    if not re.fullmatch(r"[A-Za-z0-9]+", args.run):
-        parser.error("a run name is letters and digits")
+    for name in (args.run, args.sweeps_run):
+        if name is not None and not re.fullmatch(r"[A-Za-z0-9]+", name):
+            parser.error("a run name is letters and digits")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -194,7 +197,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_temperature(plt, args.runs, args.run, args.sweeps, out)
+        plot_temperature(plt, args.runs, args.run, args.sweeps, out, args.sweeps_run)
         plot_waveforms(plt, args.runs, args.run, out)
         plot_loop(plt, args.runs, args.run, out)
         plot_trim(plt, args.runs, args.run, out)
