@@ -91,7 +91,7 @@ Every analog row is judged untrimmed, at code 32, in both ranges unless its text
 
 .. include:: characteristics.rst
 
-The tc rows read "not measured" because 5 of the 8 tc runs of S5 lost the operating point at one or more temperatures (the power-up transient stalled, see Known limits). The three complete runs gave 4.71 and 3.85 ppm/C at slow_cold and 4.52 ppm/C at fast_hot in the 0.50 V range. Run S2, before the trim cell was in the top level, met the row at every corner with at most 10.15 ppm/C, and 4.11 ppm/C at tt in the 0.80 V range for the stretch row.
+Each tc point is the settled end of a power-up transient at its temperature, 22 points from -20 to 85 C, so the table needs no operating point from the simulator. The phase margin and the noise are taken from a DC solve seeded with the power-up state (see Simulated operating point below).
 
 Trim
 ----
@@ -168,7 +168,9 @@ Integration notes
 Typical curves
 --------------
 
-Each plot names its run. The plot of VREF against temperature, the model's sweep with the tc bench's transistor points on it, is not given, because the tc runs of S5 are incomplete. The model's sweeps are tabulated in doc/sweeps.rst.
+Each plot names its run. The plot of VREF against temperature has the tc bench's transistor points (S7) with the model's sweep (fits of run S3) beside them. The model follows the slope. Its level lies within 0.09 mV of the tc points at tt and slow_cold in the 0.50 V range, and up to 1.36 mV off them at ff_wcs_cold in the 0.80 V range, because the model bench fits and compares it against transistor runs of its own (model_agreement), not against the tc bench. The model's sweeps are tabulated in doc/sweeps.rst.
+
+.. image:: vref_temperature.png
 
 .. image:: startup_range.png
 
@@ -183,14 +185,14 @@ The drawn core (151 by 158 um):
 Known limits
 ------------
 
-The figures in this section name their run. S5 is the ``.ci/run`` of the README, P5 the 30-sample trim search, and A2 the amplifier bench of the design review.
+The figures in this section name their run. S7 is the ``.ci/run`` of the README, P5 the 30-sample trim search, and A2, D1 and E1 are runs of the design review.
 
 npn13G2 below its fitted range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit's npn13G2 model is fitted for VBE from 0.65 to 0.96 V. At its working current Q1 runs below that range over most of the temperature range, so the curvature of VBE1, and with it the shape of VREF against temperature, rests on the model's extrapolation:
 
-.. list-table:: VBE1 at the working current (tc bench, both ranges, S5)
+.. list-table:: VBE1 at the working current (tc bench, both ranges, S7)
    :header-rows: 1
 
    * - Process corner of the run
@@ -221,17 +223,17 @@ The trim removes an error of the absolute value at 27 C but not one of the slope
 DC loop gain
 ~~~~~~~~~~~~
 
-The loop bench reads a DC loop gain of 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (S5). Its probe breaks the loop at G only, and a second loop through the cascode bias vcas stays closed and sets that figure. The amplifier alone has 74.5 dB at tt (A2). The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
+The loop bench reads a DC loop gain of 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (S7). Its probe breaks the loop at G only, and a second loop through the cascode bias vcas stays closed and sets that figure. The amplifier alone has 74.5 dB at tt (A2). The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
 
 Output noise
 ~~~~~~~~~~~~
 
-The output noise from 10 Hz to 100 kHz in the 0.80 V range is 342.9 uVrms at tt, from .noise (S5), against a goal of 300 uVrms. The same bench gave 321.6 uVrms when its operating point came from a power-up transient at a coarser step (S3), which is not understood yet. Flicker noise of M2, M3 and the amplifier load dominates. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
+The output noise from 10 Hz to 100 kHz in the 0.80 V range is 307.8 uVrms at tt, from .noise (S7), against a goal of 300 uVrms. Flicker noise of M2, M3 and the amplifier load dominates. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
 
 Simulated operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every operating point in the table comes from a power-up transient. Since the trim cell's muxes are in the top level, that transient stalls at some temperatures, which is why tc is incomplete, and the noise and phase margin at tt moved by 6 % and 5 deg when its step was made finer, while VREF and the supply rejection did not move. Until that is traced, take the noise and phase margin as known to about that much.
+The loop has a zero-current state, so every operating point starts from a power-up transient. ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of that transient's last step in its small-signal state, which made the phase margins of S5 4 to 12 deg higher than those of S7, and the noise 4 to 11 % high depending on the step (D1). The loop and noise benches therefore take their small-signal state from a DC solve seeded with the transient's solution, and a run fails if that solve falls back on a transient. The DC rows (VREF, supply rejection, tc) read node voltages only and were never affected.
 
 Trim residual
 ~~~~~~~~~~~~~
@@ -241,9 +243,9 @@ The production search trims to within half a step (0.21 % and 0.13 %) for 29 of 
 RANGE change on a trimmed part
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The toggle bench changes RANGE with both codes at 32. A RANGE change between unequal codes, which also switches the trim sections, ran at tt with codes 0 and 63 but stalled the simulator in some mismatch samples, so its settling on a trimmed part has not been shown. The trim search sets RANGE before power-up in each range.
+The toggle bench changes RANGE with both codes at 32. A RANGE change between unequal codes also switches the trim sections. With codes 0 and 63 over 30 mismatch samples at tt (E1), 12 samples settled to 1 % in 12.55 to 12.64 us, and the simulator stalled in the other 18, so the settling on every trimmed part has not been shown. The trim search sets RANGE before power-up in each range.
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
-The Verilog-A model (doc/model.rst) is continuous-time and gives VREF and the supply current only. It agrees with the transistors on VREF over -20 to 85 C within 0.106 mV at tt, 0.125 mV at slow_cold, 0.385 mV at fast_hot and 0.622 mV at ff_wcs_cold (S5), against 2 mV allowed. After a supply ramp it settles 1.2 to 2.7 us earlier than the transistors and ends within 0.16 mV of them. It has no noise, mismatch or loop dynamics.
+The Verilog-A model (doc/model.rst) is continuous-time and gives VREF and the supply current only. It agrees with the transistors on VREF over -20 to 85 C within 0.106 mV at tt, 0.125 mV at slow_cold, 0.385 mV at fast_hot and 0.622 mV at ff_wcs_cold (S7), against 2 mV allowed. After a supply ramp it settles 1.2 to 2.7 us earlier than the transistors and ends within 0.16 mV of them. It has no noise, mismatch or loop dynamics.

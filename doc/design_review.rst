@@ -129,6 +129,9 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - S6
      - ``.ci/run`` on a clean clone with the shared folder beside it and CI=true, to compare the tc points lost with S5
      - commit 4fb55d0, extracted core
+   * - S7
+     - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
+     - commit c763fd9, extracted core
    * - D1
      - scratch copies of the noise deck at tt with power-up steps of 0.1, 0.05 and 0.02 us, printing every node and the npn13G2 small-signal parameters, without and with the nodeset copy
      - commit beaabb8, extracted core

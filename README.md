@@ -39,7 +39,7 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
 
 ## Results
 
-The figures below come from run S5, the `.ci/run` on a clean clone of commit 0011ff5 with an empty HOME on 2026-12-25. It took 64 min 22 s on 8 cores, above the 30-minute aim. The pytest suite passed 240 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF OPEN: the lock passed, the planted faults were caught 4 of 4, and 24 of 26 spec items passed, the two open ones being tc (5 of its 8 runs lost a temperature, L2 in doc/design_review.rst) and the own row trim_residual_050, both in signoff/pending. `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). So the whole reference is not signed off. Run S6, `.ci/run` on a clean clone of commit 4fb55d0 with the shared folder beside it and CI=true, gave every spec figure of the whole reference exactly as S5, with the same two open items (spec stage 2705 s); its faults and the core configuration had not finished when this was written.
+The figures below come from run S7, the `.ci/run` on a clean clone of commit c763fd9 with an empty HOME on 2026-12-25 (the shared folder lay beside the clone, and CI reads nothing from it). It took 41 min 59 s on 8 cores, above the 30-minute aim. The pytest suite passed 254 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF OPEN: the lock passed, the planted faults were caught 4 of 4, and 25 of 26 spec items passed (spec stage 1569 s). The open item is the own row trim_residual_050, which is in signoff/pending. `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). So the whole reference is not signed off.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
@@ -48,28 +48,28 @@ In every row of the whole reference the core is the extracted layout, and the am
 | vref_typ, vref_corners (untrimmed error, %) | -0.233 / -0.274 | -0.038 / -0.049 | -0.041 / -0.211 | +0.015 / -0.151 | within 1 % at tt, 3 % elsewhere |
 | supply_current (uA) | 8.27 | | | | at most 13 |
 | mismatch (sigma/mean, 30 samples, 0.50 V) | 1.31 % | | | | at most 2.0 % |
-| tc (box, -20 to 85 C, ppm/C) | not measured | 4.71 / 3.85 | 4.52 / not measured | not measured | at most 60, open |
-| tc_typ (stretch, ppm/C) | not measured | | | | at most 30 |
+| tc (box, -20 to 85 C, ppm/C) | 2.42 / 4.11 | 4.71 / 3.82 | 4.52 / 2.64 | 10.15 / 1.98 | at most 60 |
+| tc_typ (stretch, ppm/C) | 4.11 | | | | at most 30 |
 | psrr (1.14 to 1.32 V, dB) | 60.8 / 59.0 | 64.6 / 60.7 | 51.6 / 51.2 | 54.3 / 55.9 | at least 45 |
-| phase_margin (deg) | 80.3 / 77.4 | 86.8 / 85.1 | 69.2 / 68.6 | 72.4 / 71.4 | at least 50 |
+| phase_margin (deg) | 72.4 / 71.7 | 76.0 / 74.9 | 64.8 / 64.3 | 61.4 / 59.9 | at least 50 |
 | startup (10 us ramp, us) | 22.1 / 26.7 | 27.0 / 34.0 | 17.7 / 20.5 | 22.2 / 29.1 | at most 100 |
 | range_toggle (slower edge, us) | 10.2 | 15.4 | 6.2 | 15.3 | at most 50 |
-| noise (stretch, 10 Hz to 100 kHz, 0.80 V, from .noise) | 342.9 uVrms | | | | at most 300, missed |
+| noise (stretch, 10 Hz to 100 kHz, 0.80 V, from .noise) | 307.8 uVrms | | | | at most 300, missed |
 | core_tc (extracted core alone, ppm/C) | 4.93 / 5.21 | 2.61 / 2.32 | 1.24 / 1.42 | 2.02 / 1.94 | at most 60 |
 | model_agreement (mV) | 0.106 | 0.125 | 0.385 | 0.622 | at most 2 |
 | logic_bench (failures) | 0 | | | | 0 |
 | flow_setup, flow_hold (worst slack, ns) | 43.50, 0.137 | | | | at least 0 |
 | flow_route (violations) | 0 | | | | 0 |
 
-The trim rows are our own and are judged at tt. In S5 the trim bench gave, in the 0.50 V and 0.80 V ranges, -13.31 / -8.31 % at code 0 and +12.88 / +8.03 % at code 63 against code 32, a largest step of 0.424 / 0.265 %, a major carry of 0.996 / 0.996 steps, VREF rising over all 64 codes, and 60.006 / 96.005 units at code 32. The trim search on CI's 4 mismatch samples trimmed to at most 0.281 % (sample 3, open) and 0.119 %, and settled within 0.0001 step. `make trim-search` on all 30 samples (run P5, doc/trim_search.csv) trimmed 29 of 30 in each range to within half a step, the worst being 0.281 % and 0.168 % (signoff/pending). The model also follows the transistors' startup run: its supply ramp settles 1.2 to 2.7 us earlier and ends within 0.16 mV.
+The trim rows are our own and are judged at tt. In S7 the trim bench gave, in the 0.50 V and 0.80 V ranges, -13.31 / -8.31 % at code 0 and +12.88 / +8.03 % at code 63 against code 32, a largest step of 0.424 / 0.265 %, a major carry of 0.996 / 0.996 steps, VREF rising over all 64 codes, and 60.006 / 96.005 units at code 32. The trim search on CI's 4 mismatch samples trimmed to at most 0.281 % (sample 3, open) and 0.119 %, and settled within 0.0001 step. `make trim-search` on all 30 samples (run P5, doc/trim_search.csv) trimmed 29 of 30 in each range to within half a step, the worst being 0.281 % and 0.168 % (signoff/pending). The model also follows the transistors' startup run: its supply ramp settles 1.2 to 2.7 us earlier and ends within 0.16 mV.
 
-The planted faults were caught in S5 as follows: trim_reset_zero (register reset to code 0) by logic_bench with 22 failures, range_swapped by vref_typ at +59.6 %, startup_open by startup at the whole 200 us run, startup_leak by model_agreement at 8.09 mV (ff_wcs_cold), and the moved core unit by LVS.
+The planted faults were caught in S7 as follows: trim_reset_zero (register reset to code 0) by logic_bench with 22 failures, range_swapped by vref_typ at +59.6 %, startup_open by startup at the whole 200 us run, startup_leak by model_agreement at 8.09 mV (ff_wcs_cold), and the moved core unit by LVS.
 
-The benches print more beside their rows in S5. The DC loop gain read by the loop bench is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge G moves by at most 4.0 mV and the start-up's injection switch sees at most 0.040 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot. The noise and the phase margin differ from run S3 (321.6 uVrms, 75.2 / 72.7 deg at tt), whose power-up transient took a coarser step, with the same circuits (signoff/pending).
+The benches print more beside their rows in S7. The DC loop gain read by the loop bench is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge G moves by at most 4.0 mV and the start-up's injection switch sees at most 0.040 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot. Each tc point is the settled end of a power-up transient at its temperature. The phase margin and the noise come from a DC solve seeded with the power-up state, because ngspice's npn13G2 model keeps the last transient step's capacitor conductances in its small-signal state (L3 in doc/design_review.rst). Runs S3 and S5 read 4 to 12 deg more margin and 321.6 and 342.9 uVrms that way.
 
-The drawn core is 151 x 158 um (24,000 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in S5) find a worst LU.b distance of 6.85 um against 20 um, over 116 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature and with 30 mismatch samples at slow_cold and fast_hot, are recorded in doc/design_review.rst.
+The drawn core is 151 x 158 um (24,000 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in S7) find a worst LU.b distance of 6.85 um against 20 um, over 116 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature and with 30 mismatch samples at slow_cold and fast_hot, are recorded in doc/design_review.rst.
 
-signoff/pending lists what is open: tc, which loses operating points since the trim cell went in, the noise stretch row, the trim residual beside the major carry, a RANGE change between unequal codes, the operating point's dependence on the power-up step, and the CI time.
+signoff/pending lists what is open: the trim residual beside the major carry (in both ranges, the 0.50 V one failing on a CI sample), a RANGE change between unequal codes, which stalls ngspice in most mismatch samples, the noise stretch row, and the CI time.
 
 ## Use
 
@@ -97,7 +97,8 @@ signoff/pending lists what is open: tc, which loses operating points since the t
 
 ## Simulation notes
 
-- Every bench that needs an operating point (tc, psrr, loop, noise) takes it from a power-up transient (`optran`, 100 us, or 60 us in tc), because the loop also has a zero-current state and plain Newton, gmin and source stepping either fail at -20 C or land in a wrong state. signoff notes this for each such bench. The tc bench checks the supply current at every temperature, and the psrr result was checked against longer and finer transients (the same step to 10 nV). Since the trim cell's muxes are in the top level, this transient can stall at a coarse step, so psrr, loop and noise use a 0.02 us step and tc 0.05 us, at which tc can still lose a temperature (signoff/pending, doc/failures.rst).
+- The loop also has a zero-current state, and plain Newton, gmin and source stepping either fail at -20 C or land in a wrong state. So psrr, loop and noise reach the working state by a 100 us power-up transient (`optran`), which signoff notes, and tc reads each of its 22 points at the settled end of a 120 us power-up with a 10 us supply ramp. Since the trim cell's muxes went in, the held-supply transient stalls at some temperatures, which the ramped one does not.
+- ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of the last transient step in its small-signal state. The loop and noise benches therefore write the transient's solution out, load a copy of the deck with it as `.nodeset` (gruref/nodeset.py), and run `ac` and `noise` on that copy, whose operating point comes from a DC solve. A check after the run (`python3 -m gruref.measure dcsolve run.log`) fails it if that solve fell back on a transient.
 - `rshunt=1e12` is set for all runs, which gives the cold operating points a pivot at 1 pA per volt.
 - npn13G2 runs with `selft=0`. At microamperes its self-heating is far below a millikelvin, and the thermal node stalls the solver at zero current. The extraction carries only nx, so `make extracted` puts `selft=0` back on every extracted instance (layout/no_self_heating.py), and the configurations simulate that netlist through their `extracted` key. Without it the dummy transistors at zero power gave NaN in the thermal limiting and the loop bench lost its operating point at the hot crossings.
 - The extraction leaves 407 floating metal pieces, so the core configuration sets `rshunt=1e12` as well. These shunts move the string by about 30 ppm and its box TC by 0.4 ppm/C.
