@@ -215,7 +215,7 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - T6
      - The half-step residual after trim (0.21 % and 0.13 %) holds for ideal parts only. The search nearly always ends beside the major carry (code 31 to 32), because the untrimmed state is code 32, and there the kit's rhigh mismatch (about 2.7 % of one 1 by 3.5 um unit) sets b5 (8 units) against b0 to b4 (7.75 units) with a spread of about 0.1 unit, 0.4 of a step in the 0.50 V range.
      - serious
-     - Not mended, and no fix attempt recorded yet. The half step has no room even at typical, because the largest nominal step is 0.424 % (S7), so half of it is already 0.212 %. Trim sections of four units each (two in series, two in parallel) would halve the carry's spread, and b5 and b4 split into equal segments would narrow it further. The searched residual stays in signoff/pending with its best figure.
+     - Not mended, and no fix attempt recorded yet. The half step leaves almost no room even at typical. The steps at codes 26 to 44, where the search lands (P5), are 0.413 to 0.420 % in S7's trim bench, so their halves are 0.206 to 0.210 %. Trim sections of four units each (two in series, two in parallel) would halve the carry's spread, and b5 and b4 split into equal segments would narrow it further. The searched residual stays in signoff/pending with its best figure.
      - trim_search in CI (4 samples) and ``make trim-search`` (30 samples, P5, doc/trim_search.csv).
    * - T7
      - The toggle bench holds both codes at 32, so it never simulates a RANGE change between unequal codes, the normal case in a trimmed part. When the trim search raised RANGE with the codes apart, ngspice stalled ("timestep too small" in a Q2 device) as the harness inverter flipped, in 6 to 11 of 30 mismatch samples whatever the edge (P2 to P4, doc/failures.rst). The review bench toggle_codes (code050 at 0, code080 at 63, every section switching on both edges) stalled in 18 of 30 samples (E1), 14 of them within 50 ns of the falling RANGE edge, one at the rising edge and 3 during the supply ramp, always in the first Q2 device while every core node was still at rest.
