@@ -132,6 +132,9 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - S7
      - the ``signoff run`` of both configurations that ``.ci/run`` made on a clean clone (README)
      - commit c763fd9, extracted core
+   * - S8
+     - ``.ci/run`` on a clean clone with the shared folder beside it and CI=true, after the documentation of S7 (README)
+     - commit 9478677, extracted core
    * - D1
      - scratch copies of the noise deck at tt with power-up steps of 0.1, 0.05 and 0.02 us, printing every node and the npn13G2 small-signal parameters, without and with the nodeset copy
      - commit beaabb8, extracted core

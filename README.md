@@ -39,7 +39,7 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
 
 ## Results
 
-The figures below come from run S7, the `.ci/run` on a clean clone of commit c763fd9 with an empty HOME on 2026-12-25 (the shared folder lay beside the clone, and CI reads nothing from it). It took 41 min 59 s on 8 cores, above the 30-minute aim. The pytest suite passed 254 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF OPEN: the lock passed, the planted faults were caught 4 of 4, and 25 of 26 spec items passed (spec stage 1569 s). The open item is the own row trim_residual_050, which is in signoff/pending. `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). So the whole reference is not signed off.
+The figures below come from run S7, the `.ci/run` on a clean clone of commit c763fd9 with an empty HOME on 2026-12-25 (the shared folder lay beside the clone, and CI reads nothing from it). It took 41 min 59 s on 8 cores, above the 30-minute aim. The pytest suite passed 254 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF OPEN: the lock passed, the planted faults were caught 4 of 4, and 25 of 26 spec items passed (spec stage 1569 s). The open item is the own row trim_residual_050, which is in signoff/pending. `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). So the whole reference is not signed off. Run S8, the same `.ci/run` on a clean clone of commit 9478677 (S7's circuits and benches, with documentation and plot changes after it), gave every spec and core figure exactly as S7, the same verdicts and the same fault catches, in 36 min 51 s (spec stage 1552 s).
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
