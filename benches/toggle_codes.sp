@@ -6,8 +6,8 @@ Vsup vsrc 0 PWL(0 0 1u {vdd})
 Vrange rin 0 PWL(0 0 150u 0 150.1u {vdd} 300u {vdd} 300.1u 0)
 Xh vsrc rin vdd range vref hi lo harness
 
-* code050 = 0 and code080 = 63, so every section switches on both edges
-Xdut vdd 0 range vref lo lo lo lo lo lo hi hi hi hi hi hi gruref
+* code050 = 0 and code080 = 127, so every section switches on both edges
+Xdut vdd 0 range vref lo lo lo lo lo lo lo hi hi hi hi hi hi hi gruref
 
 * With the codes apart the step collapses ("timestep too small" in the first Q2 device) as the
 * harness inverter begins to switch, with every core node still at rest. A charge tolerance of

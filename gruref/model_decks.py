@@ -7,7 +7,7 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TIE_CELLS = ("sg13g2_tiehi", "sg13g2_tielo")
 
 # order of the model's and the top level's ports after vdd vss range vref
-MIDDLE_CODE = "hi lo lo lo lo lo hi lo lo lo lo lo"
+MIDDLE_CODE = "hi lo lo lo lo lo lo hi lo lo lo lo lo lo"
 
 
 def kit_subckts(kit_file, names):

@@ -1,6 +1,6 @@
 """Production trim search on the transistors of one mismatch sample.
 
-Each range has its own transient: we power up at code 32 with RANGE held, find the code by
+Each range has its own transient: we power up at code 64 with RANGE held, find the code by
 successive approximation on VREF, and settle the code nearest 0.500 V (RANGE low) or
 0.800 V (RANGE high). Every trial is one hold of that transient, applied by alter at a stop,
 so the sample keeps its mismatch and the loop never leaves its working state.
@@ -24,7 +24,10 @@ HOLD = 40e-6
 FINAL_HOLD = 40e-6
 WINDOW = 2e-6
 TARGETS = {"050": 0.5, "080": 0.8}
-STEPS_PCT = {"050": 0.42, "080": 0.26}
+STEPS_PCT = {"050": 0.21, "080": 0.13}
+BITS = 7
+MIDDLE = 2 ** (BITS - 1)
+TOP = 2 ** BITS - 1
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -35,8 +38,8 @@ class SearchError(Exception):
 def code_sources():
     lines = []
     for label in TARGETS:
-        for bit in range(5, -1, -1):
-            level = 1 if bit == 5 else 0
+        for bit in range(BITS - 1, -1, -1):
+            level = 1 if bit == BITS - 1 else 0
             lines += [f"Vs{label}_{bit} set{label}_{bit} 0 dc {level}",
                       f"Rs{label}_{bit} set{label}_{bit} s{label}_{bit} 10k",
                       f"Cs{label}_{bit} s{label}_{bit} 0 10p",
@@ -46,7 +49,7 @@ def code_sources():
 
 
 def netlist(header, cells, vdd, label):
-    ports = " ".join(f"c{name}_{bit}" for name in TARGETS for bit in range(5, -1, -1))
+    ports = " ".join(f"c{name}_{bit}" for name in TARGETS for bit in range(BITS - 1, -1, -1))
     range_level = 1 if label == "080" else 0
     return f"""* gruref trim search: successive approximation of code{label}
 .include {header}
@@ -111,16 +114,16 @@ meas tran {name} avg v(vref) from={end - WINDOW:g} to={end:g}""")
         self.add(f"alter vs{label}_{bit} dc={value}")
 
     def set_code(self, label, code):
-        for bit in range(5, -1, -1):
+        for bit in range(BITS - 1, -1, -1):
             self.add(f"let level = floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)})")
             self.add(f"alter vs{label}_{bit} dc=$&level")
 
     def search(self, label, target, last=False):
-        """Successive approximation from code 32, then the nearer of code and code + 1."""
+        """Successive approximation from the middle code, then the nearer of code and code + 1."""
         self.measure_now(f"untrimmed_{label}")
-        self.add(f"let code = 0\nif untrimmed_{label} <= {target}\n  let code = 32\nend")
+        self.add(f"let code = 0\nif untrimmed_{label} <= {target}\n  let code = {MIDDLE}\nend")
         self.set_code(label, "code")
-        for bit in range(4, -1, -1):
+        for bit in range(BITS - 2, -1, -1):
             self.add(f"let trial = code + {2 ** bit}")
             self.set_bit(label, bit, 1)
             self.hold(HOLD, "m_trial")
@@ -129,7 +132,7 @@ meas tran {name} avg v(vref) from={end - WINDOW:g} to={end:g}""")
             self.add("end")
         self.set_code(label, "code")
         self.hold(HOLD, "m_low")
-        self.add("let upper = code + 1\nif upper > 63\n  let upper = 63\nend")
+        self.add(f"let upper = code + 1\nif upper > {TOP}\n  let upper = {TOP}\nend")
         self.set_code(label, "upper")
         self.hold(HOLD, "m_high")
         self.add(f"""let chosen = code

@@ -1,8 +1,9 @@
 * gruref_trim: range select of the trim code onto the switch gates
-.subckt gruref_trim vdd vss range code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
-+ code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 sw5 sw4 sw3 sw2 sw1 sw0
+.subckt gruref_trim vdd vss range code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
++ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 
 * bit of the present range
+Xmux6 bit6 code050_6 code080_6 range vdd vss sg13g2_mux2_1
 Xmux5 bit5 code050_5 code080_5 range vdd vss sg13g2_mux2_1
 Xmux4 bit4 code050_4 code080_4 range vdd vss sg13g2_mux2_1
 Xmux3 bit3 code050_3 code080_3 range vdd vss sg13g2_mux2_1
@@ -11,6 +12,7 @@ Xmux1 bit1 code050_1 code080_1 range vdd vss sg13g2_mux2_1
 Xmux0 bit0 code050_0 code080_0 range vdd vss sg13g2_mux2_1
 
 * a set bit opens its switch, so its section is in
+Xinv6 sw6 bit6 vdd vss sg13g2_inv_1
 Xinv5 sw5 bit5 vdd vss sg13g2_inv_1
 Xinv4 sw4 bit4 vdd vss sg13g2_inv_1
 Xinv3 sw3 bit3 vdd vss sg13g2_inv_1
@@ -19,6 +21,7 @@ Xinv1 sw1 bit1 vdd vss sg13g2_inv_1
 Xinv0 sw0 bit0 vdd vss sg13g2_inv_1
 
 * wire loads
+Cw_bit6 bit6 vss 5f
 Cw_bit5 bit5 vss 5f
 Cw_bit4 bit4 vss 5f
 Cw_bit3 bit3 vss 5f

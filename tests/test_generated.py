@@ -14,15 +14,22 @@ import make_core  # noqa: E402
 def test_core_matches_units():
     units = make_core.read_units(IP / "units.txt")
     assert (IP / "gruref_core.sp").read_text() == make_core.core(units)
+    assert (IP / "units.sp").read_text() == make_core.params(units)
 
 
 def test_core_counts():
     text = (IP / "gruref_core.sp").read_text()
     units = make_core.read_units(IP / "units.txt")
     assert text.count(" npn13G2 ") == 72
-    assert text.count(" rhigh ") == units["n0"] + 2 * units["n1"] + units["n_out"] + make_core.TRIM_UNITS - make_core.MIDDLE_UNITS
-    assert text.count(" sg13_hv_nmos ") == 6
+    assert text.count(" rhigh ") == units["n0"] + 2 * units["n1"] + units["n_out"] - make_core.MIDDLE_UNITS + make_core.TRIM_DEVICES
+    assert text.count(" sg13_hv_nmos ") == 7
     assert " m=" not in text
+
+
+def test_section_weights():
+    weights = [make_core.WEIGHTS[f"b{bit}"] for bit in range(7)]
+    assert weights == [2.0 ** (bit - 3) for bit in range(7)]
+    assert all(series % 2 == 0 for _, series, _ in make_core.TRIM)
 
 
 @pytest.mark.parametrize("line, message", [

@@ -35,13 +35,13 @@ def test_deck_ends_with_its_last_hold(label):
 
 
 @pytest.mark.parametrize("label, level, other", [("050", 0, "080"), ("080", 1, "050")])
-def test_deck_searches_one_range_from_code_32(label, level, other):
+def test_deck_searches_one_range_from_code_64(label, level, other):
     deck = search.deck("header.spice", "cells.spice", 1.2, label)
-    assert "Vs050_5 set050_5 0 dc 1" in deck and "Vs080_5 set080_5 0 dc 1" in deck
-    assert "Vs050_4 set050_4 0 dc 0" in deck
+    assert "Vs050_6 set050_6 0 dc 1" in deck and "Vs080_6 set080_6 0 dc 1" in deck
+    assert "Vs050_5 set050_5 0 dc 0" in deck
     assert f"Vrsel rsel 0 dc {level}" in deck
     assert "alter vrsel" not in deck
-    for bit in range(5):
+    for bit in range(6):
         assert f"alter vs{label}_{bit} dc=1" in deck
         assert f"alter vs{other}_{bit}" not in deck
     assert f'echo "drift_max_{label}_v = $&drift_max"' in deck
@@ -53,8 +53,8 @@ def test_figures_from_the_log():
     assert figures["trimmed_050_pct"] == pytest.approx(0.1568)
     assert figures["residual_080_pct"] == pytest.approx(0.04)
     assert figures["untrimmed_080_pct"] == pytest.approx(-1.72625)
-    # the larger of 2 uV in 0.42 % of 0.5 V and 10 uV in 0.26 % of 0.8 V, in steps
-    assert figures["settle_drift_steps"] == pytest.approx(100 * 1e-5 / (0.8 * 0.26))
+    # the larger of 2 uV in 0.21 % of 0.5 V and 10 uV in 0.13 % of 0.8 V, in steps
+    assert figures["settle_drift_steps"] == pytest.approx(100 * 1e-5 / (0.8 * 0.13))
 
 
 def test_missing_figure_fails():
@@ -95,4 +95,4 @@ def test_collect_of_nothing_fails(tmp_path):
 def test_settle_drift_is_the_worse_range_in_steps():
     log = LOG.replace("drift_max_050_v = 2.0e-6", "drift_max_050_v = 2.0e-5")
     figures = search.judge(search.read_figures(log))
-    assert figures["settle_drift_steps"] == pytest.approx(100 * 2e-5 / (0.5 * 0.42))
+    assert figures["settle_drift_steps"] == pytest.approx(100 * 2e-5 / (0.5 * 0.21))
