@@ -54,8 +54,11 @@ def measure_tc(args):
 
 
 def measure_toggle(args):
-    time, vref = read_wrdata(resolve(args.file), 2)
-    return "settle_us", max(toggle_settle(time, vref, args.edges)) * 1e6
+    times = []
+    for name in [args.file] + args.more:
+        time, vref = read_wrdata(resolve(name), 2)
+        times += toggle_settle(time, vref, args.edges)
+    return "settle_us", max(times) * 1e6
 
 
 def measure_startup(args):
@@ -107,8 +110,9 @@ def main(argv=None):
     for kind in (tc, toggle, startup, dcsolve):
         kind.add_argument("file", help="data file, relative to SIGNOFF_DIR when set")
 
-    # several ramps of one bench, the slowest counts
+    # several runs of one bench, the slowest counts
     startup.add_argument("more", nargs="*", help="more wrdata files of the same bench")
+    toggle.add_argument("more", nargs="*", help="more wrdata files of the same bench")
 
     args = parser.parse_args(argv)
     try:

@@ -89,7 +89,8 @@ signoff/pending lists what is open: the trim residual beside the major carry (in
 | `make logic` | the trim register's reset test in Icarus and its d_cosim bench around the compiled model |
 | `make flow` | the kit's stock OpenROAD flow on the trim register, into build/flow |
 | `make trim-search RUN=NAME` | the production trim search on all 30 mismatch samples at tt, recorded in doc/trim_search.csv |
-| `make toggle-codes` | runs the review bench of RANGE edges between unequal trim codes over 30 mismatch samples at tt, outside CI (design review T7) |
+| `make toggle-trimmed` | the RANGE edges of toggle_trimmed (codes 0 against 127, and 64 against 63 across the major carry) over 30 mismatch samples at tt, outside CI (design review T7) |
+| `make trim-steps RUN=NAME` | the largest step of every code in both ranges over 30 mismatch samples at tt, on the core alone, recorded in doc/trim_steps.csv |
 | `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
 | `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of a whole signoff run and the model's sweeps |
 
