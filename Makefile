@@ -113,8 +113,6 @@ flow:
 
 # datasheet plots from the run folders of one whole signoff run, named by RUN
 RUNS ?= build/signoff/gruref/spec
-# the run whose model fits made doc/sweeps/model_tc.csv (doc/sweeps.rst)
-SWEEPS_RUN ?= S3
 RUN ?=
 
 .PHONY: plots
@@ -122,8 +120,7 @@ plots:
 	@test -n "$(RUN)" || { echo "plots: name the run, e.g. make plots RUN=S3"; exit 1; }
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) -m gruref.plots --runs $(RUNS) --run $(RUN) --sweeps doc/sweeps/model_tc.csv \
-		--sweeps-run $(SWEEPS_RUN) --out doc
+	$(PYTHON) -m gruref.plots --runs $(RUNS) --run $(RUN) --out doc
 
 # the datasheet's table of every row, from the same run
 .PHONY: datasheet

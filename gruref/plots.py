@@ -1,7 +1,6 @@
 """Datasheet plots from the run folders of one signoff run."""
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
@@ -9,9 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from gruref.data import read_wrdata
+from gruref.model_fit import read_rows
 
 CORNERS = ["tt", "slow_cold", "fast_hot", "ff_wcs_cold"]
 RANGES = {0: "0.50 V", 1: "0.80 V"}
+CODES = 128
+MIDDLE = 64
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red", "ff_wcs_cold": "tab:green"}
 
 
@@ -57,29 +59,14 @@ def load_toggle(root, corner):
     return read_wrdata(run_folder(root, "toggle", corner) / "toggle.dat", 2)
 
 
-def load_table(path, columns):
-    """Rows of a CSV file with the named numeric columns (lines starting with # are comments)."""
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error.strerror}") from None
-    reader = csv.DictReader(lines)
-    missing = [name for name in columns if name not in (reader.fieldnames or [])]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for line_number, row in enumerate(reader, start=2):
-        record = {}
-        for name, kind in columns.items():
-            try:
-                record[name] = kind(row[name])
-            except (TypeError, ValueError):
-                raise ValueError(f"{path}: row {line_number}: {name} is {row[name]!r}") from None
-        rows.append(record)
-    if not rows:
-        raise ValueError(f"{path}: no rows")
-    return rows
+def load_model(root, corner, range_value):
+    """Temperature (C) and VREF (V) of the model fitted in the model bench of the same run."""
+    folder = run_folder(root, "model", corner)
+    rows = read_rows(folder / f"model_dc_{range_value}.dat", ["temp", "vref", "idd"])
+    temperature = np.array([row["temp"] for row in rows])
+    if np.any(np.diff(temperature) <= 0):
+        raise ValueError(f"model at {corner}: temperatures are not rising")
+    return temperature, np.array([row["vref"] for row in rows])
 
 
 def _style(axis, title):
@@ -88,27 +75,19 @@ def _style(axis, title):
     axis.tick_params(labelsize=8)
 
 
-def plot_temperature(plt, root, run, sweeps, out, sweeps_run=None):
-    model = {}
-    if sweeps is not None:
-        for row in load_table(sweeps, {"corner": str, "range": int, "code": int, "temp_c": float, "vref_v": float}):
-            if row["code"] == 32:
-                model.setdefault((row["corner"], row["range"]), []).append((row["temp_c"], row["vref_v"]))
-
+def plot_temperature(plt, root, run, out):
     figure, axes = plt.subplots(1, 2, figsize=(10, 3.4))
     for axis, (range_value, label) in zip(axes, RANGES.items()):
         for corner in CORNERS:
             temperature, vref, _ = load_tc(root, corner, range_value)
             axis.plot(temperature, vref * 1e3, "o", markersize=3, color=COLOURS[corner], label=f"{corner}, transistors")
-            if (corner, range_value) in model:
-                points = np.array(sorted(model[(corner, range_value)]))
-                axis.plot(points[:, 0], points[:, 1] * 1e3, "-", linewidth=0.8, color=COLOURS[corner], label=f"{corner}, model")
+            temperature, vref = load_model(root, corner, range_value)
+            axis.plot(temperature, vref * 1e3, "-", linewidth=0.8, color=COLOURS[corner], label=f"{corner}, model")
         axis.set_xlabel("temperature (C)", fontsize=8)
         axis.set_ylabel("VREF (mV)", fontsize=8)
-        _style(axis, f"{label} range, code 32")
+        _style(axis, f"{label} range, code {MIDDLE}")
     axes[1].legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1))
-    source = f"run {run}" if sweeps_run is None else f"transistors from run {run}, model fitted in run {sweeps_run}"
-    figure.suptitle(f"VREF against temperature ({source})", fontsize=10)
+    figure.suptitle(f"VREF against temperature, tc bench and the model fitted in the same run (run {run})", fontsize=10)
     figure.tight_layout()
     figure.savefig(out / "vref_temperature.png", dpi=110)
     plt.close(figure)
@@ -157,10 +136,10 @@ def plot_loop(plt, root, run, out):
 
 
 def load_trim(root, range_value):
-    """Codes and VREF (V) of one trim run, every code from 0 to 63."""
+    """Codes and VREF (V) of one trim run, every code from 0 to 127."""
     code, vref = read_wrdata(run_folder(root, "trim", "tt", range_value) / "trim.dat", 2)
-    if not np.array_equal(code, np.arange(64)):
-        raise ValueError(f"trim, range {range_value}: codes are not 0 to 63")
+    if not np.array_equal(code, np.arange(CODES)):
+        raise ValueError(f"trim, range {range_value}: codes are not 0 to {CODES - 1}")
     return code, vref
 
 
@@ -168,9 +147,9 @@ def plot_trim(plt, root, run, out):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for range_value, label in RANGES.items():
         codes, vref = load_trim(root, range_value)
-        axis.plot(codes, 100 * (vref / vref[32] - 1), ".-", markersize=3, label=f"{label} range")
+        axis.plot(codes, 100 * (vref / vref[MIDDLE] - 1), ".-", markersize=3, label=f"{label} range")
     axis.set_xlabel("trim code", fontsize=8)
-    axis.set_ylabel("VREF against code 32 (%)", fontsize=8)
+    axis.set_ylabel(f"VREF against code {MIDDLE} (%)", fontsize=8)
     axis.legend(fontsize=7)
     _style(axis, f"VREF against trim code at tt (run {run})")
     figure.tight_layout()
@@ -182,13 +161,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", required=True, help="folder holding BENCH/CORNER run folders of one signoff run")
     parser.add_argument("--run", required=True, help="name of that run, printed on every plot")
-    parser.add_argument("--sweeps", help="the model's temperature sweeps (CSV)")
-    parser.add_argument("--sweeps-run", help="name of the run whose fits made the sweeps")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
-    for name in (args.run, args.sweeps_run):
-        if name is not None and not re.fullmatch(r"[A-Za-z0-9]+", name):
-            parser.error("a run name is letters and digits")
+    if not re.fullmatch(r"[A-Za-z0-9]+", args.run):
+        parser.error("a run name is letters and digits")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -197,7 +173,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_temperature(plt, args.runs, args.run, args.sweeps, out, args.sweeps_run)
+        plot_temperature(plt, args.runs, args.run, out)
         plot_waveforms(plt, args.runs, args.run, out)
         plot_loop(plt, args.runs, args.run, out)
         plot_trim(plt, args.runs, args.run, out)

@@ -46,33 +46,24 @@ def test_tc_with_falling_temperature_fails(tmp_path):
 
 def test_trim_reads_every_code(tmp_path):
     write(tmp_path / "trim" / "tt_range_1.0" / "trim.dat",
-          [(code, 0.7 + 0.002 * code, 0.7, 0.4) for code in range(64)])
+          [(code, 0.7 + 0.001 * code, 0.7, 0.4) for code in range(128)])
     code, vref = plots.load_trim(tmp_path, 1)
-    assert len(code) == 64 and vref[32] == pytest.approx(0.764)
+    assert len(code) == 128 and vref[64] == pytest.approx(0.764)
 
 
 def test_trim_with_a_missing_code_fails(tmp_path):
     write(tmp_path / "trim" / "tt_range_0.0" / "trim.dat",
-          [(code, 0.4 + 0.002 * code, 0.7, 0.4) for code in range(64) if code != 31])
+          [(code, 0.4 + 0.001 * code, 0.7, 0.4) for code in range(128) if code != 63])
     with pytest.raises(ValueError):
         plots.load_trim(tmp_path, 0)
 
 
-def test_table_reads_named_columns(tmp_path):
-    path = tmp_path / "trim.csv"
-    path.write_text("# made by a test\nrange,code,vref_v\n0,0,0.434\n1,63,0.865\n")
-    rows = plots.load_table(path, {"range": int, "code": int, "vref_v": float})
-    assert rows == [{"range": 0, "code": 0, "vref_v": 0.434}, {"range": 1, "code": 63, "vref_v": 0.865}]
-
-
-@pytest.mark.parametrize("text", ["range,code\n0,1\n", "range,code,vref_v\n0,1,high\n", "range,code,vref_v\n"])
-def test_table_garbled_fails(tmp_path, text):
-    path = tmp_path / "trim.csv"
-    path.write_text(text)
+def test_model_line_comes_from_the_same_run(tmp_path):
+    write(tmp_path / "model" / "fast_hot" / "model_dc_1.dat",
+          [(t, 0.8 + 1e-6 * t, 8e-6) for t in (-20.0, 27.0, 85.0)])
+    temperature, vref = plots.load_model(tmp_path, "fast_hot", 1)
+    assert list(temperature) == [-20.0, 27.0, 85.0] and vref[-1] == pytest.approx(0.800085)
     with pytest.raises(ValueError):
-        plots.load_table(path, {"range": int, "code": int, "vref_v": float})
-
-
-def test_table_missing_fails(tmp_path):
+        plots.load_model(tmp_path, "fast_hot", 0)
     with pytest.raises(ValueError):
-        plots.load_table(tmp_path / "none.csv", {"code": int})
+        plots.load_model(tmp_path, "tt", 1)
