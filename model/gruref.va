@@ -9,15 +9,15 @@
 `include "disciplines.vams"
 
 module gruref_model(vdd, vss, range, vref,
-    code050_5, code050_4, code050_3, code050_2, code050_1, code050_0,
-    code080_5, code080_4, code080_3, code080_2, code080_1, code080_0);
+    code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0,
+    code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0);
 
 inout vdd, vss, range, vref;
-inout code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
-inout code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
+inout code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
+inout code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
 electrical vdd, vss, range, vref;
-electrical code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
-electrical code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
+electrical code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
+electrical code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
 
 // start-up states, in volts from 0 to 1
 electrical start1, start2;
@@ -34,18 +34,25 @@ parameter real vos = 6.721675e-05;
 parameter real vos_tc = 3.196825e-07;
 parameter real g_os = 1.264878;
 
-// resistors in rhigh units
+// resistors in rhigh units, the trim sections b0 to b6 below both taps
 parameter real n0 = 16 from (0:inf);
 parameter real n1 = 123 from (0:inf);
 parameter real n_top = 88 from (0:inf);
 parameter real n_t050 = 52 from (0:inf);
+parameter real weight_b0 = 0.125 from [0:inf);
+parameter real weight_b1 = 0.25 from [0:inf);
+parameter real weight_b2 = 0.5 from [0:inf);
+parameter real weight_b3 = 1 from [0:inf);
+parameter real weight_b4 = 2 from [0:inf);
+parameter real weight_b5 = 4 from [0:inf);
+parameter real weight_b6 = 8 from [0:inf);
 parameter real r_unit = 5333.611 from (0:inf);
 parameter real r_tc1 = -0.002299897;
 parameter real r_tc2 = 2.099001e-06;
 
-// closed trim switches, b0 to b4 and the narrower b5
+// closed trim switches, b0 to b5 and the narrower b6
 parameter real r_sw = 7.272199 from [0:inf);
-parameter real r_sw5 = 49.50986 from [0:inf);
+parameter real r_sw6 = 49.50986 from [0:inf);
 parameter real sw_tc1 = 0.003052495;
 
 // M3/M1 ratio and its slope
@@ -76,7 +83,7 @@ parameter real w_supply = 0.05 from (0:inf);
 parameter real w_logic = 0.02 from (0:inf);
 
 real supply, t_kelvin, dt, vt, vbe1, r, core_current, out_current;
-real sel, b5, b4, b3, b2, b1, b0;
+real sel, b6, b5, b4, b3, b2, b1, b0;
 real tap_units, r_switches, r_tap, gate, state, shape, vref_target, offset, ratio;
 real idd_work, idd;
 
@@ -115,6 +122,7 @@ analog begin
 
     // code bits of the selected range
     sel = bit(V(range, vss), supply / 2, w_logic);
+    b6 = sel * bit(V(code080_6, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_6, vss), supply / 2, w_logic);
     b5 = sel * bit(V(code080_5, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_5, vss), supply / 2, w_logic);
     b4 = sel * bit(V(code080_4, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_4, vss), supply / 2, w_logic);
     b3 = sel * bit(V(code080_3, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_3, vss), supply / 2, w_logic);
@@ -123,8 +131,10 @@ analog begin
     b0 = sel * bit(V(code080_0, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_0, vss), supply / 2, w_logic);
 
     // string below the tap
-    tap_units = sel * n_top + (1 - sel) * n_t050 + 8 * b5 + 4 * b4 + 2 * b3 + b2 + 0.5 * b1 + 0.25 * b0;
-    r_switches = (r_sw5 * (1 - b5) + r_sw * (5 - b4 - b3 - b2 - b1 - b0)) * (1 + sw_tc1 * dt);
+    tap_units = sel * n_top + (1 - sel) * n_t050
+        + weight_b6 * b6 + weight_b5 * b5 + weight_b4 * b4 + weight_b3 * b3
+        + weight_b2 * b2 + weight_b1 * b1 + weight_b0 * b0;
+    r_switches = (r_sw6 * (1 - b6) + r_sw * (6 - b5 - b4 - b3 - b2 - b1 - b0)) * (1 + sw_tc1 * dt);
     r_tap = tap_units * r + r_switches;
 
     // start-up: two first-order stages after the release threshold

@@ -1,10 +1,7 @@
-// Trim register of gruref: a 12-bit shift register loaded serially and a
-// 12-bit holding register that drives the two 6-bit trim codes.
-// The word is shifted in MSB first on rising edges of trim_clk, code080[5]
-// first and code050[0] last. When trim_load is high at a rising edge of
-// trim_clk, the holding register takes the shift register and the shift
-// register keeps its value, so the codes change only on that edge or on reset.
-// reset_n low sets both registers to code 32 in both ranges, the untrimmed state.
+// Trim register of gruref. A 14-bit shift register takes the serial word MSB first on rising
+// edges of trim_clk, code080[6] first and code050[0] last. A rising edge with trim_load high
+// copies it into the 14-bit holding register that drives the codes and does not shift, so the
+// codes change only on that edge or on reset. reset_n low sets both registers to the middle code 64.
 
 `timescale 1ns / 1ps
 
@@ -13,14 +10,14 @@ module gruref_trim_reg (
     input  logic       trim_data,
     input  logic       trim_load,
     input  logic       reset_n,
-    output logic [5:0] code050,
-    output logic [5:0] code080
+    output logic [6:0] code050,
+    output logic [6:0] code080
 );
 
-  localparam logic [11:0] MIDDLE = {6'd32, 6'd32};
+  localparam logic [13:0] MIDDLE = {7'd64, 7'd64};
 
-  logic [11:0] shift;
-  logic [11:0] hold;
+  logic [13:0] shift;
+  logic [13:0] hold;
 
   always_ff @(posedge trim_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -29,11 +26,11 @@ module gruref_trim_reg (
     end else if (trim_load) begin
       hold <= shift;
     end else begin
-      shift <= {shift[10:0], trim_data};
+      shift <= {shift[12:0], trim_data};
     end
   end
 
-  assign code080 = hold[11:6];
-  assign code050 = hold[5:0];
+  assign code080 = hold[13:7];
+  assign code050 = hold[6:0];
 
 endmodule

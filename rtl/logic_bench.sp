@@ -3,10 +3,10 @@
 * host and trim register in Icarus, compiled into the folder that ngspice runs in
 ahost [vdd_on vdd_good trim_clk_d trim_data_d trim_load_d reset_n_d]
 + [power_d reset_n_h clk_h data_h load_h range_h
-+  reg050_5 reg050_4 reg050_3 reg050_2 reg050_1 reg050_0
-+  reg080_5 reg080_4 reg080_3 reg080_2 reg080_1 reg080_0
-+  exp050_5 exp050_4 exp050_3 exp050_2 exp050_1 exp050_0
-+  exp080_5 exp080_4 exp080_3 exp080_2 exp080_1 exp080_0
++  reg050_6 reg050_5 reg050_4 reg050_3 reg050_2 reg050_1 reg050_0
++  reg080_6 reg080_5 reg080_4 reg080_3 reg080_2 reg080_1 reg080_0
++  exp050_6 exp050_5 exp050_4 exp050_3 exp050_2 exp050_1 exp050_0
++  exp080_6 exp080_5 exp080_4 exp080_3 exp080_2 exp080_1 exp080_0
 +  check_d done_d] host
 .model host d_cosim simulation="ivlng" sim_args=["tb_trim_host.vvp"]
 
@@ -26,15 +26,17 @@ ainputs [reset_n trim_clk trim_data trim_load] [reset_n_d trim_clk_d trim_data_d
 .model register_input adc_bridge in_low=0.6 in_high=0.6
 
 * register outputs between VSS and VDD, an unknown bit at mid-supply
-acodes [reg050_5 reg050_4 reg050_3 reg050_2 reg050_1 reg050_0 reg080_5 reg080_4 reg080_3 reg080_2 reg080_1 reg080_0]
-+ [q050_5 q050_4 q050_3 q050_2 q050_1 q050_0 q080_5 q080_4 q080_3 q080_2 q080_1 q080_0] register_output
+acodes [reg050_6 reg050_5 reg050_4 reg050_3 reg050_2 reg050_1 reg050_0 reg080_6 reg080_5 reg080_4 reg080_3 reg080_2 reg080_1 reg080_0]
++ [q050_6 q050_5 q050_4 q050_3 q050_2 q050_1 q050_0 q080_6 q080_5 q080_4 q080_3 q080_2 q080_1 q080_0] register_output
 .model register_output dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+bc050_6 code050_6 0 v=v(vdd)*v(q050_6)
 bc050_5 code050_5 0 v=v(vdd)*v(q050_5)
 bc050_4 code050_4 0 v=v(vdd)*v(q050_4)
 bc050_3 code050_3 0 v=v(vdd)*v(q050_3)
 bc050_2 code050_2 0 v=v(vdd)*v(q050_2)
 bc050_1 code050_1 0 v=v(vdd)*v(q050_1)
 bc050_0 code050_0 0 v=v(vdd)*v(q050_0)
+bc080_6 code080_6 0 v=v(vdd)*v(q080_6)
 bc080_5 code080_5 0 v=v(vdd)*v(q080_5)
 bc080_4 code080_4 0 v=v(vdd)*v(q080_4)
 bc080_3 code080_3 0 v=v(vdd)*v(q080_3)
@@ -43,13 +45,13 @@ bc080_1 code080_1 0 v=v(vdd)*v(q080_1)
 bc080_0 code080_0 0 v=v(vdd)*v(q080_0)
 
 * the codes that the host sent, and its check strobe
-ahost_out [exp050_5 exp050_4 exp050_3 exp050_2 exp050_1 exp050_0 exp080_5 exp080_4 exp080_3 exp080_2 exp080_1 exp080_0 check_d done_d]
-+ [e050_5 e050_4 e050_3 e050_2 e050_1 e050_0 e080_5 e080_4 e080_3 e080_2 e080_1 e080_0 check done] host_view
+ahost_out [exp050_6 exp050_5 exp050_4 exp050_3 exp050_2 exp050_1 exp050_0 exp080_6 exp080_5 exp080_4 exp080_3 exp080_2 exp080_1 exp080_0 check_d done_d]
++ [e050_6 e050_5 e050_4 e050_3 e050_2 e050_1 e050_0 e080_6 e080_5 e080_4 e080_3 e080_2 e080_1 e080_0 check done] host_view
 .model host_view dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
 
 * the reference and its load
-nref vdd 0 range vref code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
-+ code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 gm
+nref vdd 0 range vref code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
++ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 gm
 .model gm gruref_model
 cload vref 0 5p
 
@@ -57,9 +59,9 @@ cload vref 0 5p
 * the compiled model comes from the command line: ngspice -D osdi_file=PATH
 pre_osdi $osdi_file
 set num_threads=1
-save vdd vref range check done code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
-+ code080_5 code080_4 code080_3 code080_2 code080_1 code080_0
-+ e050_5 e050_4 e050_3 e050_2 e050_1 e050_0 e080_5 e080_4 e080_3 e080_2 e080_1 e080_0
+save vdd vref range check done code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
++ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0
++ e050_6 e050_5 e050_4 e050_3 e050_2 e050_1 e050_0 e080_6 e080_5 e080_4 e080_3 e080_2 e080_1 e080_0
 * After a rejected step ngspice goes back in time and Icarus cannot, so the
 * shim may print 'time reversal' and take an input a few ns late. Every
 * check comes 50 us after the last change, so this does not reach them.
@@ -70,7 +72,7 @@ tran 10n 1.1m
 * must lie within 1 % of 0.50 V or 0.80 V and is the base of the other codes'
 * ratios. A closed trim switch adds up to 0.04 units (213 ohm) that the
 * ideal ratio leaves out, so the 0.1 % tolerance is widened by 0.04 units for
-* each switch closed at this code, less the middle code's five scaled by the ratio.
+* each switch closed at this code, less the middle code's six scaled by the ratio.
 let failures = 0
 let checks = 14
 let vmid050 = 0
@@ -94,10 +96,10 @@ while k le checks
   let w080 = 0
   let ones050 = 0
   let ones080 = 0
-  let weight = 0.25
+  let weight = 0.125
   let wrong = 0
   let unknown = 0
-  foreach bit 0 1 2 3 4 5
+  foreach bit 0 1 2 3 4 5 6
     meas tran e050 find v(e050_$bit) at=$&tk
     meas tran e080 find v(e080_$bit) at=$&tk
     meas tran q050 find v(code050_$bit) at=$&tk
@@ -112,8 +114,8 @@ while k le checks
     let ones080 = ones080 + (e080 gt 0.5)
     let weight = 2 * weight
   end
-  let code050 = 4 * w050
-  let code080 = 4 * w080
+  let code050 = 8 * w050
+  let code080 = 8 * w080
   if unknown gt 0
     echo "FAIL check $&k: $&unknown code outputs neither high nor low"
     let failures = failures + 1
@@ -126,7 +128,7 @@ while k le checks
   * VREF in the selected range
   let units = high * 96 + (1 - high) * 60
   let w = high * w080 + (1 - high) * w050
-  let closed = 6 - (high * ones080 + (1 - high) * ones050)
+  let closed = 7 - (high * ones080 + (1 - high) * ones050)
   let nominal = high * 0.8 + (1 - high) * 0.5
   let ratio = (units - 8 + w) / units
   if w eq 8
@@ -142,7 +144,7 @@ while k le checks
     end
   end
   let vmid = high * vmid080 + (1 - high) * vmid050
-  let tolerance = 0.001 * ratio + 0.04 * abs(closed - 5 * ratio) / units
+  let tolerance = 0.001 * ratio + 0.04 * abs(closed - 6 * ratio) / units
   if vmid eq 0
     echo "FAIL check $&k: no middle-code VREF in this range before code $&code050 / $&code080"
     let failures = failures + 1

@@ -15,10 +15,10 @@ module tb_trim_host (
     output logic       host_data,
     output logic       host_load,
     output logic       host_range,
-    output logic [5:0] code050,
-    output logic [5:0] code080,
-    output logic [5:0] expected050,
-    output logic [5:0] expected080,
+    output logic [6:0] code050,
+    output logic [6:0] code080,
+    output logic [6:0] expected050,
+    output logic [6:0] expected080,
     output logic       check,
     output logic       done
 );
@@ -76,16 +76,16 @@ module tb_trim_host (
     power = 1'b1;
     wait (vdd_good);
     #RESET_HOLD host_reset_n = 1'b1;
-    expected080 = 6'd32;
-    expected050 = 6'd32;
+    expected080 = 7'd64;
+    expected050 = 7'd64;
     #STARTUP;
   endtask
 
   // serial word, MSB first, code080 then code050, then one edge with load high
-  task automatic load_codes(input logic [5:0] new080, input logic [5:0] new050);
-    logic [11:0] word;
+  task automatic load_codes(input logic [6:0] new080, input logic [6:0] new050);
+    logic [13:0] word;
     word = {new080, new050};
-    for (int bit_index = 11; bit_index >= 0; bit_index--) begin
+    for (int bit_index = 13; bit_index >= 0; bit_index--) begin
       host_data = word[bit_index];
       clock_pulse();
     end
@@ -104,8 +104,8 @@ module tb_trim_host (
     host_data = 1'b0;
     host_load = 1'b0;
     host_range = 1'b0;
-    expected080 = 6'd32;
-    expected050 = 6'd32;
+    expected080 = 7'd64;
+    expected050 = 7'd64;
     check = 1'b0;
     done = 1'b0;
     #1000;
@@ -117,13 +117,13 @@ module tb_trim_host (
     #SETTLE strobe();
 
     // codes from the bottom to the top of both ranges
-    load_codes(6'd0, 6'd63);
+    load_codes(7'd0, 7'd127);
     check_both_ranges();
-    load_codes(6'd63, 6'd0);
+    load_codes(7'd127, 7'd0);
     check_both_ranges();
-    load_codes(6'd21, 6'd42);
+    load_codes(7'd42, 7'd85);
     check_both_ranges();
-    load_codes(6'd45, 6'd18);
+    load_codes(7'd90, 7'd37);
     check_both_ranges();
 
     // power cycle: the register comes back at the middle code and is reloaded
@@ -135,7 +135,7 @@ module tb_trim_host (
     #1000 strobe();
     host_range = !host_range;
     #SETTLE strobe();
-    load_codes(6'd45, 6'd18);
+    load_codes(7'd90, 7'd37);
     check_both_ranges();
 
     #1000 done = 1'b1;

@@ -8,8 +8,8 @@ module tb_trim_reg_reset;
   logic       trim_data = 1'b0;
   logic       trim_load = 1'b0;
   logic       reset_n;
-  logic [5:0] code050;
-  logic [5:0] code080;
+  logic [6:0] code050;
+  logic [6:0] code080;
   integer     failures = 0;
 
   gruref_trim_reg dut (
@@ -21,7 +21,7 @@ module tb_trim_reg_reset;
       .code080  (code080)
   );
 
-  task automatic expect_codes(input logic [5:0] want080, input logic [5:0] want050,
+  task automatic expect_codes(input logic [6:0] want080, input logic [6:0] want050,
                               input string what);
     // Icarus 13 gives $isunknown of a concatenation as 1 inside an automatic
     // task, so each output is tested on its own.
@@ -44,13 +44,13 @@ module tb_trim_reg_reset;
   endtask
 
   // shift a word in, checking that the codes hold, then load it
-  task automatic load_codes(input logic [5:0] new080, input logic [5:0] new050);
-    logic [11:0] word;
-    logic [5:0] old080, old050;
+  task automatic load_codes(input logic [6:0] new080, input logic [6:0] new050);
+    logic [13:0] word;
+    logic [6:0] old080, old050;
     word = {new080, new050};
     old080 = code080;
     old050 = code050;
-    for (int bit_index = 11; bit_index >= 0; bit_index--) begin
+    for (int bit_index = 13; bit_index >= 0; bit_index--) begin
       trim_data = word[bit_index];
       clock_pulse();
       if (code080 !== old080 || code050 !== old050) begin
@@ -70,43 +70,43 @@ module tb_trim_reg_reset;
     // starts unknown, so its fall to 0 is an edge that the flip-flops see
     reset_n = 1'b0;
     #20;
-    expect_codes(6'd32, 6'd32, "reset from power-up");
+    expect_codes(7'd64, 7'd64, "reset from power-up");
     clock_pulse();
-    expect_codes(6'd32, 6'd32, "clock edge during reset");
+    expect_codes(7'd64, 7'd64, "clock edge during reset");
     #30 reset_n = 1'b1;
     #100;
-    expect_codes(6'd32, 6'd32, "after reset release");
+    expect_codes(7'd64, 7'd64, "after reset release");
 
     // load with nothing shifted gives the reset value of the shift register
     trim_load = 1'b1;
     clock_pulse();
     trim_load = 1'b0;
-    expect_codes(6'd32, 6'd32, "load straight after reset");
+    expect_codes(7'd64, 7'd64, "load straight after reset");
 
-    load_codes(6'd0, 6'd63);
-    load_codes(6'd63, 6'd0);
-    load_codes(6'd45, 6'd18);
-    load_codes(6'b101010, 6'b010101);
-    load_codes(6'd33, 6'd31);
+    load_codes(7'd0, 7'd127);
+    load_codes(7'd127, 7'd0);
+    load_codes(7'd90, 7'd37);
+    load_codes(7'b1010101, 7'b0101010);
+    load_codes(7'd65, 7'd63);
 
     // load held high for two edges keeps the same code
     trim_load = 1'b1;
     clock_pulse();
     clock_pulse();
     trim_load = 1'b0;
-    expect_codes(6'd33, 6'd31, "load held for two edges");
+    expect_codes(7'd65, 7'd63, "load held for two edges");
 
     // reset in use returns both registers to the middle code
     #30 reset_n = 1'b0;
-    #10 expect_codes(6'd32, 6'd32, "reset after a load");
+    #10 expect_codes(7'd64, 7'd64, "reset after a load");
     #40 reset_n = 1'b1;
     #100;
     trim_load = 1'b1;
     clock_pulse();
     trim_load = 1'b0;
-    expect_codes(6'd32, 6'd32, "shift register reset too");
+    expect_codes(7'd64, 7'd64, "shift register reset too");
 
-    load_codes(6'd7, 6'd56);
+    load_codes(7'd15, 7'd112);
 
     $display("failures = %0d", failures);
     $finish;

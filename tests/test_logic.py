@@ -12,7 +12,7 @@ from cli import ROOT
 
 
 def test_count_known_answer():
-    text = "ok   load 45/18\nFAIL load 0/63: code080=1\nfailures = 2\n"
+    text = "ok   load 90/37\nFAIL load 0/127: code080=1\nfailures = 2\n"
     assert read_failures(text, "test") == 2
 
 
