@@ -90,7 +90,7 @@ def block_runs(run_dir, setting):
     run_deck(run_dir, "fit_core", decks.core_deck(header, netlist, FIT_TEMPS, vdd))
     core_rows = fit.read_rows(run_dir / "fit_core.dat", fit.CORE_COLUMNS, minimum=len(FIT_TEMPS))
     amp_rows = [{"temp": row["temp"], "vbal": row["vbal"], "ibal": row["ibal"],
-                 "top32": row["ibal"] * row["r32"], "tap32": row["ibal"] * row["t32"]}
+                 "top64": row["ibal"] * row["r64"], "tap64": row["ibal"] * row["t64"]}
                 for row in core_rows]
     run_deck(run_dir, "fit_amp", decks.amp_deck(header, netlist, amp_rows, vdd))
 

@@ -60,10 +60,10 @@ Vab ab 0 0.6
 Vna ab na 0
 Vnb ab nb 0
 Iforce 0 top 1u
-Xcore na nb top t050 sw5 sw4 sw3 sw2 sw1 sw0 0 gruref_core
-Vsw5 sw5 0 0
+Xcore na nb top t050 sw6 sw5 sw4 sw3 sw2 sw1 sw0 0 gruref_core
+Vsw6 sw6 0 0
 Vlow low 0 {vdd}
-{chr(10).join(f"Vsw{bit} sw{bit} low 0" for bit in range(5))}
+{chr(10).join(f"Vsw{bit} sw{bit} low 0" for bit in range(6))}
 """
     blocks = []
     for temp in temps:
@@ -99,17 +99,17 @@ set ioff = $&m_ioff
 destroy all
 alter vnb dc = 0
 
-* string per ampere at codes 63, 31, 32 and 0, in the order of the sweep
+* string per ampere at codes 127, 63, 64 and 0, in the order of the sweep
 alter vab dc = $vbal
-dc vsw5 0 {vdd} {vdd} vlow 0 {vdd} {vdd}
+dc vsw6 0 {vdd} {vdd} vlow 0 {vdd} {vdd}
 let per_amp = v(top) / {current_guess(temp):.6g}
 let tap_per_amp = v(t050) / {current_guess(temp):.6g}
-let r63 = per_amp[0]
-let r31 = per_amp[1]
-let r32 = per_amp[2]
+let r127 = per_amp[0]
+let r63 = per_amp[1]
+let r64 = per_amp[2]
 let r0 = per_amp[3]
-let t32 = tap_per_amp[2]
-echo "{temp} $vbal $ibal $ioff $&r32 $&t32 $&r0 $&r31 $&r63" >> fit_core.dat
+let t64 = tap_per_amp[2]
+echo "{temp} $vbal $ibal $ioff $&r64 $&t64 $&r0 $&r63 $&r127" >> fit_core.dat
 destroy all
 """)
     title = "gruref model fit: core alone over temperature, na and nb held apart by a source"
@@ -138,8 +138,8 @@ Xout vdd 0 g vcas na nb top t050 range vref gruref_output
 option temp={row['temp']}
 alter vna dc = {row['vbal']}
 alter vnb dc = {row['vbal']}
-alter vtop dc = {row['top32']}
-alter vt050 dc = {row['tap32']}
+alter vtop dc = {row['top64']}
+alter vt050 dc = {row['tap64']}
 alter vg dc = 0.6
 
 * gate voltage at the branch current

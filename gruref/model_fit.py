@@ -9,20 +9,45 @@ from scipy.optimize import least_squares
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 T0 = 300.15
 
-# string in rhigh units
-N0 = 16
-N1 = 123
-N_TOP = 88
-N_T050 = 52
-SECTIONS = [0.25, 0.5, 1, 2, 4, 8]
-UNITS_63 = N_TOP + sum(SECTIONS)
-UNITS_31 = UNITS_63 - 8
+UNITS_FILE = Path(__file__).resolve().parents[1] / "ip" / "units.sp"
+BITS = 7
+MIDDLE_CODE = 1 << (BITS - 1)
+
+
+def read_units(path=UNITS_FILE):
+    """Unit counts and trim section weights from the .param lines of ip/units.sp."""
+    names = ["n0", "n1", "n_out", "n_t050", "middle_units"] + [f"weight_b{bit}" for bit in range(BITS)]
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".param":
+            name, _, value = words[1].partition("=")
+            values[name.strip()] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+# string in rhigh units: below each tap, the untrimmed part and the sections b0 to b6
+UNITS = read_units()
+N0 = UNITS["n0"]
+N1 = UNITS["n1"]
+N_TOP = UNITS["n_out"] - UNITS["middle_units"]
+N_T050 = UNITS["n_t050"] - UNITS["middle_units"]
+SECTIONS = [UNITS[f"weight_b{bit}"] for bit in range(BITS)]
+if SECTIONS[-1] != UNITS["middle_units"]:
+    raise ValueError(f"{UNITS_FILE}: b6 must hold the middle code's {UNITS['middle_units']:g} units")
+UNITS_127 = N_TOP + sum(SECTIONS)
+UNITS_63 = UNITS_127 - SECTIONS[-1]
+STRING_PARAMS = {"n0": N0, "n1": N1, "n_top": N_TOP, "n_t050": N_T050,
+                 **{f"weight_b{bit}": SECTIONS[bit] for bit in range(BITS)}}
 
 # supply current per branch current: M1 to M3, the amplifier bias at one eighth of M1
 # through eight bias units, and the start-up's two one-eighth copies
 IDD_GAIN = 4.25
 
-CORE_COLUMNS = ["temp", "vbal", "ibal", "ioff", "r32", "t32", "r0", "r31", "r63"]
+CORE_COLUMNS = ["temp", "vbal", "ibal", "ioff", "r64", "t64", "r0", "r63", "r127"]
 AMP_COLUMNS = ["temp", "gate", "ratio", "offset"]
 COMPARE_COLUMNS = ["temp", "vref", "vref_early", "idd"]
 
@@ -88,17 +113,17 @@ def core_current(params, temp_c):
     return (vbe1 / N1 + (thermal_voltage(temp_c) * ln_ratio + params["g_os"] * vos) / N0) / r
 
 
-def tap_resistance(params, temp_c, range_value, code=32):
+def tap_resistance(params, temp_c, range_value, code=MIDDLE_CODE):
     """String resistance below the selected tap at a trim code, closed switches included."""
     dt = kelvin(temp_c) - T0
-    bits = [(code >> bit) & 1 for bit in range(6)]
+    bits = [(code >> bit) & 1 for bit in range(BITS)]
     units = (N_TOP if range_value else N_T050) + sum(s * b for s, b in zip(SECTIONS, bits))
-    closed = params["r_sw5"] * (1 - bits[5]) + params["r_sw"] * sum(1 - b for b in bits[:5])
+    closed = params["r_sw6"] * (1 - bits[-1]) + params["r_sw"] * sum(1 - b for b in bits[:-1])
     r = unit_resistance(temp_c, params["r_unit"], params["r_tc1"], params["r_tc2"])
     return units * r + closed * (1 + params["sw_tc1"] * dt)
 
 
-def vref_model(params, temp_c, range_value, code=32, supply=None):
+def vref_model(params, temp_c, range_value, code=MIDDLE_CODE, supply=None):
     """Settled VREF of the model at its working supply (or the given one)."""
     dt = kelvin(temp_c) - T0
     mirror = params["mirror"] * (1 + params["mirror_tc"] * dt)
@@ -127,7 +152,7 @@ def fit_core(rows):
         raise ValueError("the core fit needs at least four temperatures")
     vbal = column(rows, "vbal")
     ibal = column(rows, "ibal")
-    if np.any(ibal <= 0) or np.any(column(rows, "r63") <= 0):
+    if np.any(ibal <= 0) or np.any(column(rows, "r127") <= 0):
         raise ValueError("the core runs gave no positive current or string resistance")
     dt = kelvin(temp) - T0
     t = kelvin(temp)
@@ -137,24 +162,24 @@ def fit_core(rows):
     (vbe0, vbe_slope, vbe_curv), *_ = np.linalg.lstsq(basis, vbal, rcond=None)
 
     # unit resistance from the string with every section in and no switch closed
-    unit = column(rows, "r63") / UNITS_63
+    unit = column(rows, "r127") / UNITS_127
     tc2, tc1_scaled, r_unit = np.polyfit(dt, unit, 2)
     r_tc1 = tc1_scaled / r_unit
     r_tc2 = tc2 / r_unit
     r_fit = unit_resistance(temp, r_unit, r_tc1, r_tc2)
 
-    # closed switches: b5 alone at code 31, all six at code 0
-    sw5 = column(rows, "r31") - UNITS_31 * r_fit
-    sw = (column(rows, "r0") - N_TOP * r_fit - sw5) / 5
-    both = np.concatenate([sw5, sw])
+    # closed switches: the b6 switch alone at code 63, all seven at code 0
+    sw6 = column(rows, "r63") - UNITS_63 * r_fit
+    sw = (column(rows, "r0") - N_TOP * r_fit - sw6) / (BITS - 1)
+    both = np.concatenate([sw6, sw])
     if np.any(both <= 0):
         raise ValueError("a closed switch came out with no positive resistance")
     basis = np.column_stack([np.concatenate([np.ones_like(dt), np.zeros_like(dt)]),
                              np.concatenate([np.zeros_like(dt), np.ones_like(dt)]),
                              np.concatenate([dt, np.zeros_like(dt)]),
                              np.concatenate([np.zeros_like(dt), dt])])
-    (r_sw5, r_sw, slope5, slope), *_ = np.linalg.lstsq(basis, both, rcond=None)
-    sw_tc1 = 0.5 * (slope5 / r_sw5 + slope / r_sw)
+    (r_sw6, r_sw, slope6, slope), *_ = np.linalg.lstsq(basis, both, rcond=None)
+    sw_tc1 = 0.5 * (slope6 / r_sw6 + slope / r_sw)
 
     # ln of the density ratio, from the current less the VBE1 share
     ln_ratio_t = N0 * (ibal * r_fit - vbal / N1) / thermal_voltage(temp)
@@ -169,16 +194,16 @@ def fit_core(rows):
 
     params = {"vbe0": vbe0, "vbe_slope": vbe_slope, "vbe_curv": vbe_curv,
               "r_unit": r_unit, "r_tc1": r_tc1, "r_tc2": r_tc2,
-              "r_sw": r_sw, "r_sw5": r_sw5, "sw_tc1": sw_tc1,
+              "r_sw": r_sw, "r_sw6": r_sw6, "sw_tc1": sw_tc1,
               "ln_ratio": ln_ratio, "ln_tc": ln_tc, "g_os": g_os,
-              "vos": 0.0, "vos_tc": 0.0, "mirror": 1.0, "mirror_tc": 0.0}
+              "vos": 0.0, "vos_tc": 0.0, "mirror": 1.0, "mirror_tc": 0.0, **STRING_PARAMS}
     params = {key: float(value) for key, value in params.items()}
 
     # the fitted core against the core's own string voltages
     residual = {
         "vbe_mv": 1e3 * np.max(np.abs(vbe_model(temp, vbe0, vbe_slope, vbe_curv) - vbal)),
-        "vref080_mv": 1e3 * np.max(np.abs(vref_model(params, temp, 1) - ibal * column(rows, "r32"))),
-        "vref050_mv": 1e3 * np.max(np.abs(vref_model(params, temp, 0) - ibal * column(rows, "t32"))),
+        "vref080_mv": 1e3 * np.max(np.abs(vref_model(params, temp, 1) - ibal * column(rows, "r64"))),
+        "vref050_mv": 1e3 * np.max(np.abs(vref_model(params, temp, 0) - ibal * column(rows, "t64"))),
     }
     return params, {key: float(value) for key, value in residual.items()}
 

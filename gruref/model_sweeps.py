@@ -18,7 +18,7 @@ from gruref.tc import box_tc_ppm
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow_cold", "fast_hot", "ff_wcs_cold"]
-CODES = [0, 16, 32, 48, 63]
+CODES = [0, 32, 64, 96, 127]
 RAMPS = [1e-6, 10e-6, 100e-6, 1e-3]
 # a whole sign-off run first, then one bench run, then a fit kept from an earlier bench run
 FIT_FILES = ["build/signoff/gruref/spec/model/{corner}/model_fit.json",
@@ -48,7 +48,7 @@ def read_fit(path):
 
 
 def code_levels(code, vdd):
-    bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
+    bits = [(code >> bit) & 1 for bit in range(6, -1, -1)]
     return " ".join(f"{vdd * bit:g}" for bit in bits)
 
 
@@ -61,9 +61,9 @@ def tc_deck(osdi, parameters, vdd, name):
              f"Vdd vdd 0 {vdd}", "Vrange range 0 0"]
     for index, code in enumerate(CODES):
         levels = code_levels(code, vdd).split()
-        for bit, level in zip(range(5, -1, -1), levels):
+        for bit, level in zip(range(6, -1, -1), levels):
             lines.append(f"Vc{index}_{bit} c{index}_{bit} 0 {level}")
-        codes = " ".join(f"c{index}_{bit}" for bit in range(5, -1, -1))
+        codes = " ".join(f"c{index}_{bit}" for bit in range(6, -1, -1))
         lines.append(f"N{index} vdd 0 range vref{index} {codes} {codes} gm")
     vectors = " ".join(f"v(vref{index})" for index in range(len(CODES)))
     control = f"""
@@ -85,8 +85,8 @@ wrdata {name}_1 {vectors} i(vdd)
 
 def ramp_deck(osdi, parameters, ramp, vdd, range_value, name):
     """Middle code and RANGE follow the ramping supply, as tie cells and a logic driver do."""
-    codes = " ".join(f"c{bit}" for bit in range(5, -1, -1))
-    sources = "\n".join(f"Ec{bit} c{bit} 0 vdd 0 {1 if bit == 5 else 0}" for bit in range(5, -1, -1))
+    codes = " ".join(f"c{bit}" for bit in range(6, -1, -1))
+    sources = "\n".join(f"Ec{bit} c{bit} 0 vdd 0 {1 if bit == 6 else 0}" for bit in range(6, -1, -1))
     stop = ramp + 200e-6
     return f"""* gruref model: supply ramp
 {card(parameters)}

@@ -11,7 +11,7 @@ from gruref.model_decks import kit_subckts
 TEMPS = [-20, -5, 10, 25, 40, 55, 70, 85]
 TRUE = {"vbe0": 0.6, "vbe_slope": -1.5e-3, "vbe_curv": 1.5,
         "r_unit": 5300.0, "r_tc1": -2.3e-3, "r_tc2": 2e-6,
-        "r_sw": 7.0, "r_sw5": 50.0, "sw_tc1": 3e-3,
+        "r_sw": 7.0, "r_sw6": 50.0, "sw_tc1": 3e-3,
         "ln_ratio": 2.1, "ln_tc": 0.0, "g_os": 1.25,
         "vos": 0.0, "vos_tc": 0.0, "mirror": 1.0, "mirror_tc": 0.0}
 
@@ -22,15 +22,15 @@ def core_rows(params):
         dt = temp + 273.15 - fit.T0
         r = fit.unit_resistance(temp, params["r_unit"], params["r_tc1"], params["r_tc2"])
         sw = params["r_sw"] * (1 + params["sw_tc1"] * dt)
-        sw5 = params["r_sw5"] * (1 + params["sw_tc1"] * dt)
+        sw6 = params["r_sw6"] * (1 + params["sw_tc1"] * dt)
         current = float(fit.core_current(params, temp))
         rows.append({"temp": temp,
                      "vbal": float(fit.vbe_model(temp, params["vbe0"], params["vbe_slope"],
                                                  params["vbe_curv"])),
                      "ibal": current,
                      "ioff": current + params["g_os"] * 1e-3 / (fit.N0 * r),
-                     "r32": 96 * r + 5 * sw, "t32": 60 * r + 5 * sw,
-                     "r0": 88 * r + 5 * sw + sw5, "r31": 95.75 * r + sw5, "r63": 103.75 * r})
+                     "r64": 96 * r + 6 * sw, "t64": 60 * r + 6 * sw,
+                     "r0": 88 * r + 6 * sw + sw6, "r63": 95.875 * r + sw6, "r127": 103.875 * r})
     return rows
 
 
@@ -43,19 +43,48 @@ def write_table(path, rows, columns):
 def test_core_fit_recovers_parameters():
     params, residual = fit.fit_core(core_rows(TRUE))
     for key in ("vbe0", "vbe_slope", "vbe_curv", "r_unit", "r_tc1", "ln_ratio", "g_os",
-                "r_sw", "r_sw5"):
+                "r_sw", "r_sw6"):
         assert params[key] == pytest.approx(TRUE[key], rel=1e-3, abs=1e-9), key
     assert max(residual.values()) < 1e-3
 
 
 def test_core_fit_vref_known_value():
-    # 96 units at code 32 in the 0.80 V range and 60 in the 0.50 V range
+    # 96 units at code 64 in the 0.80 V range and 60 in the 0.50 V range
     params, _ = fit.fit_core(core_rows(TRUE))
     current = float(fit.core_current(TRUE, 27))
     r = fit.unit_resistance(27, TRUE["r_unit"], TRUE["r_tc1"], TRUE["r_tc2"])
-    switches = 5 * TRUE["r_sw"] * (1 + TRUE["sw_tc1"] * 0.0)
+    switches = 6 * TRUE["r_sw"] * (1 + TRUE["sw_tc1"] * 0.0)
     assert fit.vref_model(params, 27, 1) == pytest.approx(current * (96 * r + switches), rel=1e-5)
     assert fit.vref_model(params, 27, 0) == pytest.approx(current * (60 * r + switches), rel=1e-5)
+
+
+@pytest.mark.parametrize("code, units, wide, narrow", [
+    (0, 88, 6, 1), (63, 95.875, 0, 1), (64, 96, 6, 0), (65, 96.125, 5, 0), (127, 103.875, 0, 0),
+])
+def test_tap_resistance_sections(code, units, wide, narrow):
+    r = fit.unit_resistance(27, TRUE["r_unit"], TRUE["r_tc1"], TRUE["r_tc2"])
+    expected = units * r + wide * TRUE["r_sw"] + narrow * TRUE["r_sw6"]
+    assert fit.tap_resistance(TRUE, 27, 1, code) == pytest.approx(expected, rel=1e-12)
+    assert fit.tap_resistance(TRUE, 27, 0, code) == pytest.approx(expected - 36 * r, rel=1e-12)
+
+
+def test_string_units_from_generator():
+    # 96 and 60 units below the taps at code 64, of which b6 holds 8
+    assert (fit.N0, fit.N1, fit.N_TOP, fit.N_T050) == (16, 123, 88, 52)
+    assert fit.SECTIONS == [2.0 ** (bit - 3) for bit in range(7)]
+    assert fit.MIDDLE_CODE == 64
+    params, _ = fit.fit_core(core_rows(TRUE))
+    assert params["weight_b6"] == 8 and params["n_top"] == 88
+
+
+@pytest.mark.parametrize("drop", ["weight_b6", "n_t050", "middle_units"])
+def test_units_file_missing_entry(tmp_path, drop):
+    text = (fit.UNITS_FILE).read_text()
+    path = tmp_path / "units.sp"
+    path.write_text("".join(line + "\n" for line in text.splitlines()
+                            if not line.startswith(f".param {drop}=")))
+    with pytest.raises(ValueError, match=drop):
+        fit.read_units(path)
 
 
 def test_core_current_offset_sign():
