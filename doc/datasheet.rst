@@ -5,7 +5,7 @@ gruref is a dual-range bandgap voltage reference for the analog domain of an opt
 
 It is a current-mode bandgap. VBE of Q1 (8 npn13G2) drives a current through R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) drives a current through R0. An error amplifier holds the two core nodes equal, and a cascoded PMOS mirror returns the summed current through a tapped rhigh string. A transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. Because the output is a current times a resistor ratio, it is not tied to the 1.2 V bandgap voltage and fits under the 1.14 V supply.
 
-Six trim sections at the foot of the string scale both outputs. A volatile register holds one 6-bit code for each range, and RANGE picks the code of the present range.
+Seven trim sections at the foot of the string scale both outputs. A volatile register holds one 7-bit code for each range, and RANGE picks the code of the present range.
 
 Ports
 -----
@@ -40,7 +40,7 @@ Ports
      - copies the shift register into the holding register that drives the trim
    * - RESET_N
      - input
-     - low sets both codes to 32, the untrimmed state. Hold it low until VDD is valid
+     - low sets both codes to 64, the untrimmed state. Hold it low until VDD is valid
 
 Operating conditions
 --------------------
@@ -122,7 +122,7 @@ These figures come from the trim bench at tt on the extracted core (runs K2 and 
 Trim register
 ~~~~~~~~~~~~~
 
-The register is synthesised logic beside the analog block. It has a 12-bit shift register and a 12-bit holding register that drives the codes.
+The register is synthesised logic beside the analog block. It has a 14-bit shift register and a 14-bit holding register that drives the codes.
 
 .. list-table::
    :header-rows: 1
@@ -130,12 +130,14 @@ The register is synthesised logic beside the analog block. It has a 12-bit shift
 
    * - Bits of the serial word
      - Meaning
-   * - 11 to 6 (sent first)
+   * - 13 to 7 (sent first)
      - code080, MSB first, used while RANGE is high
-   * - 5 to 0 (sent last)
+   * - 6 to 0 (sent last)
      - code050, MSB first, used while RANGE is low
 
-TRIM_DATA is sampled on each rising edge of TRIM_CLK while TRIM_LOAD is low. With TRIM_LOAD high, the next rising edge of TRIM_CLK copies the shift register into the holding register and does not shift. The codes change only on that edge or on reset, so shifting a new word does not disturb VREF. RESET_N is asynchronous and sets both registers to code 32.
+TRIM_DATA is sampled on each rising edge of TRIM_CLK while TRIM_LOAD is low. With TRIM_LOAD high, the next rising edge of TRIM_CLK copies the shift register into the holding register and does not shift. The codes change only on that edge or on reset, so shifting a new word does not disturb VREF. RESET_N is asynchronous and sets both registers to code 64.
+
+For example, code080 = 70 and code050 = 58 are sent as the word 1000110 0111010, left bit first, followed by the edge with TRIM_LOAD high.
 
 Production test
 ~~~~~~~~~~~~~~~
@@ -149,9 +151,9 @@ Power-up and load sequence
 
 The trimmed codes do not survive a power cycle, so the host must load them after every power-up:
 
-#. Hold RESET_N low while VDD ramps up, until VDD is within 1.14 to 1.32 V. Both codes are then 32 and VREF is untrimmed (within the untrimmed figures above).
+#. Hold RESET_N low while VDD ramps up, until VDD is within 1.14 to 1.32 V. Both codes are then 64 and VREF is untrimmed (within the untrimmed figures above).
 #. Release RESET_N and wait for VREF to start up (the startup row).
-#. Shift the 12-bit word (code080 first) into TRIM_DATA with TRIM_CLK at 10 MHz or less, then give one TRIM_CLK edge with TRIM_LOAD high.
+#. Shift the 14-bit word (code080 first) into TRIM_DATA with TRIM_CLK at 10 MHz or less, then give one TRIM_CLK edge with TRIM_LOAD high.
 #. VREF moves to the trimmed value within the RANGE settling time.
 
 A register left without reset can wake at any code, which can put VREF 13 % low. The logic bench ramps the supply with RESET_N low, checks the middle code, loads codes in both ranges, cycles the power and reloads.

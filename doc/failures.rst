@@ -123,7 +123,7 @@ Trim register
 Reset missed at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first logic bench passed a register that never saw its reset. The d_cosim shim starts Icarus with every input at 0 and sends no event until an input changes, so RESET_N held low from time zero looked the same as no reset at all, and the outputs were already 0 before the supply ramp. The bench wrapper now models an unpowered register: its state is unknown below 0.6 V and the reset is unknown there too, so only a reset asserted while the supply is valid gives code 32.
+The first logic bench passed a register that never saw its reset. The d_cosim shim starts Icarus with every input at 0 and sends no event until an input changes, so RESET_N held low from time zero looked the same as no reset at all, and the outputs were already 0 before the supply ramp. The bench wrapper now models an unpowered register: its state is unknown below 0.6 V and the reset is unknown there too, so only a reset asserted while the supply is valid gives the middle code.
 
 Unknown outputs read as unknown everywhere
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -3,7 +3,7 @@ Behavioural model
 
 ``model/gruref.va`` (module ``gruref_model``) is a Verilog-A model of the whole reference for system simulation and for the trim register's bench. It computes the core current from the same equations as the circuit, and VREF as that current in the string below the selected tap. ``make model`` compiles it with OpenVAF into ``build/model/gruref.osdi``, and ``.model gm gruref_model`` with no parameters gives the typical part (tt, 1.2 V).
 
-In ngspice it is loaded with ``pre_osdi build/model/gruref.osdi`` and placed as ``N1 vdd vss range vref code050_5 ... code050_0 code080_5 ... code080_0 gm``. Set ``reltol`` to 1e-6 or below, because the default leaves VREF up to a millivolt off.
+In ngspice it is loaded with ``pre_osdi build/model/gruref.osdi`` and placed as ``N1 vdd vss range vref code050_6 ... code050_0 code080_6 ... code080_0 gm``. Set ``reltol`` to 1e-6 or below, because the default leaves VREF up to a millivolt off.
 
 Ports
 -----
@@ -17,8 +17,8 @@ vdd                       supply    0 to 1.32 V; the model draws the supply curr
 vss                       ground    reference of every other port
 range                     input     low selects 0.50 V, high selects 0.80 V
 vref                      output    driven through the string resistance below the tap
-code050_5 to code050_0    input     trim code of the 0.50 V range, bit 5 first
-code080_5 to code080_0    input     trim code of the 0.80 V range, bit 5 first
+code050_6 to code050_0    input     trim code of the 0.50 V range, bit 6 first
+code080_6 to code080_0    input     trim code of the 0.80 V range, bit 6 first
 ========================= ========= ==========================================================
 
 Inputs draw no current. A bit reads as 1 above V(vdd, vss)/2 through a tanh of 20 mV width, so an input between the rails gives a fraction of a section.
@@ -34,7 +34,7 @@ and the branch current is
 
    I = (VBE1 / n1 + (VT ln_ratio + g_os vos) / n0) / r(T),
 
-with r(T) the rhigh unit, quadratic in temperature. ``vos`` is the amplifier's offset V(nb) - V(na) and ``g_os`` is the gain with which it enters the PTAT term (1.26, a little above 1 because the offset also moves the Q1 current). M3 copies I with the ratio ``mirror`` into the string. VREF is that current times the resistance from VSS to the tap, in units (96 for the 0.80 V range and 60 for the 0.50 V range at code 32), plus the closed trim switches (``r_sw`` each for b0 to b4, ``r_sw5`` for b5, with their own temperature coefficient).
+with r(T) the rhigh unit, quadratic in temperature. ``vos`` is the amplifier's offset V(nb) - V(na) and ``g_os`` is the gain with which it enters the PTAT term (1.26, a little above 1 because the offset also moves the Q1 current). M3 copies I with the ratio ``mirror`` into the string. VREF is that current times the resistance from VSS to the tap, in units, plus the closed trim switches (``r_sw`` each for b0 to b5, ``r_sw6`` for the narrower b6, with their own temperature coefficient). The units are ``n_top`` or ``n_t050`` plus the sections whose bits are set, b0 to b6 weighing ``weight_b0`` to ``weight_b6`` (1/8 to 8 units). At the middle code 64 only b6 is in, which gives 96 units for the 0.80 V range and 60 for the 0.50 V range. For example, code 65 adds 1/8 unit and opens the b0 switch, so one wide switch fewer is in series.
 
 The output is a voltage behind the tap resistance (about 512 k for 0.80 V at tt), since the current source at the top of the string is ideal. With the 5 pF load this gives the output pole of about 2.6 us.
 
@@ -58,10 +58,11 @@ vos, vos_tc, g_os       67 uV,       amplifier offset, its slope and its gain in
                         1.265
 n0, n1, n_top, n_t050   16, 123,     R0, R1 and the string above the trim sections, in units
                         88, 52
+weight_b0 to weight_b6  0.125 to 8   trim sections b0 to b6, in units
 r_unit, r_tc1, r_tc2    5334 ohm,    rhigh unit at 27 C and its coefficients
                         -2.30e-3,
                         2.1e-6
-r_sw, r_sw5, sw_tc1     7.3 ohm,     closed trim switches and their coefficient
+r_sw, r_sw6, sw_tc1     7.3 ohm,     closed trim switches (b0 to b5, b6) and their coefficient
                         49.5 ohm,
                         3.05e-3
 mirror, mirror_tc       0.99988      M3/M1 current ratio and its slope
@@ -84,11 +85,11 @@ The fit
 
 The model bench (``signoff sim signoff/gruref.toml model --corner C``, command ``python3 -m gruref.model_bench``) fits every parameter at its corner and writes them to ``model_fit.json`` in its run folder. It simulates the blocks through the sign-off netlist, with the extracted core:
 
-- The core alone at eight temperatures from -20 to 85 C, with na and nb held equal by one source and swept until their currents are equal. This gives VBE1 and I. The same sweep with nb 1 mV above na gives ``g_os``, and the string forced at codes 63, 31, 32 and 0 gives the unit and both switch resistances.
+- The core alone at eight temperatures from -20 to 85 C, with na and nb held equal by one source and swept until their currents are equal. This gives VBE1 and I. The same sweep with nb 1 mV above na gives ``g_os``, and the string forced at codes 127, 63, 64 and 0 gives the unit and both switch resistances.
 - The amplifier and the output mirror with the core replaced by sources at its balance. Gate G is swept until M1 carries I, which gives the M3/M1 ratio, and then the amplifier's input difference is swept until its output current is zero, which gives ``vos``.
 - One 500 us supply ramp of the whole circuit to 1.35 V in the 0.80 V range, a little past the top of the supply range because VDD sits behind the harness resistance. It gives the release supply (VREF at half its working value), the shape below the working supply, and the supply current.
 - The start-up time constant is set so that the model settles to 1 % after a 1 us supply step as fast as the whole circuit does at the corner's temperature.
 
 The comparison is against the whole transistor circuit in the harness of the other benches, settled 100 us after a 1 us supply step at -20, -5, 10, 27, 40, 55, 70 and 85 C in both ranges. ``err_mv`` is the largest difference in VREF, and the row ``model_agreement`` holds it to 2 mV at every corner. The bench also prints the settling time of the model and of the transistors after the 10 us ramp of the startup bench (``ramp_settle_diff_us``), which no row judges.
 
-``make sweeps`` runs the fitted model at 1 C steps over -20 to 85 C for codes 0, 16, 32, 48 and 63 in both ranges, and on supply ramps of 1 us, 10 us, 100 us and 1 ms, at each corner. It writes ``doc/sweeps/model_tc.csv``, ``doc/sweeps/ramps.csv`` and ``doc/sweeps.rst``.
+``make sweeps`` runs the fitted model at 1 C steps over -20 to 85 C for codes 0, 32, 64, 96 and 127 in both ranges, and on supply ramps of 1 us, 10 us, 100 us and 1 ms, at each corner. It writes ``doc/sweeps/model_tc.csv``, ``doc/sweeps/ramps.csv`` and ``doc/sweeps.rst``.
