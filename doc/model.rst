@@ -45,6 +45,8 @@ The model does not cover noise, mismatch, the loop's own dynamics or any leakage
 Parameters
 ----------
 
+The tt values are the model's defaults. They come from the model bench at tt on the schematic (``--schematic``), because the drawn core does not have the seven trim sections yet, and that fit agrees with the transistors within 0.10 mV.
+
 ======================= ============ =========================================================
 Parameter               tt value     Meaning
 ======================= ============ =========================================================
@@ -62,22 +64,22 @@ weight_b0 to weight_b6  0.125 to 8   trim sections b0 to b6, in units
 r_unit, r_tc1, r_tc2    5334 ohm,    rhigh unit at 27 C and its coefficients
                         -2.30e-3,
                         2.1e-6
-r_sw, r_sw6, sw_tc1     7.3 ohm,     closed trim switches (b0 to b5, b6) and their coefficient
+r_sw, r_sw6, sw_tc1     4.1 ohm,     closed trim switches (b0 to b5, b6) and their coefficient
                         49.5 ohm,
-                        3.05e-3
+                        3.13e-3
 mirror, mirror_tc       0.99988      M3/M1 current ratio and its slope
 vdd0, psr               1.2 V,       supply of the fit and the relative VREF slope above it
-                        1.6e-3 /V
-v_head, k_head, w_head  0.944 V,     low-supply limit of VREF and its corner width
-                        0.865 /V,
-                        0.030
-v_release, tau_start    0.751 V,     start-up release supply and time constant
-                        2.06 us
+                        1.8e-3 /V
+v_head, k_head, w_head  0.945 V,     low-supply limit of VREF and its corner width
+                        0.866 /V,
+                        0.031
+v_release, tau_start    0.753 V,     start-up release supply and time constant
+                        2.05 us
 idd_gain, idd_fixed,    4.25,        supply current: share of I, fixed part and supply slope
-idd_slope               1.67 uA,
-                        3.30 uA/V
-idd_pre, v_pre          0.51 uA,     supply current just below release and its voltage scale
-                        0.112 V
+idd_slope               1.71 uA,
+                        3.33 uA/V
+idd_pre, v_pre          0.50 uA,     supply current just below release and its voltage scale
+                        0.129 V
 ======================= ============ =========================================================
 
 The fit

@@ -2,8 +2,8 @@
 // The core current is I = VBE1/R1 + (VT ln N + g_os vos)/R0, mirrored into the output string,
 // and VREF is that current times the string resistance below the selected tap, trim switches
 // included. A start-up state, released above a supply threshold, gates VREF and most of the
-// supply current, so the model draws nothing and gives 0 V at VDD = 0. The defaults are the
-// model bench's fit at the typical corner (tt, 1.2 V, 27 C).
+// supply current, so the model draws nothing and gives 0 V at VDD = 0. The defaults are
+// the model bench's fit at the typical corner (tt, 1.2 V, 27 C) on the schematic.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -28,11 +28,11 @@ parameter real vbe_slope = -0.001486961;
 parameter real vbe_curv = 1.504374;
 
 // PTAT term: ln of the density ratio and the amplifier offset V(nb) - V(na) referred to it
-parameter real ln_ratio = 2.128479 from (0:inf);
-parameter real ln_tc = 0.0001660694;
+parameter real ln_ratio = 2.128468 from (0:inf);
+parameter real ln_tc = 0.0001660859;
 parameter real vos = 6.721675e-05;
 parameter real vos_tc = 3.196825e-07;
-parameter real g_os = 1.264878;
+parameter real g_os = 1.264875;
 
 // resistors in rhigh units, the trim sections b0 to b6 below both taps
 parameter real n0 = 16 from (0:inf);
@@ -46,37 +46,37 @@ parameter real weight_b3 = 1 from [0:inf);
 parameter real weight_b4 = 2 from [0:inf);
 parameter real weight_b5 = 4 from [0:inf);
 parameter real weight_b6 = 8 from [0:inf);
-parameter real r_unit = 5333.611 from (0:inf);
-parameter real r_tc1 = -0.002299897;
-parameter real r_tc2 = 2.099001e-06;
+parameter real r_unit = 5333.603 from (0:inf);
+parameter real r_tc1 = -0.002299891;
+parameter real r_tc2 = 2.098484e-06;
 
 // closed trim switches, b0 to b5 and the narrower b6
-parameter real r_sw = 7.272199 from [0:inf);
-parameter real r_sw6 = 49.50986 from [0:inf);
-parameter real sw_tc1 = 0.003052495;
+parameter real r_sw = 4.121183 from [0:inf);
+parameter real r_sw6 = 49.48696 from [0:inf);
+parameter real sw_tc1 = 0.003130171;
 
 // M3/M1 ratio and its slope
-parameter real mirror = 0.9998811 from (0:inf);
-parameter real mirror_tc = -8.747072e-07;
+parameter real mirror = 0.999881 from (0:inf);
+parameter real mirror_tc = -8.78676e-07;
 
 // VREF against supply, relative to its value at vdd0
 parameter real vdd0 = 1.2 from (0:inf);
-parameter real psr = 0.001621894;
-parameter real v_head = 0.9441747;
-parameter real k_head = 0.8645204 from (0:inf);
-parameter real w_head = 0.03035166 from (0:inf);
+parameter real psr = 0.00175921;
+parameter real v_head = 0.9450971;
+parameter real k_head = 0.8664712 from (0:inf);
+parameter real w_head = 0.03065203 from (0:inf);
 
 // start-up release and delay
-parameter real v_release = 0.7511659 from (0:inf);
+parameter real v_release = 0.753234 from (0:inf);
 parameter real w_release = 0.01 from (0:inf);
-parameter real tau_start = 2.055445e-06 from (0:inf);
+parameter real tau_start = 2.05068e-06 from (0:inf);
 
 // supply current: share proportional to the core current, the rest, and the pre-release draw
 parameter real idd_gain = 4.25 from [0:inf);
-parameter real idd_fixed = 1.673663e-06;
-parameter real idd_slope = 3.301223e-06;
-parameter real idd_pre = 5.138253e-07 from [0:inf);
-parameter real v_pre = 0.1119227 from (0:inf);
+parameter real idd_fixed = 1.70575e-06;
+parameter real idd_slope = 3.326804e-06;
+parameter real idd_pre = 4.984213e-07 from [0:inf);
+parameter real v_pre = 0.1294961 from (0:inf);
 parameter real w_supply = 0.05 from (0:inf);
 
 // logic threshold width
