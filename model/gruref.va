@@ -2,22 +2,22 @@
 // The core current is I = VBE1/R1 + (VT ln N + g_os vos)/R0, mirrored into the output string,
 // and VREF is that current times the string resistance below the selected tap, trim switches
 // included. A start-up state, released above a supply threshold, gates VREF and most of the
-// supply current, so the model draws nothing and gives 0 V at VDD = 0. The defaults are the
-// model bench's fit at the typical corner (tt, 1.2 V, 27 C).
+// supply current, so the model draws nothing and gives 0 V at VDD = 0. The defaults are
+// the model bench's fit at the typical corner (tt, 1.2 V, 27 C) on the schematic.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
 module gruref_model(vdd, vss, range, vref,
-    code050_5, code050_4, code050_3, code050_2, code050_1, code050_0,
-    code080_5, code080_4, code080_3, code080_2, code080_1, code080_0);
+    code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0,
+    code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0);
 
 inout vdd, vss, range, vref;
-inout code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
-inout code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
+inout code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
+inout code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
 electrical vdd, vss, range, vref;
-electrical code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
-electrical code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
+electrical code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
+electrical code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
 
 // start-up states, in volts from 0 to 1
 electrical start1, start2;
@@ -28,55 +28,62 @@ parameter real vbe_slope = -0.001486961;
 parameter real vbe_curv = 1.504374;
 
 // PTAT term: ln of the density ratio and the amplifier offset V(nb) - V(na) referred to it
-parameter real ln_ratio = 2.128479 from (0:inf);
-parameter real ln_tc = 0.0001660694;
+parameter real ln_ratio = 2.128468 from (0:inf);
+parameter real ln_tc = 0.0001660859;
 parameter real vos = 6.721675e-05;
 parameter real vos_tc = 3.196825e-07;
-parameter real g_os = 1.264878;
+parameter real g_os = 1.264875;
 
-// resistors in rhigh units
+// resistors in rhigh units, the trim sections b0 to b6 below both taps
 parameter real n0 = 16 from (0:inf);
 parameter real n1 = 123 from (0:inf);
 parameter real n_top = 88 from (0:inf);
 parameter real n_t050 = 52 from (0:inf);
-parameter real r_unit = 5333.611 from (0:inf);
-parameter real r_tc1 = -0.002299897;
-parameter real r_tc2 = 2.099001e-06;
+parameter real weight_b0 = 0.125 from [0:inf);
+parameter real weight_b1 = 0.25 from [0:inf);
+parameter real weight_b2 = 0.5 from [0:inf);
+parameter real weight_b3 = 1 from [0:inf);
+parameter real weight_b4 = 2 from [0:inf);
+parameter real weight_b5 = 4 from [0:inf);
+parameter real weight_b6 = 8 from [0:inf);
+parameter real r_unit = 5333.603 from (0:inf);
+parameter real r_tc1 = -0.002299891;
+parameter real r_tc2 = 2.098484e-06;
 
-// closed trim switches, b0 to b4 and the narrower b5
-parameter real r_sw = 7.272199 from [0:inf);
-parameter real r_sw5 = 49.50986 from [0:inf);
-parameter real sw_tc1 = 0.003052495;
+// closed trim switches, b0 to b5 and the narrower b6
+parameter real r_sw = 4.121183 from [0:inf);
+parameter real r_sw6 = 49.48696 from [0:inf);
+parameter real sw_tc1 = 0.003130171;
 
 // M3/M1 ratio and its slope
-parameter real mirror = 0.9998811 from (0:inf);
-parameter real mirror_tc = -8.747072e-07;
+parameter real mirror = 0.999881 from (0:inf);
+parameter real mirror_tc = -8.78676e-07;
 
 // VREF against supply, relative to its value at vdd0
 parameter real vdd0 = 1.2 from (0:inf);
-parameter real psr = 0.001621894;
-parameter real v_head = 0.9441747;
-parameter real k_head = 0.8645204 from (0:inf);
-parameter real w_head = 0.03035166 from (0:inf);
+parameter real psr = 0.00175921;
+parameter real v_head = 0.9450971;
+parameter real k_head = 0.8664712 from (0:inf);
+parameter real w_head = 0.03065203 from (0:inf);
 
 // start-up release and delay
-parameter real v_release = 0.7511659 from (0:inf);
+parameter real v_release = 0.753234 from (0:inf);
 parameter real w_release = 0.01 from (0:inf);
-parameter real tau_start = 2.055445e-06 from (0:inf);
+parameter real tau_start = 2.05068e-06 from (0:inf);
 
 // supply current: share proportional to the core current, the rest, and the pre-release draw
 parameter real idd_gain = 4.25 from [0:inf);
-parameter real idd_fixed = 1.673663e-06;
-parameter real idd_slope = 3.301223e-06;
-parameter real idd_pre = 5.138253e-07 from [0:inf);
-parameter real v_pre = 0.1119227 from (0:inf);
+parameter real idd_fixed = 1.70575e-06;
+parameter real idd_slope = 3.326804e-06;
+parameter real idd_pre = 4.984213e-07 from [0:inf);
+parameter real v_pre = 0.1294961 from (0:inf);
 parameter real w_supply = 0.05 from (0:inf);
 
 // logic threshold width
 parameter real w_logic = 0.02 from (0:inf);
 
 real supply, t_kelvin, dt, vt, vbe1, r, core_current, out_current;
-real sel, b5, b4, b3, b2, b1, b0;
+real sel, b6, b5, b4, b3, b2, b1, b0;
 real tap_units, r_switches, r_tap, gate, state, shape, vref_target, offset, ratio;
 real idd_work, idd;
 
@@ -115,6 +122,7 @@ analog begin
 
     // code bits of the selected range
     sel = bit(V(range, vss), supply / 2, w_logic);
+    b6 = sel * bit(V(code080_6, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_6, vss), supply / 2, w_logic);
     b5 = sel * bit(V(code080_5, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_5, vss), supply / 2, w_logic);
     b4 = sel * bit(V(code080_4, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_4, vss), supply / 2, w_logic);
     b3 = sel * bit(V(code080_3, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_3, vss), supply / 2, w_logic);
@@ -123,8 +131,10 @@ analog begin
     b0 = sel * bit(V(code080_0, vss), supply / 2, w_logic) + (1 - sel) * bit(V(code050_0, vss), supply / 2, w_logic);
 
     // string below the tap
-    tap_units = sel * n_top + (1 - sel) * n_t050 + 8 * b5 + 4 * b4 + 2 * b3 + b2 + 0.5 * b1 + 0.25 * b0;
-    r_switches = (r_sw5 * (1 - b5) + r_sw * (5 - b4 - b3 - b2 - b1 - b0)) * (1 + sw_tc1 * dt);
+    tap_units = sel * n_top + (1 - sel) * n_t050
+        + weight_b6 * b6 + weight_b5 * b5 + weight_b4 * b4 + weight_b3 * b3
+        + weight_b2 * b2 + weight_b1 * b1 + weight_b0 * b0;
+    r_switches = (r_sw6 * (1 - b6) + r_sw * (6 - b5 - b4 - b3 - b2 - b1 - b0)) * (1 + sw_tc1 * dt);
     r_tap = tap_units * r + r_switches;
 
     // start-up: two first-order stages after the release threshold
