@@ -2,14 +2,20 @@
 .subckt gruref_trim vdd vss range code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
 + code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 
+* select edge slowed to about 50 ns
+* A RANGE edge of a logic driver switched all seven muxes and the switches at once and kicked
+* G by about 40 mV; through this filter the kick is about 13 mV.
+XRsel range select vss rhigh w=0.5u l=36u
+XCsel select vss cap_cmim w=18u l=18u
+
 * bit of the present range
-Xmux6 bit6 code050_6 code080_6 range vdd vss sg13g2_mux2_1
-Xmux5 bit5 code050_5 code080_5 range vdd vss sg13g2_mux2_1
-Xmux4 bit4 code050_4 code080_4 range vdd vss sg13g2_mux2_1
-Xmux3 bit3 code050_3 code080_3 range vdd vss sg13g2_mux2_1
-Xmux2 bit2 code050_2 code080_2 range vdd vss sg13g2_mux2_1
-Xmux1 bit1 code050_1 code080_1 range vdd vss sg13g2_mux2_1
-Xmux0 bit0 code050_0 code080_0 range vdd vss sg13g2_mux2_1
+Xmux6 bit6 code050_6 code080_6 select vdd vss sg13g2_mux2_1
+Xmux5 bit5 code050_5 code080_5 select vdd vss sg13g2_mux2_1
+Xmux4 bit4 code050_4 code080_4 select vdd vss sg13g2_mux2_1
+Xmux3 bit3 code050_3 code080_3 select vdd vss sg13g2_mux2_1
+Xmux2 bit2 code050_2 code080_2 select vdd vss sg13g2_mux2_1
+Xmux1 bit1 code050_1 code080_1 select vdd vss sg13g2_mux2_1
+Xmux0 bit0 code050_0 code080_0 select vdd vss sg13g2_mux2_1
 
 * a set bit opens its switch, so its section is in
 Xinv6 sw6 bit6 vdd vss sg13g2_inv_1
