@@ -10,7 +10,7 @@ Vnb ab nb 0
 Iforce 0 top 1u
 
 * trim switches at the middle code
-Xcore na nb top t050 vss sw_on sw_on sw_on sw_on sw_on vss gruref_core
+Xcore na nb top t050 vss sw_on sw_on sw_on sw_on sw_on sw_on vss gruref_core
 Vss vss 0 0
 Von sw_on 0 {vdd}
 

@@ -32,7 +32,7 @@ TRACK_PITCH = 0.6
 PAD = 0.38
 CUT_SIZE = 0.19
 HEAD_GAP = 0.45
-ROWS = 11
+ROWS = 13
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -107,8 +107,12 @@ for position, (name, _, _) in enumerate(make_core.TRIM):
     sizes = dict(re.findall(r"(\w+)=(\S+)", make_core.SWITCH[name]))
     switches.append((f"sw{name[1:]}", trim_nodes[position], trim_nodes[position + 1], sizes))
 
-# unit counts per row
+# rows: the trim sections take the centre row and its two neighbours, the other resistors the rest
 centre = ROWS // 2
+all_rows = list(range(ROWS))
+trim_rows = [centre - 1, centre, centre + 1]
+main_rows = [row for row in all_rows if row not in trim_rows]
+r0_rows = [centre - 2, centre + 2]
 
 
 def spread(count, rows):
@@ -130,27 +134,22 @@ def spread(count, rows):
     return result
 
 
-all_rows = list(range(ROWS))
-outer_rows = [row for row in all_rows if row != centre]
-middle_rows = [centre - 1, centre, centre + 1]
 share = {
-    "rup": spread(units["n_out"] - units["n_t050"], all_rows),
-    "rlo": spread(units["n_t050"] - make_core.MIDDLE_UNITS, all_rows),
-    "r0": spread(units["n0"], middle_rows),
+    "rup": spread(units["n_out"] - units["n_t050"], main_rows),
+    "rlo": spread(units["n_t050"] - make_core.MIDDLE_UNITS, main_rows),
+    "r0": spread(units["n0"], r0_rows),
 }
-for name, _, _, series in trim_chains:
-    share[name] = {centre: series}
 
-# R1a and R1b fill the outer rows in mirrored pairs, shortest pair first, to even out the row lengths
-length = {row: sum(counts.get(row, 0) for counts in share.values()) for row in all_rows}
-r1 = {row: 0 for row in outer_rows}
+# R1a and R1b fill the main rows in mirrored pairs, shortest pair first, to even out the row lengths
+length = {row: sum(counts.get(row, 0) for counts in share.values()) for row in main_rows}
+r1 = {row: 0 for row in main_rows}
 left_over = units["n1"]
 while left_over:
     if left_over >= 2:
-        low = min((row for row in outer_rows if row < centre), key=lambda row: (length[row], -row))
+        low = min((row for row in main_rows if row < centre), key=lambda row: (length[row], -row))
         rows = (low, ROWS - 1 - low)
     else:
-        rows = (min(outer_rows, key=lambda row: (length[row], abs(row - centre), row)),)
+        rows = (min(main_rows, key=lambda row: (length[row], abs(row - centre), row)),)
     for row in rows:
         r1[row] += 1
         length[row] += 2
@@ -158,32 +157,71 @@ while left_over:
 share["r1a"] = dict(r1)
 share["r1b"] = dict(r1)
 
-# slots per row: each section's units at evenly spaced targets, so every section's centroid sits on the
-# row centre; ties break in mirrored order on the two halves to keep pairs such as R1a and R1b symmetric
+
 def section(name):
     return name.split("_")[0]
 
 
-names = [name for name, *_ in chains + trim_chains]
-sections = list(dict.fromkeys(section(name) for name in names))
-row_slots = []
-for row in all_rows:
-    counts = {key: sum(share[name].get(row, 0) for name in names if section(name) == key) for key in sections}
+# slots per main row: each resistor's units at evenly spaced targets, so every centroid sits on the
+# row centre; ties break in mirrored order on the two halves to keep pairs such as R1a and R1b symmetric
+names = [name for name, *_ in chains]
+row_slots = {}
+for row in main_rows:
+    counts = {name: share[name].get(row, 0) for name in names}
     length = sum(counts.values())
     targets = []
-    for order, key in enumerate(sections):
-        for k in range(counts[key]):
-            target = (k + 0.5) * length / counts[key]
-            targets.append((target, order if target < length / 2 else -order, key))
-    strings = {key: [name for name in names if section(name) == key and share[name].get(row, 0)] for key in sections}
-    slots = ["dummy"]
-    for _, _, key in sorted(targets):
-        owners = strings[key]
-        name = owners[0]
-        slots.append(name)
-        if len(owners) > 1 and slots.count(name) >= share[name][row]:
-            owners.pop(0)
-    row_slots.append(slots + ["dummy"])
+    for order, name in enumerate(names):
+        for k in range(counts[name]):
+            target = (k + 0.5) * length / counts[name]
+            targets.append((target, order if target < length / 2 else -order, name))
+    row_slots[row] = ["dummy"] + [name for *_, name in sorted(targets)] + ["dummy"]
+
+# Trim strings per row, as (strings in each neighbour row, strings in each half of the centre row). The
+# two long strings of b5 and b6 face each other across the centre, those of b3 and b4 take the two
+# halves of the centre row, and the many short strings of b0 to b2 are dealt evenly to all four places.
+TRIM_PLAN = {"b0": (4, 4), "b1": (2, 2), "b2": (1, 1), "b3": (0, 1), "b4": (0, 1), "b5": (1, 0), "b6": (1, 0)}
+series_of = {name: series for name, series, _ in make_core.TRIM}
+lower_side, upper_side, lower_half, upper_half = [], [], [], []
+for name, series, parallel in make_core.TRIM:
+    side, half = TRIM_PLAN[name]
+    strings = [chain for chain, *_ in trim_chains if section(chain) == name]
+    if 2 * side + 2 * half != parallel or series % 2:
+        fail(f"the trim plan does not hold the {parallel} strings of {series} units of {name}")
+    lower_side += strings[:side]
+    upper_side += strings[side:2 * side]
+    lower_half += strings[2 * side:2 * side + half]
+    upper_half += strings[2 * side + half:]
+partner = dict(zip(lower_side + lower_half, upper_side + upper_half))
+
+
+def interleave(strings):
+    """Slots of two-unit blocks, each section's blocks at evenly spaced targets along the row."""
+    blocks = {}
+    for name in strings:
+        blocks.setdefault(section(name), []).extend([name] * (series_of[section(name)] // 2))
+    total = sum(len(owners) for owners in blocks.values())
+    targets = []
+    for order, owners in enumerate(blocks.values()):
+        for k, owner in enumerate(owners):
+            targets.append(((k + 0.5) * total / len(owners), order, owner))
+    return [owner for *_, owner in sorted(targets) for _ in range(2)]
+
+
+def image(slots):
+    """The point image of a run of slots through the array centre."""
+    return [partner.get(owner, owner) for owner in reversed(slots)]
+
+
+lower = ["dummy"] + interleave(lower_side) + ["dummy"]
+row_slots[centre - 1] = lower
+row_slots[centre + 1] = image(lower)
+half = interleave(lower_half)
+row_slots[centre] = ["dummy"] + half + image(half) + ["dummy"]
+row_slots = [row_slots[row] for row in all_rows]
+for name, *_ in trim_chains:
+    share[name] = {row: row_slots[row].count(name) for row in trim_rows if name in row_slots[row]}
+names += [name for name, *_ in trim_chains]
+sections = list(dict.fromkeys(section(name) for name in names))
 
 # shorter rows get more dummies at both ends, so every row spans the same width; an odd one goes left
 # below the centre row and right above it, which cancels in the centroids of mirrored rows
@@ -212,7 +250,7 @@ for name, start, end, _ in chains + trim_chains:
                 connections.append((f"{name}_link{number}", (name, "left" if number % 2 == 0 else "right"),
                                     [previous, entry]))
             else:
-                connections.append((f"{name}_{row}_{k}", name, [previous, entry]))
+                connections.append((f"{name}_{row}_{k}", section(name), [previous, entry]))
             side = "top" if side == "bottom" else "bottom"
             previous = (row, side, slot)
     connections.append((end, end, [previous]))
