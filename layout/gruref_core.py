@@ -378,12 +378,17 @@ npn_right = x_array - 6.0
 npn_left = npn_right - (COLUMNS + 2) * NPN_PITCH_X
 npn_bottom = array_top - (NPN_ROWS + 2) * NPN_PITCH_Y - 2.0
 
-# switches below the NPN array, bulk ties between them
-switch_cells = []
-y_cursor = npn_bottom - 1.0
-switch_x = npn_left + 1.0
+# Switches in two columns, one below the NPN array and one below the resistor rows, with a bulk tie
+# below each switch. Each switch goes to the column whose foot is higher, so the two end level. The
+# right column also gets a tie on top, since no switch lies above its first.
+column_x = {"left": npn_left + 1.0, "right": rows_left + 1.0}
+column_y = {"left": npn_bottom - 1.0, "right": 0.4}
+column_end = {}
+ties = [("right", 1.0)]
 bars = {}
 for name, drain, source, sizes in reversed(switches):
+    column = max(column_y, key=lambda side: (column_y[side], side == "left"))
+    switch_x, y_cursor = column_x[column], column_y[column]
     fingers = int(sizes["ng"])
     cell = layout.create_cell("nmosHV", "SG13_dev", {"w": sizes["w"], "l": sizes["l"], "ng": str(fingers)})
     finger_w = float(sizes["w"].rstrip("u")) / fingers
@@ -398,8 +403,9 @@ for name, drain, source, sizes in reversed(switches):
     for k, x in enumerate(strips):
         via(x, source_y if k % 2 == 0 else drain_y, 0, 1)
     switch_end = strips[-1] + 0.2
-    bars[(name, "drain")] = (drain, drain_y, strips[0] - 0.2)
-    bars[(name, "source")] = (source, source_y, strips[0] - 0.2)
+    column_end[column] = max(column_end.get(column, switch_end), switch_end)
+    bars[(name, "drain")] = (drain, drain_y, column, strips[0] - 0.2, switch_end)
+    bars[(name, "source")] = (source, source_y, column, strips[0] - 0.2, switch_end)
     # gate bar across the finger ends
     rect("poly", gates[0] - 0.225, y0 + finger_w + 0.18, gates[-1] + 0.225, y0 + finger_w + 0.5)
     rect("m1", gates[0] - 0.2, y0 + finger_w + 0.2, gates[-1] + 0.2, y0 + finger_w + 0.48)
@@ -409,16 +415,18 @@ for name, drain, source, sizes in reversed(switches):
     label("m1", name, gates[len(gates) // 2], y0 + finger_w + 0.34, 0.3, 0.2)
     # bulk tie strip below the switch
     tie_y = y0 - 1.6
-    switch_cells.append((name, y0, tie_y))
-    y_cursor = tie_y - 0.6
+    ties.append((column, tie_y))
+    column_y[column] = tie_y - 0.6
 
-ties = [tie_y for _, _, tie_y in switch_cells]
-
-# the bars climb to Metal4 at the switch's end, because the rows' Metal2 tracks reach the risers at these heights
-switch_right = switch_end
-for (name, role), (net, y, start) in bars.items():
-    turn = switch_right + 1.0
-    hbar("m2", start, turn, y, 0.38)
+# The bars climb to Metal4 on the risers' side of their column, because the rows' Metal2 tracks reach
+# the risers at the heights of the left column.
+for (name, role), (net, y, column, start, end) in bars.items():
+    if column == "left":
+        turn = column_end["left"] + 1.0
+        hbar("m2", start, turn, y, 0.38)
+    else:
+        turn = column_x["right"] - 1.0
+        hbar("m2", turn, end, y, 0.38)
     via(turn, y, 1, 3)
     hbar("m4", turn, riser_x[net], y, 0.38)
     via(riser_x[net], y, 2, 3)
@@ -486,8 +494,8 @@ riser_span.setdefault(("nq2", "nq2"), []).append(strap_nq2)
 
 # substrate ring and the vss spines of the NPN array
 left = min(vss_x[0] - 1.5, npn_left - 3.0)
-right = max(riser_x[key] for key in riser_right) + 2.0
-bottom = min(ties) - 2.0
+right = max(max(riser_x[key] for key in riser_right) + 2.0, column_end.get("right", 0.0) + 3.0)
+bottom = min(tie_y for _, tie_y in ties) - 2.0
 top_edge = max(array_top, npn_top) + 2.5
 
 
@@ -515,11 +523,15 @@ for x1, x2 in ((left, left + RING), (right - RING, right)):
     rect("activ", x1, bottom, x2, top_edge)
     rect("psd", x1 - 0.1, bottom - 0.1, x2 + 0.1, top_edge + 0.1)
     rect("m1", x1, bottom, x2, top_edge)
-for tie_y in ties:
-    tie(left + RING + 0.5, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
-    rect("activ", left, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
-    rect("psd", left, tie_y - 0.4, switch_right + 1.1, tie_y + 0.4)
-    rect("m1", left, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
+for column, tie_y in ties:
+    if column == "left":
+        x1, x2, inner = left, column_end["left"] + 1.0, (left + RING + 0.5, column_end["left"] + 1.0)
+    else:
+        x1, x2, inner = column_x["right"] - 1.0, right, (column_x["right"] - 1.0, right - RING - 0.5)
+    tie(inner[0], tie_y - 0.3, inner[1], tie_y + 0.3)
+    rect("activ", x1, tie_y - 0.3, x2, tie_y + 0.3)
+    rect("psd", x1 - 0.1, tie_y - 0.4, x2 + 0.1, tie_y + 0.4)
+    rect("m1", x1, tie_y - 0.3, x2, tie_y + 0.3)
 
 for x in vss_x:
     rect("m1", x - 0.5, npn_bottom, x + 0.5, npn_top)
