@@ -32,7 +32,7 @@ TRACK_PITCH = 0.6
 PAD = 0.38
 CUT_SIZE = 0.19
 HEAD_GAP = 0.45
-ROWS = 11
+ROWS = 13
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -107,8 +107,12 @@ for position, (name, _, _) in enumerate(make_core.TRIM):
     sizes = dict(re.findall(r"(\w+)=(\S+)", make_core.SWITCH[name]))
     switches.append((f"sw{name[1:]}", trim_nodes[position], trim_nodes[position + 1], sizes))
 
-# unit counts per row
+# rows: the trim sections take the centre row and its two neighbours, the other resistors the rest
 centre = ROWS // 2
+all_rows = list(range(ROWS))
+trim_rows = [centre - 1, centre, centre + 1]
+main_rows = [row for row in all_rows if row not in trim_rows]
+r0_rows = [centre - 2, centre + 2]
 
 
 def spread(count, rows):
@@ -130,27 +134,22 @@ def spread(count, rows):
     return result
 
 
-all_rows = list(range(ROWS))
-outer_rows = [row for row in all_rows if row != centre]
-middle_rows = [centre - 1, centre, centre + 1]
 share = {
-    "rup": spread(units["n_out"] - units["n_t050"], all_rows),
-    "rlo": spread(units["n_t050"] - make_core.MIDDLE_UNITS, all_rows),
-    "r0": spread(units["n0"], middle_rows),
+    "rup": spread(units["n_out"] - units["n_t050"], main_rows),
+    "rlo": spread(units["n_t050"] - make_core.MIDDLE_UNITS, main_rows),
+    "r0": spread(units["n0"], r0_rows),
 }
-for name, _, _, series in trim_chains:
-    share[name] = {centre: series}
 
-# R1a and R1b fill the outer rows in mirrored pairs, shortest pair first, to even out the row lengths
-length = {row: sum(counts.get(row, 0) for counts in share.values()) for row in all_rows}
-r1 = {row: 0 for row in outer_rows}
+# R1a and R1b fill the main rows in mirrored pairs, shortest pair first, to even out the row lengths
+length = {row: sum(counts.get(row, 0) for counts in share.values()) for row in main_rows}
+r1 = {row: 0 for row in main_rows}
 left_over = units["n1"]
 while left_over:
     if left_over >= 2:
-        low = min((row for row in outer_rows if row < centre), key=lambda row: (length[row], -row))
+        low = min((row for row in main_rows if row < centre), key=lambda row: (length[row], -row))
         rows = (low, ROWS - 1 - low)
     else:
-        rows = (min(outer_rows, key=lambda row: (length[row], abs(row - centre), row)),)
+        rows = (min(main_rows, key=lambda row: (length[row], abs(row - centre), row)),)
     for row in rows:
         r1[row] += 1
         length[row] += 2
@@ -158,32 +157,71 @@ while left_over:
 share["r1a"] = dict(r1)
 share["r1b"] = dict(r1)
 
-# slots per row: each section's units at evenly spaced targets, so every section's centroid sits on the
-# row centre; ties break in mirrored order on the two halves to keep pairs such as R1a and R1b symmetric
+
 def section(name):
     return name.split("_")[0]
 
 
-names = [name for name, *_ in chains + trim_chains]
-sections = list(dict.fromkeys(section(name) for name in names))
-row_slots = []
-for row in all_rows:
-    counts = {key: sum(share[name].get(row, 0) for name in names if section(name) == key) for key in sections}
+# slots per main row: each resistor's units at evenly spaced targets, so every centroid sits on the
+# row centre; ties break in mirrored order on the two halves to keep pairs such as R1a and R1b symmetric
+names = [name for name, *_ in chains]
+row_slots = {}
+for row in main_rows:
+    counts = {name: share[name].get(row, 0) for name in names}
     length = sum(counts.values())
     targets = []
-    for order, key in enumerate(sections):
-        for k in range(counts[key]):
-            target = (k + 0.5) * length / counts[key]
-            targets.append((target, order if target < length / 2 else -order, key))
-    strings = {key: [name for name in names if section(name) == key and share[name].get(row, 0)] for key in sections}
-    slots = ["dummy"]
-    for _, _, key in sorted(targets):
-        owners = strings[key]
-        name = owners[0]
-        slots.append(name)
-        if len(owners) > 1 and slots.count(name) >= share[name][row]:
-            owners.pop(0)
-    row_slots.append(slots + ["dummy"])
+    for order, name in enumerate(names):
+        for k in range(counts[name]):
+            target = (k + 0.5) * length / counts[name]
+            targets.append((target, order if target < length / 2 else -order, name))
+    row_slots[row] = ["dummy"] + [name for *_, name in sorted(targets)] + ["dummy"]
+
+# Trim strings per row, as (strings in each neighbour row, strings in each half of the centre row). The
+# two long strings of b5 and b6 face each other across the centre, those of b3 and b4 take the two
+# halves of the centre row, and the many short strings of b0 to b2 are dealt evenly to all four places.
+TRIM_PLAN = {"b0": (4, 4), "b1": (2, 2), "b2": (1, 1), "b3": (0, 1), "b4": (0, 1), "b5": (1, 0), "b6": (1, 0)}
+series_of = {name: series for name, series, _ in make_core.TRIM}
+lower_side, upper_side, lower_half, upper_half = [], [], [], []
+for name, series, parallel in make_core.TRIM:
+    side, half = TRIM_PLAN[name]
+    strings = [chain for chain, *_ in trim_chains if section(chain) == name]
+    if 2 * side + 2 * half != parallel or series % 2:
+        fail(f"the trim plan does not hold the {parallel} strings of {series} units of {name}")
+    lower_side += strings[:side]
+    upper_side += strings[side:2 * side]
+    lower_half += strings[2 * side:2 * side + half]
+    upper_half += strings[2 * side + half:]
+partner = dict(zip(lower_side + lower_half, upper_side + upper_half))
+
+
+def interleave(strings):
+    """Slots of two-unit blocks, each section's blocks at evenly spaced targets along the row."""
+    blocks = {}
+    for name in strings:
+        blocks.setdefault(section(name), []).extend([name] * (series_of[section(name)] // 2))
+    total = sum(len(owners) for owners in blocks.values())
+    targets = []
+    for order, owners in enumerate(blocks.values()):
+        for k, owner in enumerate(owners):
+            targets.append(((k + 0.5) * total / len(owners), order, owner))
+    return [owner for *_, owner in sorted(targets) for _ in range(2)]
+
+
+def image(slots):
+    """The point image of a run of slots through the array centre."""
+    return [partner.get(owner, owner) for owner in reversed(slots)]
+
+
+lower = ["dummy"] + interleave(lower_side) + ["dummy"]
+row_slots[centre - 1] = lower
+row_slots[centre + 1] = image(lower)
+half = interleave(lower_half)
+row_slots[centre] = ["dummy"] + half + image(half) + ["dummy"]
+row_slots = [row_slots[row] for row in all_rows]
+for name, *_ in trim_chains:
+    share[name] = {row: row_slots[row].count(name) for row in trim_rows if name in row_slots[row]}
+names += [name for name, *_ in trim_chains]
+sections = list(dict.fromkeys(section(name) for name in names))
 
 # shorter rows get more dummies at both ends, so every row spans the same width; an odd one goes left
 # below the centre row and right above it, which cancels in the centroids of mirrored rows
@@ -212,7 +250,7 @@ for name, start, end, _ in chains + trim_chains:
                 connections.append((f"{name}_link{number}", (name, "left" if number % 2 == 0 else "right"),
                                     [previous, entry]))
             else:
-                connections.append((f"{name}_{row}_{k}", name, [previous, entry]))
+                connections.append((f"{name}_{row}_{k}", section(name), [previous, entry]))
             side = "top" if side == "bottom" else "bottom"
             previous = (row, side, slot)
     connections.append((end, end, [previous]))
@@ -340,12 +378,17 @@ npn_right = x_array - 6.0
 npn_left = npn_right - (COLUMNS + 2) * NPN_PITCH_X
 npn_bottom = array_top - (NPN_ROWS + 2) * NPN_PITCH_Y - 2.0
 
-# switches below the NPN array, bulk ties between them
-switch_cells = []
-y_cursor = npn_bottom - 1.0
-switch_x = npn_left + 1.0
+# Switches in two columns, one below the NPN array and one below the resistor rows, with a bulk tie
+# below each switch. Each switch goes to the column whose foot is higher, so the two end level. The
+# right column also gets a tie on top, since no switch lies above its first.
+column_x = {"left": npn_left + 1.0, "right": rows_left + 1.0}
+column_y = {"left": npn_bottom - 1.0, "right": 0.4}
+column_end = {}
+ties = [("right", 1.0)]
 bars = {}
 for name, drain, source, sizes in reversed(switches):
+    column = max(column_y, key=lambda side: (column_y[side], side == "left"))
+    switch_x, y_cursor = column_x[column], column_y[column]
     fingers = int(sizes["ng"])
     cell = layout.create_cell("nmosHV", "SG13_dev", {"w": sizes["w"], "l": sizes["l"], "ng": str(fingers)})
     finger_w = float(sizes["w"].rstrip("u")) / fingers
@@ -360,8 +403,9 @@ for name, drain, source, sizes in reversed(switches):
     for k, x in enumerate(strips):
         via(x, source_y if k % 2 == 0 else drain_y, 0, 1)
     switch_end = strips[-1] + 0.2
-    bars[(name, "drain")] = (drain, drain_y, strips[0] - 0.2)
-    bars[(name, "source")] = (source, source_y, strips[0] - 0.2)
+    column_end[column] = max(column_end.get(column, switch_end), switch_end)
+    bars[(name, "drain")] = (drain, drain_y, column, strips[0] - 0.2, switch_end)
+    bars[(name, "source")] = (source, source_y, column, strips[0] - 0.2, switch_end)
     # gate bar across the finger ends
     rect("poly", gates[0] - 0.225, y0 + finger_w + 0.18, gates[-1] + 0.225, y0 + finger_w + 0.5)
     rect("m1", gates[0] - 0.2, y0 + finger_w + 0.2, gates[-1] + 0.2, y0 + finger_w + 0.48)
@@ -371,16 +415,18 @@ for name, drain, source, sizes in reversed(switches):
     label("m1", name, gates[len(gates) // 2], y0 + finger_w + 0.34, 0.3, 0.2)
     # bulk tie strip below the switch
     tie_y = y0 - 1.6
-    switch_cells.append((name, y0, tie_y))
-    y_cursor = tie_y - 0.6
+    ties.append((column, tie_y))
+    column_y[column] = tie_y - 0.6
 
-ties = [tie_y for _, _, tie_y in switch_cells]
-
-# the bars climb to Metal4 at the switch's end, because the rows' Metal2 tracks reach the risers at these heights
-switch_right = switch_end
-for (name, role), (net, y, start) in bars.items():
-    turn = switch_right + 1.0
-    hbar("m2", start, turn, y, 0.38)
+# The bars climb to Metal4 on the risers' side of their column, because the rows' Metal2 tracks reach
+# the risers at the heights of the left column.
+for (name, role), (net, y, column, start, end) in bars.items():
+    if column == "left":
+        turn = column_end["left"] + 1.0
+        hbar("m2", start, turn, y, 0.38)
+    else:
+        turn = column_x["right"] - 1.0
+        hbar("m2", turn, end, y, 0.38)
     via(turn, y, 1, 3)
     hbar("m4", turn, riser_x[net], y, 0.38)
     via(riser_x[net], y, 2, 3)
@@ -448,8 +494,8 @@ riser_span.setdefault(("nq2", "nq2"), []).append(strap_nq2)
 
 # substrate ring and the vss spines of the NPN array
 left = min(vss_x[0] - 1.5, npn_left - 3.0)
-right = max(riser_x[key] for key in riser_right) + 2.0
-bottom = min(ties) - 2.0
+right = max(max(riser_x[key] for key in riser_right) + 2.0, column_end.get("right", 0.0) + 3.0)
+bottom = min(tie_y for _, tie_y in ties) - 2.0
 top_edge = max(array_top, npn_top) + 2.5
 
 
@@ -477,11 +523,15 @@ for x1, x2 in ((left, left + RING), (right - RING, right)):
     rect("activ", x1, bottom, x2, top_edge)
     rect("psd", x1 - 0.1, bottom - 0.1, x2 + 0.1, top_edge + 0.1)
     rect("m1", x1, bottom, x2, top_edge)
-for tie_y in ties:
-    tie(left + RING + 0.5, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
-    rect("activ", left, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
-    rect("psd", left, tie_y - 0.4, switch_right + 1.1, tie_y + 0.4)
-    rect("m1", left, tie_y - 0.3, switch_right + 1.0, tie_y + 0.3)
+for column, tie_y in ties:
+    if column == "left":
+        x1, x2, inner = left, column_end["left"] + 1.0, (left + RING + 0.5, column_end["left"] + 1.0)
+    else:
+        x1, x2, inner = column_x["right"] - 1.0, right, (column_x["right"] - 1.0, right - RING - 0.5)
+    tie(inner[0], tie_y - 0.3, inner[1], tie_y + 0.3)
+    rect("activ", x1, tie_y - 0.3, x2, tie_y + 0.3)
+    rect("psd", x1 - 0.1, tie_y - 0.4, x2 + 0.1, tie_y + 0.4)
+    rect("m1", x1, tie_y - 0.3, x2, tie_y + 0.3)
 
 for x in vss_x:
     rect("m1", x - 0.5, npn_bottom, x + 0.5, npn_top)
