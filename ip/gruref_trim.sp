@@ -26,6 +26,10 @@ Xinv2 sw2 bit2 vdd vss sg13g2_inv_1
 Xinv1 sw1 bit1 vdd vss sg13g2_inv_1
 Xinv0 sw0 bit0 vdd vss sg13g2_inv_1
 
+* local decoupling of the seven muxes and inverters
+* Without it their supply current at a code change rang in the package inductance.
+XCdec vdd vss cap_cmim w=57.7u l=57.7u
+
 * wire loads
 Cw_bit6 bit6 vss 5f
 Cw_bit5 bit5 vss 5f
