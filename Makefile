@@ -129,23 +129,27 @@ datasheet:
 	$(PYTHON) -m gruref.datasheet_table --run $(RUN) \
 		--values build/signoff/gruref/spec/values.csv build/signoff/gruref_core/spec/values.csv
 
+# cores for the long records, all of them unless JOBS is given
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
+
 # RANGE edges between two trimmed codes over 30 mismatch samples at tt, outside CI (design review T7)
 .PHONY: toggle-trimmed
 toggle-trimmed: core extracted
-	signoff sim signoff/gruref.toml toggle_trimmed --corner tt --samples 30 --out build/toggle_trimmed
+	signoff sim signoff/gruref.toml toggle_trimmed --corner tt --samples 30 $(JOBS_FLAG) --out build/toggle_trimmed
 
 # largest step of every code over 30 mismatch samples at tt, the string alone, recorded in doc/trim_steps.csv
 .PHONY: trim-steps
 trim-steps: core extracted
 	@test -n "$(RUN)" || { echo "trim-steps: name the run, e.g. make trim-steps RUN=T1"; exit 1; }
-	signoff sim signoff/gruref_core.toml trim_steps --corner tt --samples 30 --out build/trim_steps
+	signoff sim signoff/gruref_core.toml trim_steps --corner tt --samples 30 $(JOBS_FLAG) --out build/trim_steps
 	$(PYTHON) -m gruref.trim_steps build/trim_steps/spec/trim_steps --run $(RUN) --out doc/trim_steps.csv
 
 # production trim search over all 30 mismatch samples, outside CI, recorded in doc/trim_search.csv
 .PHONY: trim-search
 trim-search: core extracted
 	@test -n "$(RUN)" || { echo "trim-search: name the run, e.g. make trim-search RUN=T1"; exit 1; }
-	@status=0; signoff sim signoff/gruref.toml trim_search --corner tt --samples 30 \
+	@status=0; signoff sim signoff/gruref.toml trim_search --corner tt --samples 30 $(JOBS_FLAG) \
 		--out build/trim_search || status=1; \
 	$(PYTHON) -m gruref.trim_search --collect build/trim_search/spec/trim_search \
 		--run $(RUN) --out doc/trim_search.csv || status=1; exit $$status
