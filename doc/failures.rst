@@ -187,3 +187,21 @@ Major-carry step under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In run P1 one sample trimmed to 0.281 % from 0.50 V and another to 0.168 % from 0.80 V, beyond the plan's half step (0.21 % and 0.13 %). Both searches ended beside the major carry (code 31 to 32), where that sample's step was 2.0 and 1.5 steps. The plan's half step holds for ideal parts. The kit's rhigh mismatch is about 2.7 % of one unit of 1 um by 3.5 um, so b5 (8 units) against b0 to b4 (7.75 units) has a spread of about 0.1 unit, 0.4 of a step, at the major carry. Not mended yet: larger trim units, or a segmented top section, would narrow it (design review T6).
+
+The trim now has seven sections with a 1/8-unit step, middle code 64, from section units of four times the string unit's area (two in series by two in parallel). Over 30 mismatch samples at tt on the extracted core (run TS1, ``make trim-steps``, doc/trim_steps.csv) the carry's spread is 0.40 step (0.05 unit) as planned, and the largest step was 0.434 % (0.50 V) and 0.272 % (0.80 V), 2.07 and 2.09 nominal steps, at the major carry (code 63 to 64). Every other code's largest step was at most 0.323 % and 0.201 % (1.5 nominal steps, at the carry into b5, code 31 to 32 and 95 to 96). The residual of 0.21 % and 0.13 % holds on every step below 0.42 % and 0.26 %, so one sample of 30 has a carry where a target in the middle 3 % of that step would be missed by up to 0.007 %. The search result over 30 samples is in doc/trim_search.csv.
+
+RANGE edges between unequal trim codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench toggle_trimmed changes RANGE five times between unequal codes (0 against 127, 0 against 63, 64 against 63). On the schematic core at tt it ran at nominal, but 23 of 30 mismatch samples stopped with "timestep too small" 20 to 50 ns after one of the edges (run T7A), at every one of the five edges. ngspice named the first Q1 device, whose current check fails once the step has collapsed, but the core's nodes were at rest: at the last accepted point RANGE had moved by 3 mV, and the harness's second inverter was halfway through its edge. Scratch runs on four of the stalled samples then showed where it comes from:
+
+- an ideal 0.1 us ramp on RANGE instead of the kit inverter's edge: all four ran, and the G excursion fell from about 41 mV to 15 mV;
+- the same 50 ns low-pass in front of the output block's RANGE input only: two of four still stalled;
+- the same low-pass in front of the trim cell's mux selects only: all four ran, with an excursion of about 12.5 mV;
+- the switch gates through 200 k each (about 0.6 us with their gate capacitance): still stalled;
+- the options itl4=100, abstol of 1e-11 and 1e-9, gmin of 1e-10, vntol of 1e-5, reltol of 1e-3, the trapezoidal method or trtol=1000: most samples still stalled, and trtol=1000 moved the G excursion from 41 to 4.4 mV, so it changes the answer;
+- a 0.02 us step for the whole transient: 18 of 30 samples still stalled (run T7B).
+
+So the stall comes with a logic-speed edge on the seven mux selects, which flips every mux, inverter and 1400 um switch at once and kicks G by about 40 mV. The trim cell now takes its select through an rhigh of about 100 k and a 0.5 pF cmim (about 50 ns). With that, 2 of 30 samples stalled (run T7C), both at the carry edge, 89 ns after it, while the select crossed mid-rail and VDD dipped by 0.7 mV in the package inductance. The trim cell now also has 5 pF of cmim decoupling across its supply, and all 30 samples ran (run T7D), settling in 12.91 to 13.07 us with a G excursion of 10.9 to 13.3 mV. The two changes make the circuit quieter, since G moves about a third as far on a RANGE change with codes apart.
+
+On the extracted core the nominal run passed at every corner (run X4), but 2 of 30 samples still stalled at tt (run T7E, samples 16 and 20), both 91 ns after the carry edge at 340 us, again as the select crossed mid-rail. A select filter of twice the capacitance (1 pF, about 100 ns) ran those two and stalled 5 others (run T7F), each about 128 ns after an edge, when that slower select crossed mid-rail. So the stall follows the moment the seven muxes flip, whatever the edge rate, and 0.5 pF stays. The two stalled samples ran at a 0.02 us step, the same circuit, and settled in 13.26 and 13.32 us, within the 13.28 to 13.40 us of the 28 others. Which device's equations fail at that moment was not found, and the stall stays in signoff/pending.

@@ -4,7 +4,7 @@
 
 * select edge slowed to about 50 ns
 * A RANGE edge of a logic driver switched all seven muxes and the switches at once and kicked
-* G by about 40 mV; through this filter the kick is about 13 mV.
+* G by about 40 mV, and through this filter by 11 to 14 mV.
 XRsel range select vss rhigh w=0.5u l=36u
 XCsel select vss cap_cmim w=18u l=18u
 

@@ -2,9 +2,9 @@
 
 gruref is a dual-range, microwatt bandgap voltage reference, a hard IP block on IHP SG13G2 for the analog domain of an optical-link transceiver. It gives 0.50 V or 0.80 V, selected by the RANGE pin, into the high-impedance inputs of the LDO error amplifiers and the bias generator, from a 1.14 to 1.32 V supply over -20 to 85 C.
 
-It is a current-mode bandgap. VBE of Q1 (8 npn13G2) is turned into a current in R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) into a current in R0. An error amplifier holds the two core nodes equal, a cascoded PMOS mirror returns the summed current through a tapped rhigh string, and a transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. A start-up circuit injects current into the core until the loop current passes its release threshold. Six trim sections (1/4 to 8 units) sit at the foot of the string, each shorted by a thick-oxide NMOS switch. The trim cell (a kit mux and inverter for each section) puts the 6-bit code of the present range on the switch gates, and a synthesised register beside the block holds both codes. Its reset gives the middle code (code 32, only b5 in), which is the untrimmed state that every row is judged in, so the analog benches drive both codes at 32 through kit tie cells.
+It is a current-mode bandgap. VBE of Q1 (8 npn13G2) is turned into a current in R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) into a current in R0. An error amplifier holds the two core nodes equal, a cascoded PMOS mirror returns the summed current through a tapped rhigh string, and a transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. A start-up circuit injects current into the core until the loop current passes its release threshold. Seven trim sections (1/8 to 8 units, built from section units of four times the string unit's area) sit at the foot of the string, each shorted by a thick-oxide NMOS switch. The trim cell (a kit mux and inverter for each section, the mux select slowed to about 50 ns and the cell decoupled by 5 pF) puts the 7-bit code of the present range on the switch gates, and a synthesised 14-bit register beside the block holds both codes. Its reset gives the middle code (code 64, only b6 in), which is the untrimmed state that every row is judged in, so the analog benches drive both codes at 64 through kit tie cells.
 
-The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/gruref_core.py and is simulated as extracted in every bench. The amplifier, output, start-up and trim cells are schematics with estimated wire loads. A Verilog-A model of the whole reference (model/gruref.va) is fitted from block runs at each corner and carries the long records, and doc/datasheet.rst is the datasheet.
+The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gruref_core.py and is simulated as extracted in every bench. The amplifier, output, start-up and trim cells are schematics with estimated wire loads. A Verilog-A model of the whole reference (model/gruref.va) is fitted from block runs at each corner and carries the long records, and doc/datasheet.rst is the datasheet.
 
 ![drawn core](doc/gruref_core.png)
 
@@ -19,11 +19,11 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
       |           |           t050 --TG-----+
      VSS         VSS          |
                               sbot
-                              trim sections b0..b5, each shorted by a
-                              thick-oxide NMOS (gates sw0..sw5 from the trim cell)
+                              trim sections b0..b6, each shorted by a
+                              thick-oxide NMOS (gates sw0..sw6 from the trim cell)
                              VSS
    error amplifier: inputs na and nb, output G, cascode bias vcas
-   RANGE -- inverter -- gates of both TGs
+   RANGE -- inverter -- gates of both TGs, and the select of the trim code
 ```
 
 ## Ports
@@ -35,7 +35,7 @@ The core (Q1, Q2, every rhigh unit and the six switches) is drawn by layout/grur
 | RANGE | input | CMOS level of VDD, low selects 0.50 V and high selects 0.80 V |
 | VREF | output | 0.50 or 0.80 V into high-impedance gates and 5 pF |
 | TRIM_CLK, TRIM_DATA, TRIM_LOAD | input | serial load of the two trim codes into the trim register, at most 10 MHz |
-| RESET_N | input | low sets both codes to 32, the untrimmed state. The host holds it low until VDD is valid |
+| RESET_N | input | low sets both codes to 64, the untrimmed state. The host holds it low until VDD is valid |
 
 ## Results
 
@@ -89,12 +89,12 @@ signoff/pending lists what is open: the trim residual beside the major carry (in
 | `make logic` | the trim register's reset test in Icarus and its d_cosim bench around the compiled model |
 | `make flow` | the kit's stock OpenROAD flow on the trim register, into build/flow |
 | `make trim-search RUN=NAME` | the production trim search on all 30 mismatch samples at tt, recorded in doc/trim_search.csv |
-| `make toggle-trimmed` | the RANGE edges of toggle_trimmed (codes 0 against 127, and 64 against 63 across the major carry) over 30 mismatch samples at tt, outside CI (design review T7) |
+| `make toggle-trimmed` | the five RANGE edges of toggle_trimmed (codes 0 against 127, 0 against 63, and 64 against 63 across the major carry) over 30 mismatch samples at tt, outside CI (design review T7) |
 | `make trim-steps RUN=NAME` | the largest step of every code in both ranges over 30 mismatch samples at tt, on the core alone, recorded in doc/trim_steps.csv |
 | `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
-| `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of a whole signoff run and the model's sweeps |
+| `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of one whole signoff run, the model's line from that run's model bench |
 
-`make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the whole reference ends in SIGNOFF OPEN, because the rows in signoff/pending are still open, and the drawn core's own configuration ends in SIGNOFF PASS.
+The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the whole reference ends in SIGNOFF OPEN, because the rows in signoff/pending are still open, and the drawn core's own configuration ends in SIGNOFF PASS.
 
 ## Simulation notes
 
@@ -110,7 +110,7 @@ signoff/pending lists what is open: the trim residual beside the major carry (in
 
 | Folder | Contents |
 |---|---|
-| ip/ | the four leaf cells and the top level, one subcircuit a file. gruref_core.sp is typed out by make_core.py from units.txt, which pick_units.py writes |
+| ip/ | the five leaf cells and the top level, one subcircuit a file. gruref_core.sp is typed out by make_core.py from units.txt, which pick_units.py writes |
 | benches/ | one ngspice deck a bench, the shared harness (supply impedance, RANGE inverters, VREF load), a bench-only copy of the top level with the amplifier output brought out, and the core's own benches (core, switches) |
 | layout/ | the core's klayout.db script, its picture, the extraction filter and our own rule checks |
 | gruref/ | the Python measurements run after the benches (box-method TC, settling), the model's fit and bench, the logic and flow benches' runners and the datasheet plots |
