@@ -2,24 +2,38 @@
 .include ../ip/gruref.sp
 .include harness.sp
 
-Vsup vsrc 0 DC {vdd} AC 1
+* 10 us supply ramp from 0 V for the power-up, the DC value for the operating point
+Vsup vsrc 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
 Erange rin 0 vsrc 0 {range}
 Xh vsrc rin vdd range vref hi lo harness
 Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo gruref
 
 .control
 set num_threads=1
-* power-up transient to the working state, since the loop also has a zero-current state
-* Coarser steps stalled at random once the trim cell's muxes were in (0.1 us often, 0.05 us now and then).
-optran 0 0 0 0.02u 100u 0
-op
-print all > solution.txt
 
-* Noise from a DC solve started at that state. Straight after the transient, every npn13G2 still
-* carries its last step's capacitor conductances (gruref/nodeset.py), and the noise follows the step.
+* power-up transient, since the loop also has a zero-current state
+tran 0.1u 120u 119.99u 0.1u
+print all > powerup.txt
+let supply_v = v(vsrc)
+let vout = v(vref)
+let supply_ua = -i(vsup) * 1e6
+let headroom = v(vdd) - v(xdut.g)
+let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
+echo "$&supply_v $&vout $&supply_ua $&headroom $&pull" > state.dat
+
+* noise from a DC solve seeded with that state, in a fresh copy of the circuit, since every
+* npn13G2 keeps its last transient step's capacitor conductances (gruref/nodeset.py)
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp solution.txt dc.sp
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.txt dc.sp
 source dc.sp
+option reltol=1e-6
+op
+let supply_v = v(vsrc)
+let vout = v(vref)
+let supply_ua = -i(vsup) * 1e6
+let headroom = v(vdd) - v(xdut.g)
+let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
+echo "$&supply_v $&vout $&supply_ua $&headroom $&pull" >> state.dat
 noise v(vref) vsup dec 20 10 100k
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"

@@ -15,7 +15,7 @@ def _number(token):
         return None
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, minimum_rows=MIN_ROWS):
     """Return the first `columns` columns of a wrdata file as float arrays."""
     path = Path(path)
     try:
@@ -52,8 +52,8 @@ def read_wrdata(path, columns):
 
     if not rows:
         raise ValueError(f"{path}: no data rows")
-    if len(rows) < MIN_ROWS:
-        raise ValueError(f"{path}: {len(rows)} data rows, at least {MIN_ROWS} are needed")
+    if len(rows) < minimum_rows:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least {minimum_rows} are needed")
     if width < columns:
         raise ValueError(f"{path}: {width} columns, at least {columns} are needed")
 

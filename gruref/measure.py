@@ -6,9 +6,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from gruref.data import read_wrdata
 from gruref.settling import startup_settle, toggle_settle
 from gruref.tc import box_tc_ppm
+from gruref.workstate import check_anchor, check_log, check_points
 
 NOMINAL_BY_RANGE = {"0": 0.50, "1": 0.80}
 
@@ -48,8 +51,30 @@ def range_nominal():
     return NOMINAL_BY_RANGE[text]
 
 
+def single_row(path, columns):
+    values = read_wrdata(path, columns, minimum_rows=1)
+    if values[0].size != 1:
+        raise ValueError(f"{path}: {values[0].size} rows where one was expected")
+    return [column[0] for column in values]
+
+
 def measure_tc(args):
-    temperature, vref = read_wrdata(resolve(args.file), 2)
+    if (args.powerup is None) != (args.log is None):
+        raise ValueError("give --powerup and --log together")
+    if args.powerup is None:
+        temperature, vref = read_wrdata(resolve(args.file), 2)
+        return "tc_ppm", box_tc_ppm(temperature, vref)
+
+    # sweep and power-up rows: temperature, vref, vbe1, supply_ua, headroom, pull
+    temperature, vref, vbe1, supply_ua, headroom, pull = read_wrdata(resolve(args.file), 6)
+    start = single_row(resolve(args.powerup), 6)
+    check_log(resolve(args.log).read_text())
+    if start[0] != temperature[0]:
+        raise ValueError(f"the sweep starts at {temperature[0]:g} C, the power-up ran at {start[0]:g} C")
+    check_anchor((start[1], start[3]), (vref[0], supply_ua[0]))
+    labels = [f"power-up at {start[0]:g} C"] + [f"{value:g} C" for value in temperature]
+    check_points(labels, np.r_[start[1], vref], np.r_[start[3], supply_ua],
+                 np.r_[start[4], headroom], np.r_[start[5], pull])
     return "tc_ppm", box_tc_ppm(temperature, vref)
 
 
@@ -68,18 +93,14 @@ def measure_startup(args):
     return "t_settle_us", max(times) * 1e6
 
 
-def measure_dcsolve(args):
-    """The DC solve after the power-up transient must converge without falling back on it."""
-    text = resolve(args.file).read_text()
-    start = text.rfind("nodeset: ")
-    if start < 0:
-        raise ValueError(f"{args.file}: no DC solve from the power-up state")
-    words = text[start:].split("\n", 1)[0].split()
-    if len(words) < 3 or words[2] != "nodes" or not words[1].isdigit():
-        raise ValueError(f"{args.file}: unreadable nodeset line")
-    if "Transient op started" in text[start:]:
-        raise ValueError(f"{args.file}: the DC solve fell back on a power-up transient")
-    return "dc_nodes", int(words[1])
+def measure_workstate(args):
+    """Power-up row, then each DC point: label, vref, supply_ua, headroom, pull."""
+    labels, vref, supply_ua, headroom, pull = read_wrdata(resolve(args.file), 5, minimum_rows=2)
+    check_log(resolve(args.log).read_text())
+    check_anchor((vref[0], supply_ua[0]), (vref[1], supply_ua[1]))
+    names = ["power-up"] + [f"DC point {index} ({label:g})" for index, label in enumerate(labels[1:], 1)]
+    check_points(names, vref, supply_ua, headroom, pull)
+    return "working_points", len(labels) - 1
 
 
 def main(argv=None):
@@ -87,6 +108,9 @@ def main(argv=None):
     kinds = parser.add_subparsers(dest="kind", required=True)
 
     tc = kinds.add_parser("tc", help="box TC from columns temperature, vref")
+    tc.add_argument("--powerup", help="power-up row, which also makes the sweep's columns "
+                    "temperature, vref, vbe1, supply_ua, headroom, pull checked as working points")
+    tc.add_argument("--log", help="run log, checked for a DC solve that left Newton iteration")
     tc.set_defaults(measure=measure_tc)
 
     toggle = kinds.add_parser("toggle", help="RANGE toggle settling from columns time, vref")
@@ -101,11 +125,13 @@ def main(argv=None):
                          help="pull value above which the start-up device counts as on")
     startup.set_defaults(measure=measure_startup)
 
-    dcsolve = kinds.add_parser("dcsolve", help="check of the DC solve in a run log after the power-up state")
-    dcsolve.set_defaults(measure=measure_dcsolve)
+    workstate = kinds.add_parser("workstate", help="working state at each DC point after the power-up")
+    workstate.set_defaults(measure=measure_workstate)
 
-    for kind in (tc, toggle, startup, dcsolve):
+    for kind in (tc, toggle, startup, workstate):
         kind.add_argument("file", help="data file, relative to SIGNOFF_DIR when set")
+
+    workstate.add_argument("log", help="run log, checked for a DC solve that left Newton iteration")
 
     # several ramps of one bench, the slowest counts
     startup.add_argument("more", nargs="*", help="more wrdata files of the same bench")
