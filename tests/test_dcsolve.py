@@ -1,39 +1,47 @@
-"""The deck copy with the power-up state as nodesets, and the check of its DC solve."""
+"""The deck copy seeded with the power-up state, and the checks of the DC solves made from it."""
 
+import numpy as np
 import pytest
 
-from gruref.nodeset import netlist_only, read_solution, write_copy
+from gruref.nodeset import bipolar_devices, netlist_only, read_solution, write_copy
+from gruref.workstate import check_anchor, check_log, check_points
 
 from cli import figure, run_measure
 
-SOLUTION = """vsrc = 1.200000000e+00
+SOLUTION = """time = 1.200000000e-04
+vsrc = 1.200000000e+00
 vdd = 1.199925814e+00
 xdut.na = 6.016911550e-01
 l.xh.lsup#branch = 8.265794773e-06
 n.xdut.xcore.x319.nr1#i1 = 7.896267250e-01
+q.xdut.xcore.x767.qnpn13g2#collci = 1.0e-30
+q.xdut.xcore.x767.qnpn13g2#substrate = 2.0e-30
+q.xdut.xstart.xqs1.qnpn13g2#collci = 5.2e-01
 v(xdut.g) = 7.439604214e-01
 """
 
 DECK = """* run at tt
 .include cells.spice
-Vsup vsrc 0 1.2
+Vsup vsrc 0 DC 1.2 PWL(0 0 10u 1.2)
 .control
-optran 0 0 0 0.02u 100u 0
-ac dec 40 10 100meg
+tran 0.1u 120u 119.99u 0.1u
+print all > powerup.txt
 .endc
 .param vdd=1.2
 .end
 """
 
-GOOD_LOG = """Note: Transient op started
-Note: Transient op finished successfully
+GOOD_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
 nodeset: 1534 nodes into dc.sp
-Note: Starting dynamic gmin stepping
-Warning: Dynamic gmin stepping failed
-Note: Starting true gmin stepping
-Note: True gmin stepping completed
-pm_deg = 72.3563
+Doing analysis at TEMP = -20.000000 and TNOM = 27.000000
 """
+
+# power-up row, then DC points: supply, vref, supply_ua, headroom, pull
+STATE = [(1.2, 0.498926, 7.8171, 0.4551, 0.0002),
+         (1.2, 0.4989262, 7.81705, 0.4551, 0.0002),
+         (1.14, 0.4984, 7.80, 0.4301, 0.0003),
+         (1.32, 0.4994, 7.84, 0.5102, 0.0001)]
 
 
 # nodeset copy
@@ -44,8 +52,14 @@ def test_solution_keeps_nodes_only(tmp_path):
     assert nodes == {"vsrc": 1.2, "vdd": 1.199925814, "xdut.na": 0.601691155}
 
 
+def test_bipolar_devices_in_order(tmp_path):
+    path = tmp_path / "solution.txt"
+    path.write_text(SOLUTION)
+    assert bipolar_devices(path) == ["q.xdut.xcore.x767.qnpn13g2", "q.xdut.xstart.xqs1.qnpn13g2"]
+
+
 @pytest.mark.parametrize("text", ["", "vdd = 1.2\nnot a value line\n", "vdd = nan\n", "vdd = abc\n",
-                                  "l.xh.lsup#branch = 1e-6\n"])
+                                  "l.xh.lsup#branch = 1e-6\n", "time = 1e-4\n"])
 def test_bad_solution_fails(tmp_path, text):
     path = tmp_path / "solution.txt"
     path.write_text(text)
@@ -53,7 +67,7 @@ def test_bad_solution_fails(tmp_path, text):
         read_solution(path)
 
 
-def test_copy_drops_control_and_adds_nodesets(tmp_path):
+def test_copy_has_nodesets_and_bipolar_devices_off(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     (tmp_path / "solution.txt").write_text(SOLUTION)
     count = write_copy(tmp_path / "run.sp", tmp_path / "solution.txt", tmp_path / "dc.sp")
@@ -61,9 +75,20 @@ def test_copy_drops_control_and_adds_nodesets(tmp_path):
     assert count == 3
     assert lines[0] == "* run at tt"
     assert ".param vdd=1.2" in lines
-    assert not any(word in line for line in lines for word in ("optran", ".control", ".endc", "ac dec"))
+    assert not any(word in line for line in lines for word in ("tran", "print all"))
     assert ".nodeset v(xdut.na)=0.601691155" in lines
+    assert not any("time" in line for line in lines if line.startswith(".nodeset"))
+    control = lines[lines.index(".control"):lines.index(".endc") + 1]
+    assert control == [".control", "alter @q.xdut.xcore.x767.qnpn13g2[off]=1",
+                       "alter @q.xdut.xstart.xqs1.qnpn13g2[off]=1", ".endc"]
     assert lines[-1] == ".end" and lines.count(".end") == 1
+
+
+def test_copy_without_bipolar_devices_has_no_control(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "solution.txt").write_text("vdd = 1.2\nxdut.na = 0.6\n")
+    write_copy(tmp_path / "run.sp", tmp_path / "solution.txt", tmp_path / "dc.sp")
+    assert ".control" not in (tmp_path / "dc.sp").read_text()
 
 
 def test_unclosed_control_fails():
@@ -71,25 +96,170 @@ def test_unclosed_control_fails():
         netlist_only("* deck\n.control\nop\n.end\n")
 
 
-# DC solve check
-def test_good_log(tmp_path):
-    (tmp_path / "run.log").write_text(GOOD_LOG)
-    assert figure(run_measure("dcsolve", str(tmp_path / "run.log")), "dc_nodes") == 1534
+# run log
+def test_log_allows_fallbacks_before_the_copy():
+    assert check_log(GOOD_LOG) == 1534
 
 
 @pytest.mark.parametrize("text", [
-    GOOD_LOG.replace("nodeset: 1534 nodes into dc.sp\n", ""),
+    GOOD_LOG + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n",
+    GOOD_LOG + "Note: Starting true gmin stepping\n",
+    GOOD_LOG + "Note: Starting source stepping\nNote: Source stepping completed\n",
     GOOD_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n",
+    GOOD_LOG.replace("nodeset: 1534 nodes into dc.sp\n", ""),
     GOOD_LOG.replace("1534 nodes", "many nodes"),
     "",
 ])
-def test_bad_log_fails(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    result = run_measure("dcsolve", str(tmp_path / "run.log"))
+def test_bad_log_fails(text):
+    with pytest.raises(ValueError):
+        check_log(text)
+
+
+# working-state checks
+def columns(rows):
+    return [list(values) for values in zip(*rows)]
+
+
+def test_good_points_pass():
+    labels, vref, supply, headroom, pull = columns(STATE)
+    check_points(labels, vref, supply, headroom, pull)
+
+
+@pytest.mark.parametrize("index, column, value", [
+    (2, 4, 0.25),    # start-up still injecting
+    (3, 3, 0.15),    # G near VDD
+    (3, 3, 0.0),     # the zero-current state
+    (2, 2, 0.0),     # no supply current
+    (2, 2, 3.9),     # the low-current saddle
+    (1, 1, float("nan")),
+])
+def test_bad_point_fails(index, column, value):
+    rows = [list(row) for row in STATE]
+    rows[index][column] = value
+    with pytest.raises(ValueError):
+        check_points(*columns(rows))
+
+
+@pytest.mark.parametrize("factor", [1.12, 1 / 1.12])
+def test_current_jump_fails_either_way(factor):
+    rows = [list(row) for row in STATE]
+    rows[3][2] = rows[2][2] * factor
+    with pytest.raises(ValueError):
+        check_points(*columns(rows))
+
+
+def test_current_drift_within_step_passes():
+    supply = 7.8 * 1.012 ** np.arange(22)
+    count = supply.size
+    check_points(range(count), np.full(count, 0.5), supply, np.full(count, 0.45), np.zeros(count))
+
+
+def test_unequal_columns_fail():
+    labels, vref, supply, headroom, pull = columns(STATE)
+    with pytest.raises(ValueError):
+        check_points(labels, vref[:-1], supply, headroom, pull)
+
+
+def test_anchor_within_limits_passes():
+    check_anchor((0.498926, 7.8171), (0.4989285, 7.8160))
+
+
+@pytest.mark.parametrize("first", [(0.498932, 7.8171), (0.498920, 7.8171), (0.498926, 7.83),
+                                   (0.498926, 7.80), (float("nan"), 7.8171)])
+def test_anchor_off_fails(first):
+    with pytest.raises(ValueError):
+        check_anchor((0.498926, 7.8171), first)
+
+
+# command line: psrr, loop and noise
+def write_rows(path, rows):
+    path.write_text("".join(" ".join(f"{value:.7g}" for value in row) + "\n" for row in rows))
+
+
+def test_cli_workstate(tmp_path):
+    write_rows(tmp_path / "state.dat", STATE)
+    (tmp_path / "run.log").write_text(GOOD_LOG)
+    result = run_measure("workstate", "state.dat", "run.log", env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    assert figure(result, "working_points") == 3
+
+
+@pytest.mark.parametrize("rows, log", [
+    (STATE[:1], GOOD_LOG),
+    ([STATE[0], (1.2, 0.49894, 7.8171, 0.4551, 0.0002)], GOOD_LOG),
+    ([STATE[0], STATE[1], (1.14, 0.4984, 7.80, 0.4301, 0.6)], GOOD_LOG),
+    (STATE, GOOD_LOG + "Note: Transient op started\n"),
+    (STATE, ""),
+])
+def test_cli_workstate_rejects(tmp_path, rows, log):
+    write_rows(tmp_path / "state.dat", rows)
+    (tmp_path / "run.log").write_text(log)
+    result = run_measure("workstate", str(tmp_path / "state.dat"), str(tmp_path / "run.log"))
     assert result.returncode != 0
     assert "=" not in result.stdout
+    assert result.stderr.strip()
 
 
-def test_missing_log_fails(tmp_path):
-    result = run_measure("dcsolve", str(tmp_path / "absent.log"))
+def test_cli_workstate_missing_log_fails(tmp_path):
+    write_rows(tmp_path / "state.dat", STATE)
+    result = run_measure("workstate", str(tmp_path / "state.dat"), str(tmp_path / "absent.log"))
+    assert result.returncode != 0
+
+
+# command line: tc with its power-up row
+TEMPERATURE = np.arange(-20.0, 85.0 + 2.5, 5.0)
+
+
+def sweep_rows(vref):
+    supply = 7.8 * 1.012 ** ((TEMPERATURE + 20) / 5)
+    return [(t, v, 0.67 - 0.0015 * (t + 20), s, 0.45, 0.0002)
+            for t, v, s in zip(TEMPERATURE, vref, supply)]
+
+
+def write_tc(tmp_path, rows, powerup=None, log=GOOD_LOG):
+    np.savetxt(tmp_path / "tc.dat", np.array(rows))
+    first = rows[0] if powerup is None else powerup
+    (tmp_path / "tc_powerup.dat").write_text(" ".join(f"{value:.7g}" for value in first) + "\n")
+    (tmp_path / "run.log").write_text(log)
+
+
+def run_tc(tmp_path, *extra):
+    return run_measure("tc", "tc.dat", "--powerup", "tc_powerup.dat", "--log", "run.log", *extra,
+                       env_extra={"SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_cli_tc_with_powerup(tmp_path):
+    # a linear ramp of 10 uV/C about the middle temperature gives 20 ppm/C at 0.5 V
+    write_tc(tmp_path, sweep_rows(0.5 + 1e-5 * (TEMPERATURE - 32.5)))
+    assert figure(run_tc(tmp_path), "tc_ppm") == pytest.approx(20.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["saddle", "pulling", "start", "anchor", "log", "two_rows"])
+def test_cli_tc_rejects(tmp_path, change):
+    rows = [list(row) for row in sweep_rows(np.full(TEMPERATURE.size, 0.5))]
+    powerup = list(rows[0])
+    log = GOOD_LOG
+    if change == "saddle":
+        rows[15][3] *= 0.4
+    elif change == "pulling":
+        rows[21][5] = 0.5
+    elif change == "start":
+        powerup[0] = 27.0
+    elif change == "anchor":
+        powerup[1] += 2e-5
+    elif change == "log":
+        log += "Note: Starting source stepping\n"
+    write_tc(tmp_path, rows, powerup, log)
+    if change == "two_rows":
+        text = (tmp_path / "tc_powerup.dat").read_text()
+        (tmp_path / "tc_powerup.dat").write_text(text + text)
+    result = run_tc(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert result.stderr.strip()
+
+
+def test_cli_tc_needs_both_powerup_and_log(tmp_path):
+    write_tc(tmp_path, sweep_rows(np.full(TEMPERATURE.size, 0.5)))
+    result = run_measure("tc", "tc.dat", "--powerup", "tc_powerup.dat",
+                         env_extra={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
