@@ -13,18 +13,20 @@ set num_threads=1
 
 * power-up transient, since the loop also has a zero-current state
 tran 0.1u 120u 119.99u 0.1u
-print all > powerup.txt
-let supply_v = v(vsrc)
-let vout = v(vref)
-let supply_ua = -i(vsup) * 1e6
-let headroom = v(vdd) - v(xdut.g)
-let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
+set filetype=ascii
+write powerup.raw
+let last = length(time) - 1
+let supply_v = v(vsrc)[last]
+let vout = v(vref)[last]
+let supply_ua = -i(vsup)[last] * 1e6
+let headroom = v(vdd)[last] - v(xdut.g)[last]
+let pull = v(xdut.xstart.inj)[last] - v(xdut.xstart.y)[last]
 echo "$&supply_v $&vout $&supply_ua $&headroom $&pull" > state.dat
 
 * noise from a DC solve seeded with that state, in a fresh copy of the circuit, since every
 * npn13G2 keeps its last transient step's capacitor conductances (gruref/nodeset.py)
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.txt dc.sp
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
 option reltol=1e-6
 op

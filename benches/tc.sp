@@ -11,21 +11,23 @@ Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo gruref
 .control
 set num_threads=1
 
-* power-up at the cold end, where VREF settles slowest, keeping the last point only
+* power-up at the cold end, where VREF settles slowest, keeping its last 10 ns only
 option temp=-20
 tran 0.1u 120u 119.99u 0.1u
-print all > powerup.txt
-let vout = v(vref)
-let vbe1 = v(xdut.na)
-let supply_ua = -i(vsup) * 1e6
-let headroom = v(vdd) - v(xdut.g)
-let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
+set filetype=ascii
+write powerup.raw
+let last = length(time) - 1
+let vout = v(vref)[last]
+let vbe1 = v(xdut.na)[last]
+let supply_ua = -i(vsup)[last] * 1e6
+let headroom = v(vdd)[last] - v(xdut.g)[last]
+let pull = v(xdut.xstart.inj)[last] - v(xdut.xstart.y)[last]
 echo "-20 $&vout $&vbe1 $&supply_ua $&headroom $&pull" > tc_powerup.dat
 
 * DC sweep seeded with that state, each temperature from the one before
 * At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.txt dc.sp
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
 option reltol=1e-6
 save v(vref) v(xdut.na) v(vdd) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y) i(vsup)

@@ -1,8 +1,8 @@
-"""Copy of a run's deck that starts its operating point from a printed solution.
+"""Copy of a run's deck that starts its operating point from the last point of a transient.
 
 The benches reach the working state once, by a supply-ramp power-up transient, and take every
 operating point from a DC solve seeded with that state. The copy written here has the deck's
-netlist, a .nodeset at every node of the printed solution, and a control block that marks every
+netlist, a .nodeset at every node of the transient's last point, and a control block that marks every
 npn13G2 off for the first iterations. ngspice then finds the state by a plain Newton solve.
 
 Two things make the copy necessary. ngspice's VBIC keeps the capacitor companion conductances of
@@ -20,40 +20,76 @@ import re
 import sys
 from pathlib import Path
 
-VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-BIPOLAR = re.compile(r"^(q\.[^#\s]+)#")
+NODE = re.compile(r"^v\((.+)\)$")
+BIPOLAR = re.compile(r"^v\((q\.[^#]+)#.+\)$")
+
+
+def read_raw(path):
+    """Names and values of the last point of an ASCII raw file."""
+    lines = Path(path).read_text().splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    if index == len(lines):
+        raise ValueError(f"{path}: no variables, not an ASCII raw file")
+    if header.get("Flags") != "real":
+        raise ValueError(f"{path}: flags {header.get('Flags')!r}, a real transient was expected")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: unreadable variable or point count") from None
+    if points < 1:
+        raise ValueError(f"{path}: no points")
+
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise ValueError(f"{path}: unreadable variable line {line!r}")
+        names.append(words[1])
+    rest = lines[index + 1 + count:]
+    if not rest or rest[0].strip() != "Values:":
+        raise ValueError(f"{path}: no values, or an ASCII raw file was expected")
+
+    # every point is its index, then one value a line
+    words = " ".join(rest[1:]).split()
+    if len(words) != points * (count + 1):
+        raise ValueError(f"{path}: {len(words)} entries where {points * (count + 1)} were expected")
+    last = words[-count:]
+    if words[-count - 1] != str(points - 1):
+        raise ValueError(f"{path}: the last point is not numbered {points - 1}")
+    try:
+        values = [float(word) for word in last]
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric value in the last point") from None
+    return dict(zip(names, values))
 
 
 def read_solution(path):
-    """Node voltages from `print all` output, leaving out branch currents, device-internal nodes
-    and the time of a transient's last point."""
+    """Node voltages at the last point of a raw file, leaving out branch currents and
+    device-internal nodes."""
     nodes = {}
-    for line in Path(path).read_text().splitlines():
-        if not line.strip():
+    for name, value in read_raw(path).items():
+        match = NODE.match(name)
+        if not match or "#" in name:
             continue
-        match = VALUE.match(line)
-        if not match:
-            raise ValueError(f"{path}: unreadable line {line!r}")
-        name, text = match.groups()
-        if "#" in name or "(" in name or name == "time":
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}: {name} has no number ({text!r})") from None
         if value != value:
             raise ValueError(f"{path}: {name} is NaN")
-        nodes[name] = value
+        nodes[match.group(1)] = value
     if not nodes:
         raise ValueError(f"{path}: no node voltages")
     return nodes
 
 
 def bipolar_devices(path):
-    """The VBIC instances whose internal nodes the solution lists, in order of appearance."""
+    """The VBIC instances whose internal nodes the raw file lists, in order of appearance."""
     devices = []
-    for line in Path(path).read_text().splitlines():
-        match = BIPOLAR.match(line.strip())
+    for name in read_raw(path):
+        match = BIPOLAR.match(name)
         if match and match.group(1) not in devices:
             devices.append(match.group(1))
     return devices
@@ -96,7 +132,7 @@ def write_copy(deck, solution, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck", help="the run's deck")
-    parser.add_argument("solution", help="`print all` output at the working state")
+    parser.add_argument("solution", help="ASCII raw file whose last point is the working state")
     parser.add_argument("out", help="deck copy to write")
     args = parser.parse_args(argv)
     try:

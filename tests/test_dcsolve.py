@@ -8,24 +8,36 @@ from gruref.workstate import check_anchor, check_log, check_points
 
 from cli import figure, run_measure
 
-SOLUTION = """time = 1.200000000e-04
-vsrc = 1.200000000e+00
-vdd = 1.199925814e+00
-xdut.na = 6.016911550e-01
-l.xh.lsup#branch = 8.265794773e-06
-n.xdut.xcore.x319.nr1#i1 = 7.896267250e-01
-q.xdut.xcore.x767.qnpn13g2#collci = 1.0e-30
-q.xdut.xcore.x767.qnpn13g2#substrate = 2.0e-30
-q.xdut.xstart.xqs1.qnpn13g2#collci = 5.2e-01
-v(xdut.g) = 7.439604214e-01
-"""
+VARIABLES = ["time", "v(vsrc)", "v(vdd)", "v(xdut.na)", "i(l.xh.lsup)",
+             "v(n.xdut.xcore.x319.nr1#i1)", "v(q.xdut.xcore.x767.qnpn13g2#collci)",
+             "v(q.xdut.xcore.x767.qnpn13g2#substrate)", "v(q.xdut.xstart.xqs1.qnpn13g2#collci)"]
+EARLIER = [1.1999e-04, 1.2, 1.199925, 0.6016, 8.2e-06, 0.78962, 1e-30, 2e-30, 0.52]
+LAST = [1.2e-04, 1.2, 1.199925814, 0.601691155, 8.265794773e-06, 0.789626725, 1e-30, 2e-30, 0.52]
+
+
+def raw(points, names=VARIABLES, flags="real", count=None):
+    """An ASCII raw file as ngspice's write command makes it."""
+    lines = ["Title: * run at tt", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points) if count is None else count}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}"
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+SOLUTION = raw([EARLIER, LAST])
 
 DECK = """* run at tt
 .include cells.spice
 Vsup vsrc 0 DC 1.2 PWL(0 0 10u 1.2)
 .control
 tran 0.1u 120u 119.99u 0.1u
-print all > powerup.txt
+write powerup.raw
 .endc
 .param vdd=1.2
 .end
@@ -46,22 +58,33 @@ STATE = [(1.2, 0.498926, 7.8171, 0.4551, 0.0002),
 
 # nodeset copy
 def test_solution_keeps_nodes_only(tmp_path):
-    path = tmp_path / "solution.txt"
+    path = tmp_path / "powerup.raw"
     path.write_text(SOLUTION)
     nodes = read_solution(path)
     assert nodes == {"vsrc": 1.2, "vdd": 1.199925814, "xdut.na": 0.601691155}
 
 
 def test_bipolar_devices_in_order(tmp_path):
-    path = tmp_path / "solution.txt"
+    path = tmp_path / "powerup.raw"
     path.write_text(SOLUTION)
     assert bipolar_devices(path) == ["q.xdut.xcore.x767.qnpn13g2", "q.xdut.xstart.xqs1.qnpn13g2"]
 
 
-@pytest.mark.parametrize("text", ["", "vdd = 1.2\nnot a value line\n", "vdd = nan\n", "vdd = abc\n",
-                                  "l.xh.lsup#branch = 1e-6\n", "time = 1e-4\n"])
+@pytest.mark.parametrize("text", [
+    "",
+    "vdd = 1.2\n",
+    raw([EARLIER, LAST], flags="complex"),
+    raw([EARLIER, LAST], count=3),
+    raw([EARLIER, LAST[:-1]]),
+    raw([EARLIER, LAST[:3] + [float("nan")] + LAST[4:]]),
+    raw([]),
+    raw([[1e-4, 8e-6]], names=["time", "i(vsup)"]),
+    SOLUTION.replace("Values:", "Value:"),
+    SOLUTION.replace("\t3\tv(xdut.na)", "\t4\tv(xdut.na)"),
+    SOLUTION.replace(" 1\t1.2", " 2\t1.2"),
+])
 def test_bad_solution_fails(tmp_path, text):
-    path = tmp_path / "solution.txt"
+    path = tmp_path / "powerup.raw"
     path.write_text(text)
     with pytest.raises(ValueError):
         read_solution(path)
@@ -69,15 +92,17 @@ def test_bad_solution_fails(tmp_path, text):
 
 def test_copy_has_nodesets_and_bipolar_devices_off(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
-    (tmp_path / "solution.txt").write_text(SOLUTION)
-    count = write_copy(tmp_path / "run.sp", tmp_path / "solution.txt", tmp_path / "dc.sp")
+    (tmp_path / "powerup.raw").write_text(SOLUTION)
+    count = write_copy(tmp_path / "run.sp", tmp_path / "powerup.raw", tmp_path / "dc.sp")
     lines = (tmp_path / "dc.sp").read_text().splitlines()
     assert count == 3
     assert lines[0] == "* run at tt"
     assert ".param vdd=1.2" in lines
-    assert not any(word in line for line in lines for word in ("tran", "print all"))
+    assert not any(word in line for line in lines for word in ("tran", "write"))
     assert ".nodeset v(xdut.na)=0.601691155" in lines
-    assert not any("time" in line for line in lines if line.startswith(".nodeset"))
+    assert ".nodeset v(vdd)=1.199925814" in lines
+    assert not any(word in line for line in lines if line.startswith(".nodeset")
+                   for word in ("time", "#", "lsup"))
     control = lines[lines.index(".control"):lines.index(".endc") + 1]
     assert control == [".control", "alter @q.xdut.xcore.x767.qnpn13g2[off]=1",
                        "alter @q.xdut.xstart.xqs1.qnpn13g2[off]=1", ".endc"]
@@ -86,8 +111,8 @@ def test_copy_has_nodesets_and_bipolar_devices_off(tmp_path):
 
 def test_copy_without_bipolar_devices_has_no_control(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
-    (tmp_path / "solution.txt").write_text("vdd = 1.2\nxdut.na = 0.6\n")
-    write_copy(tmp_path / "run.sp", tmp_path / "solution.txt", tmp_path / "dc.sp")
+    (tmp_path / "powerup.raw").write_text(raw([[1e-4, 1.2, 0.6]], names=["time", "v(vdd)", "v(xdut.na)"]))
+    write_copy(tmp_path / "run.sp", tmp_path / "powerup.raw", tmp_path / "dc.sp")
     assert ".control" not in (tmp_path / "dc.sp").read_text()
 
 
