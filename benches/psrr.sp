@@ -14,7 +14,7 @@ Vclosed g gamp 0
 set num_threads=1
 
 * power-up transient, since the loop also has a zero-current state
-tran 0.1u 120u 119.99u 0.1u
+tran 0.1u 120u 119.5u 0.1u
 set filetype=ascii
 write powerup.raw
 let last = length(time) - 1

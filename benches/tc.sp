@@ -11,9 +11,9 @@ Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo gruref
 .control
 set num_threads=1
 
-* power-up at the cold end, where VREF settles slowest, keeping its last 10 ns only
+* power-up at the cold end, where VREF settles slowest, keeping its last 0.5 us only
 option temp=-20
-tran 0.1u 120u 119.99u 0.1u
+tran 0.1u 120u 119.5u 0.1u
 set filetype=ascii
 write powerup.raw
 let last = length(time) - 1

@@ -36,7 +36,7 @@ DECK = """* run at tt
 .include cells.spice
 Vsup vsrc 0 DC 1.2 PWL(0 0 10u 1.2)
 .control
-tran 0.1u 120u 119.99u 0.1u
+tran 0.1u 120u 119.5u 0.1u
 write powerup.raw
 .endc
 .param vdd=1.2
