@@ -91,7 +91,7 @@ Every analog row is judged untrimmed, at code 32, in both ranges unless its text
 
 .. include:: characteristics.rst
 
-Each tc point is the settled end of a power-up transient at its temperature, 22 points from -20 to 85 C, so the table needs no operating point from the simulator. The phase margin and the noise are taken from a DC solve seeded with the power-up state (see Simulated operating point below).
+The tc points, 22 from -20 to 85 C, come from one power-up transient at -20 C and a DC sweep of temperature seeded with its state, each point checked for the working state. The supply rejection, the phase margin and the noise are taken from DC solves seeded in the same way (see Simulated operating point below).
 
 Trim
 ----
@@ -233,7 +233,7 @@ The output noise from 10 Hz to 100 kHz in the 0.80 V range is 307.8 uVrms at tt,
 Simulated operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop has a zero-current state, so every operating point starts from a power-up transient. ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of that transient's last step in its small-signal state, which made the phase margins of S5 4 to 12 deg higher than those of S7, and the noise 4 to 11 % high depending on the step (D1). The loop and noise benches therefore take their small-signal state from a DC solve seeded with the transient's solution, and a run fails if that solve falls back on a transient. The DC rows (VREF, supply rejection, tc) read node voltages only and were never affected.
+The loop has a zero-current state, so every operating point starts from a power-up transient. ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of that transient's last step in its small-signal state, which made the phase margins of S5 4 to 12 deg higher than those of S7, and the noise 4 to 11 % high depending on the step (D1). The benches therefore take every operating point from a DC solve in a fresh copy of the circuit, seeded with the transient's last point, and a run fails if a solve falls back on gmin stepping, source stepping or a transient, or if a point is not in the working state (start-up released, G well below VDD, the supply current continuous from point to point). The DC rows (VREF, supply rejection, tc) read node voltages only and were never affected by the small-signal state.
 
 Trim residual
 ~~~~~~~~~~~~~

@@ -1,18 +1,16 @@
 """Copy of a run's deck that starts its operating point from the last point of a transient.
 
-The benches reach the working state once, by a supply-ramp power-up transient, and take every
-operating point from a DC solve seeded with that state. The copy written here has the deck's
-netlist, a .nodeset at every node of the transient's last point, and a control block that marks every
-npn13G2 off for the first iterations. ngspice then finds the state by a plain Newton solve.
+The benches reach the working state once, by a power-up transient with a supply ramp, and take
+every operating point from a DC solve seeded with that state. The copy has the deck's netlist, a
+.nodeset at every node of the transient's last point, and a control block that marks every
+npn13G2 off.
 
-Two things make the copy necessary. ngspice's VBIC keeps the capacitor companion conductances of
-the last transient step in its small-signal state, and the load before an AC or noise analysis
-does not refresh them, so small-signal analyses must run in a fresh circuit. And VBIC starts each
-junction at its critical voltage in the first iteration of a DC solve: an npn13G2 with all four
-terminals on one net (the core's dummies) then never converges at some temperatures (25 to 35 C
-and above 45 C at typical), and the solve falls back on gmin stepping or a transient. Off only
-moves that first guess to zero bias, the solution itself is untouched, and the seeded nodes hold
-the active devices at the power-up state meanwhile.
+ngspice's VBIC keeps the capacitor conductances of the last transient step in its small-signal
+state, so small-signal analyses must run in a fresh circuit. VBIC also starts every junction at
+its critical voltage in the first iteration of a DC solve, and an npn13G2 with all four terminals
+on one net (the core's dummies) then never converges at 25 to 35 C and 50 to 85 C at typical.
+Off starts its junctions at zero bias instead and changes nothing else, while the nodesets hold
+the working devices at the power-up state.
 """
 
 import argparse

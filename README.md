@@ -65,7 +65,7 @@ The trim rows are our own and are judged at tt. In S7 the trim bench gave, in th
 
 The planted faults were caught in S7 as follows: trim_reset_zero (register reset to code 0) by logic_bench with 22 failures, range_swapped by vref_typ at +59.6 %, startup_open by startup at the whole 200 us run, startup_leak by model_agreement at 8.09 mV (ff_wcs_cold), and the moved core unit by LVS.
 
-The benches print more beside their rows in S7. The DC loop gain read by the loop bench is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge G moves by at most 4.0 mV and the start-up's injection switch sees at most 0.040 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot. Each tc point is the settled end of a power-up transient at its temperature. The phase margin and the noise come from a DC solve seeded with the power-up state, because ngspice's npn13G2 model keeps the last transient step's capacitor conductances in its small-signal state (L3 in doc/design_review.rst). Runs S3 and S5 read 4 to 12 deg more margin and 321.6 and 342.9 uVrms that way.
+The benches print more beside their rows in S7. The DC loop gain read by the loop bench is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge G moves by at most 4.0 mV and the start-up's injection switch sees at most 0.040 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot. The tc points, the supply rejection, the phase margin and the noise come from DC solves seeded with one power-up transient, and the phase margin and the noise run in a fresh copy of the circuit, because ngspice's npn13G2 model keeps the last transient step's capacitor conductances in its small-signal state (L3 in doc/design_review.rst). Runs S3 and S5 read 4 to 12 deg more margin and 321.6 and 342.9 uVrms that way.
 
 The drawn core is 151 x 158 um (24,000 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in S7) find a worst LU.b distance of 6.85 um against 20 um, over 116 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature and with 30 mismatch samples at slow_cold and fast_hot, are recorded in doc/design_review.rst.
 
@@ -97,8 +97,9 @@ signoff/pending lists what is open: the trim residual beside the major carry (in
 
 ## Simulation notes
 
-- The loop also has a zero-current state, and plain Newton, gmin and source stepping either fail at -20 C or land in a wrong state. So psrr, loop and noise reach the working state by a 100 us power-up transient (`optran`), which signoff notes, and tc reads each of its 22 points at the settled end of a 120 us power-up with a 10 us supply ramp. Since the trim cell's muxes went in, the held-supply transient stalls at some temperatures, which the ramped one does not.
-- ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of the last transient step in its small-signal state. The loop and noise benches therefore write the transient's solution out, load a copy of the deck with it as `.nodeset` (gruref/nodeset.py), and run `ac` and `noise` on that copy, whose operating point comes from a DC solve. A check after the run (`python3 -m gruref.measure dcsolve run.log`) fails it if that solve fell back on a transient.
+- The loop also has a zero-current state, and an unseeded DC solve either fails at -20 C or lands in a wrong state. So tc, psrr, loop and noise power the reference up once, in a 120 us transient with a 10 us supply ramp as in the startup bench, and write its last points to an ASCII raw file. gruref/nodeset.py loads a copy of the deck with a `.nodeset` at every node of the last point, and every operating point is a DC solve in that copy at a reltol of 1e-6. tc sweeps temperature from -20 to 85 C in 5 C steps from the power-up at -20 C, each point seeded with the one before, and psrr solves at the supply of the power-up and then at 1.14 and 1.32 V. At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
+- After each run, `python3 -m gruref.measure` checks every DC point for the working state and fails the run otherwise: the start-up released (at most 0.2 V of VSG on its switch), G at least 0.2 V below VDD, the supply current within 10 % of the point before, and the first solve within 5 uV and 0.1 % of the transient. It also fails the run if any solve after the copy was loaded left Newton iteration for gmin stepping, source stepping or a transient, since those can end in a wrong state.
+- ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of the last transient step in its small-signal state, which is why `ac` and `noise` also run in the copy. VBIC also starts every junction at its critical voltage in the first iteration of a DC solve, and the core's 38 dummy npn13G2 (all terminals on VSS) then never converge at some temperatures (25 to 35 C and 50 to 85 C at typical). The copy marks every npn13G2 `off`, which only starts its junctions at zero bias, while the nodesets hold the working devices at the power-up state.
 - `rshunt=1e12` is set for all runs, which gives the cold operating points a pivot at 1 pA per volt.
 - npn13G2 runs with `selft=0`. At microamperes its self-heating is far below a millikelvin, and the thermal node stalls the solver at zero current. The extraction carries only nx, so `make extracted` puts `selft=0` back on every extracted instance (layout/no_self_heating.py), and the configurations simulate that netlist through their `extracted` key. Without it the dummy transistors at zero power gave NaN in the thermal limiting and the loop bench lost its operating point at the hot crossings.
 - The extraction leaves 407 floating metal pieces, so the core configuration sets `rshunt=1e12` as well. These shunts move the string by about 30 ppm and its box TC by 0.4 ppm/C.
