@@ -23,10 +23,10 @@ write powerup.raw
 let last = length(time) - 1
 let supply_v = v(vsrc)[last]
 let vout = v(vref)[last]
-let supply_ua = -i(vsup)[last] * 1e6
+let sense = v(xdut.xstart.vs)[last]
 let headroom = v(vdd)[last] - v(g)[last]
 let pull = v(xdut.xstart.inj)[last] - v(xdut.xstart.y)[last]
-echo "$&supply_v $&vout $&supply_ua $&headroom $&pull" > state.dat
+echo "$&supply_v $&vout $&sense $&headroom $&pull" > state.dat
 
 * AC from a DC solve seeded with that state, in a fresh copy of the circuit, since every npn13G2
 * keeps its last transient step's capacitor conductances (gruref/nodeset.py)
@@ -37,10 +37,10 @@ option reltol=1e-6
 op
 let supply_v = v(vsrc)
 let vout = v(vref)
-let supply_ua = -i(vsup) * 1e6
+let sense = v(xdut.xstart.vs)
 let headroom = v(vdd) - v(g)
 let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
-echo "$&supply_v $&vout $&supply_ua $&headroom $&pull" >> state.dat
+echo "$&supply_v $&vout $&sense $&headroom $&pull" >> state.dat
 ac dec 40 10 100meg
 let va = v(gamp)
 let vb = v(g)

@@ -18,10 +18,10 @@ write powerup.raw
 let last = length(time) - 1
 let supply_v = v(vsrc)[last]
 let vout = v(vref)[last]
-let supply_ua = -i(vsup)[last] * 1e6
+let sense = v(xdut.xstart.vs)[last]
 let headroom = v(vdd)[last] - v(xdut.g)[last]
 let pull = v(xdut.xstart.inj)[last] - v(xdut.xstart.y)[last]
-echo "$&supply_v $&vout $&supply_ua $&headroom $&pull" > state.dat
+echo "$&supply_v $&vout $&sense $&headroom $&pull" > state.dat
 
 * noise from a DC solve seeded with that state, in a fresh copy of the circuit, since every
 * npn13G2 keeps its last transient step's capacitor conductances (gruref/nodeset.py)
@@ -32,10 +32,10 @@ option reltol=1e-6
 op
 let supply_v = v(vsrc)
 let vout = v(vref)
-let supply_ua = -i(vsup) * 1e6
+let sense = v(xdut.xstart.vs)
 let headroom = v(vdd) - v(xdut.g)
 let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
-echo "$&supply_v $&vout $&supply_ua $&headroom $&pull" >> state.dat
+echo "$&supply_v $&vout $&sense $&headroom $&pull" >> state.dat
 noise v(vref) vsup dec 20 10 100k
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"

@@ -20,10 +20,10 @@ write powerup.raw
 let last = length(time) - 1
 let supply_v = v(vsrc)[last]
 let vout = v(vref)[last]
-let supply_ua = -i(vsup)[last] * 1e6
+let sense = v(xdut.xstart.vs)[last]
 let headroom = v(vdd)[last] - v(g)[last]
 let pull = v(xdut.xstart.inj)[last] - v(xdut.xstart.y)[last]
-echo "$&supply_v $&vout $&supply_ua $&headroom $&pull" > state.dat
+echo "$&supply_v $&vout $&sense $&headroom $&pull" > state.dat
 set nominal = "$&supply_v"
 
 * DC solves seeded with that state, at its own supply and then at both ends of the range
@@ -35,10 +35,10 @@ foreach supply $nominal 1.14 1.32
   alter vsup dc=$supply
   op
   let vout = v(vref)
-  let supply_ua = -i(vsup) * 1e6
+  let sense = v(xdut.xstart.vs)
   let headroom = v(vdd) - v(g)
   let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
-  echo "$supply $&vout $&supply_ua $&headroom $&pull" >> state.dat
+  echo "$supply $&vout $&sense $&headroom $&pull" >> state.dat
 end
 
 * op2 and op3 hold the 1.14 V and 1.32 V solutions

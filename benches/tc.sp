@@ -19,10 +19,10 @@ write powerup.raw
 let last = length(time) - 1
 let vout = v(vref)[last]
 let vbe1 = v(xdut.na)[last]
-let supply_ua = -i(vsup)[last] * 1e6
+let sense = v(xdut.xstart.vs)[last]
 let headroom = v(vdd)[last] - v(xdut.g)[last]
 let pull = v(xdut.xstart.inj)[last] - v(xdut.xstart.y)[last]
-echo "-20 $&vout $&vbe1 $&supply_ua $&headroom $&pull" > tc_powerup.dat
+echo "-20 $&vout $&vbe1 $&sense $&headroom $&pull" > tc_powerup.dat
 
 * DC sweep seeded with that state, each temperature from the one before
 * At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
@@ -30,12 +30,12 @@ shell rm -f dc.sp
 shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
 option reltol=1e-6
-save v(vref) v(xdut.na) v(vdd) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y) i(vsup)
+save v(vref) v(xdut.na) v(vdd) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y) v(xdut.xstart.vs)
 dc temp -20 85 5
-let supply_ua = -i(vsup) * 1e6
+let sense = v(xdut.xstart.vs)
 let headroom = v(vdd) - v(xdut.g)
 let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
 set wr_singlescale
-wrdata tc.dat v(vref) v(xdut.na) supply_ua headroom pull
+wrdata tc.dat v(vref) v(xdut.na) sense headroom pull
 .endc
 .end

@@ -65,15 +65,15 @@ def measure_tc(args):
         temperature, vref = read_wrdata(resolve(args.file), 2)
         return "tc_ppm", box_tc_ppm(temperature, vref)
 
-    # sweep and power-up rows: temperature, vref, vbe1, supply_ua, headroom, pull
-    temperature, vref, vbe1, supply_ua, headroom, pull = read_wrdata(resolve(args.file), 6)
+    # sweep and power-up rows: temperature, vref, vbe1, sense, headroom, pull
+    temperature, vref, vbe1, sense, headroom, pull = read_wrdata(resolve(args.file), 6)
     start = single_row(resolve(args.powerup), 6)
     check_log(resolve(args.log).read_text())
     if start[0] != temperature[0]:
         raise ValueError(f"the sweep starts at {temperature[0]:g} C, the power-up ran at {start[0]:g} C")
-    check_anchor((start[1], start[3]), (vref[0], supply_ua[0]))
+    check_anchor((start[1], start[3]), (vref[0], sense[0]))
     labels = [f"power-up at {start[0]:g} C"] + [f"{value:g} C" for value in temperature]
-    check_points(labels, np.r_[start[1], vref], np.r_[start[3], supply_ua],
+    check_points(labels, np.r_[start[1], vref], np.r_[start[3], sense],
                  np.r_[start[4], headroom], np.r_[start[5], pull])
     return "tc_ppm", box_tc_ppm(temperature, vref)
 
@@ -94,12 +94,12 @@ def measure_startup(args):
 
 
 def measure_workstate(args):
-    """Power-up row, then each DC point: label, vref, supply_ua, headroom, pull."""
-    labels, vref, supply_ua, headroom, pull = read_wrdata(resolve(args.file), 5, minimum_rows=2)
+    """Power-up row, then each DC point: label, vref, sense, headroom, pull."""
+    labels, vref, sense, headroom, pull = read_wrdata(resolve(args.file), 5, minimum_rows=2)
     check_log(resolve(args.log).read_text())
-    check_anchor((vref[0], supply_ua[0]), (vref[1], supply_ua[1]))
+    check_anchor((vref[0], sense[0]), (vref[1], sense[1]))
     names = ["power-up"] + [f"DC point {index} ({label:g})" for index, label in enumerate(labels[1:], 1)]
-    check_points(names, vref, supply_ua, headroom, pull)
+    check_points(names, vref, sense, headroom, pull)
     return "working_points", len(labels) - 1
 
 
@@ -109,7 +109,7 @@ def main(argv=None):
 
     tc = kinds.add_parser("tc", help="box TC from columns temperature, vref")
     tc.add_argument("--powerup", help="power-up row, which also makes the sweep's columns "
-                    "temperature, vref, vbe1, supply_ua, headroom, pull checked as working points")
+                    "temperature, vref, vbe1, sense, headroom, pull checked as working points")
     tc.add_argument("--log", help="run log, checked for a DC solve that left Newton iteration")
     tc.set_defaults(measure=measure_tc)
 

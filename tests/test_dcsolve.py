@@ -49,11 +49,11 @@ nodeset: 1534 nodes into dc.sp
 Doing analysis at TEMP = -20.000000 and TNOM = 27.000000
 """
 
-# power-up row, then DC points: supply, vref, supply_ua, headroom, pull
-STATE = [(1.2, 0.498926, 7.8171, 0.4551, 0.0002),
-         (1.2, 0.4989262, 7.81705, 0.4551, 0.0002),
-         (1.14, 0.4984, 7.80, 0.4301, 0.0003),
-         (1.32, 0.4994, 7.84, 0.5102, 0.0001)]
+# power-up row, then DC points: supply, vref, sense, headroom, pull
+STATE = [(1.2, 0.498926, 0.822471, 0.4551, 0.0002),
+         (1.2, 0.4989262, 0.822470, 0.4551, 0.0002),
+         (1.14, 0.4984, 0.822402, 0.4301, 0.0003),
+         (1.32, 0.4994, 0.822503, 0.5102, 0.0001)]
 
 
 # nodeset copy
@@ -154,8 +154,8 @@ def test_good_points_pass():
     (2, 4, 0.25),    # start-up still injecting
     (3, 3, 0.15),    # G near VDD
     (3, 3, 0.0),     # the zero-current state
-    (2, 2, 0.0),     # no supply current
-    (2, 2, 3.9),     # the low-current saddle
+    (2, 2, 0.0),     # no loop current
+    (2, 2, 0.30),    # the low-current saddle
     (1, 1, float("nan")),
 ])
 def test_bad_point_fails(index, column, value):
@@ -173,10 +173,10 @@ def test_current_jump_fails_either_way(factor):
         check_points(*columns(rows))
 
 
-def test_current_drift_within_step_passes():
-    supply = 7.8 * 1.012 ** np.arange(22)
-    count = supply.size
-    check_points(range(count), np.full(count, 0.5), supply, np.full(count, 0.45), np.zeros(count))
+def test_sense_drift_within_step_passes():
+    sense = 0.80 * 1.05 ** np.arange(5)
+    count = sense.size
+    check_points(range(count), np.full(count, 0.5), sense, np.full(count, 0.45), np.zeros(count))
 
 
 def test_unequal_columns_fail():
@@ -186,14 +186,14 @@ def test_unequal_columns_fail():
 
 
 def test_anchor_within_limits_passes():
-    check_anchor((0.498926, 7.8171), (0.4989285, 7.8160))
+    check_anchor((0.498926, 0.822471), (0.4989285, 0.822000))
 
 
-@pytest.mark.parametrize("first", [(0.498932, 7.8171), (0.498920, 7.8171), (0.498926, 7.83),
-                                   (0.498926, 7.80), (float("nan"), 7.8171)])
+@pytest.mark.parametrize("first", [(0.498932, 0.822471), (0.498920, 0.822471), (0.498926, 0.8234),
+                                   (0.498926, 0.8215), (float("nan"), 0.822471)])
 def test_anchor_off_fails(first):
     with pytest.raises(ValueError):
-        check_anchor((0.498926, 7.8171), first)
+        check_anchor((0.498926, 0.822471), first)
 
 
 # command line: psrr, loop and noise
@@ -210,8 +210,8 @@ def test_cli_workstate(tmp_path):
 
 @pytest.mark.parametrize("rows, log", [
     (STATE[:1], GOOD_LOG),
-    ([STATE[0], (1.2, 0.49894, 7.8171, 0.4551, 0.0002)], GOOD_LOG),
-    ([STATE[0], STATE[1], (1.14, 0.4984, 7.80, 0.4301, 0.6)], GOOD_LOG),
+    ([STATE[0], (1.2, 0.49894, 0.822471, 0.4551, 0.0002)], GOOD_LOG),
+    ([STATE[0], STATE[1], (1.14, 0.4984, 0.822402, 0.4301, 0.6)], GOOD_LOG),
     (STATE, GOOD_LOG + "Note: Transient op started\n"),
     (STATE, ""),
 ])
@@ -235,9 +235,9 @@ TEMPERATURE = np.arange(-20.0, 85.0 + 2.5, 5.0)
 
 
 def sweep_rows(vref):
-    supply = 7.8 * 1.012 ** ((TEMPERATURE + 20) / 5)
+    sense = 0.8220 + 1e-5 * (TEMPERATURE + 20)
     return [(t, v, 0.67 - 0.0015 * (t + 20), s, 0.45, 0.0002)
-            for t, v, s in zip(TEMPERATURE, vref, supply)]
+            for t, v, s in zip(TEMPERATURE, vref, sense)]
 
 
 def write_tc(tmp_path, rows, powerup=None, log=GOOD_LOG):
