@@ -81,7 +81,7 @@ The supply crossings were run as X1 for dc, startup, loop, toggle and release on
 Second review: the first cut, the trim sections and the drawn core
 -----------------------------------------------------------------
 
-The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core, T6 and T7 in the runs of the trim search, L2 in run S3, and L3 in comparing S3 with S5. The runs named here are:
+The first cut was read again as built, and the new parts (output trim, drawn core, model, register) were worked through by hand. F findings come from the built circuit and T findings from the plan for the trim and the model. L1 was found while simulating the drawn core, T6 and T7 in the runs of the trim search, L2 in run S3, L3 in comparing S3 with S5, and L4 in timing the CI runs and in Q1 and Q2. The runs named here are:
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,18 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
    * - H1
      - ``signoff sim signoff/gruref.toml tc --corner C --out build/signoff/tc.C`` at tt, slow_cold, fast_hot and ff_wcs_cold
      - the tc deck of commit 011ca59 (a ramped power-up at each temperature), extracted core
+   * - Q1
+     - ``signoff sim signoff/gruref.toml B --corner C -j 1 --out DIR`` for tc, psrr and loop at tt, slow_cold, fast_hot and ff_wcs_cold, and for noise at tt
+     - the decks of commit f781844 (a power-up for every operating point), extracted core
+   * - Q1F
+     - as Q1 for tc at slow_cold and fast_hot with ``--at range=0``, in a scratch copy whose deck also prints VREF with every digit
+     - the tc deck of commit f781844, extracted core
+   * - Q2
+     - as Q1
+     - the circuits of commit f781844 with the tc, psrr, loop and noise decks of this branch (one power-up, then seeded DC solves), extracted core
+   * - Q3
+     - ``signoff sim signoff/gruref.toml B --corner tt --schematic -j 1 --out DIR`` for tc, psrr, loop and noise
+     - this branch's seven-section circuits, schematic core
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +252,11 @@ The first cut was read again as built, and the new parts (output trim, drawn cor
      - serious
      - The loop and noise benches take a DC solve from a copy of the deck with the transient's solution as nodesets (gruref/nodeset.py), and a check fails the run if that solve falls back on a transient.
      - noise at 307.8 uVrms for all three steps (D1), loop at every corner (D2) and at the nine crossings (D3), tests/test_dcsolve.py.
+   * - L4
+     - CI took 37 to 42 minutes, most of it in tc, which ran a 120 us power-up transient of the extracted core at each of 22 temperatures (940 to 1090 s a corner and range in RV1), while psrr and loop took 100 us transients at 0.02 us for their operating points. A DC solve seeded with the working state still left Newton iteration at 30 and 35 C and failed at -20 C, because VBIC starts every junction at its critical voltage and the extracted core's 38 dummy npn13G2, with all terminals on VSS, never converge from there at 25 to 35 C and 50 to 85 C. At a reltol of 1e-4 a DC sweep stopped 20 uV short of the solution at 75 C.
+     - serious
+     - One power-up transient a run, then DC solves in a copy of the deck seeded with its last point, every npn13G2 off for the first iterations and a reltol of 1e-6 (gruref/nodeset.py). The run fails if a solve leaves Newton iteration, if the first solve misses the transient by more than 5 uV, or if a point is not in the working state (start-up released, G at least 0.2 V below VDD, the loop current within 10 % of the point before).
+     - tc, psrr, loop and noise at every corner (Q2 against Q1 and Q1F), the seven-section schematic at tt (Q3), tests/test_dcsolve.py.
 
 Crossings and mismatch at the corners
 -------------------------------------
