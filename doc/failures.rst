@@ -186,11 +186,11 @@ The loop and noise benches now write the transient's solution out, load a copy o
 Operating points from one power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The power-up transients made CI slow. tc ran a 120 us transient of the extracted core at each of its 22 temperatures, 400 to 460 s a corner and range on the machine of run Q1 and 940 to 1090 s on that of RV1, and psrr and loop took 100 us transients at 0.02 us for their operating points, 84 to 372 s a run in Q1. So each of these benches now powers up once and takes its operating points from DC solves seeded with that state.
+The power-up transients made CI slow. tc ran a 120 us transient of the extracted core at each of its 22 temperatures, 400 to 460 s a corner and range on the machine of run Q1 and 940 to 1090 s on that of RV1, and psrr and loop took 100 us transients at 0.02 us for their operating points, 75 to 372 s a run in Q1. So each of these benches now powers up once and takes its operating points from DC solves seeded with that state.
 
-A seeded solve did not converge at first, even with an exact DC solution as its nodesets: at tt ngspice went on to gmin stepping at 30 and 35 C, and at -20 C gmin and source stepping failed and the transient fallback ran from a supply at 0 V. The cause is the 38 dummy npn13G2 of the extracted core, whose four terminals all sit on VSS. VBIC starts every junction at its critical voltage in the first iteration of a DC solve, and from there a lone npn13G2 with grounded terminals never converges at 25 to 35 C and 50 to 85 C at tt, while it does at -20 to 20 C and at 40 and 45 C. The same solve on the schematic core, which has no dummies, took 7 iterations, and so did the extracted core with the dummies taken out in a scratch copy. The same behaviour explains the earlier failures of ``dc temp`` at its first point. The copy of the deck now marks every npn13G2 ``off``, which starts its junctions at zero bias, the dummies' own solution, and changes nothing else, while the nodesets hold the working transistors at the power-up state.
+A seeded solve did not converge at first, even with an exact DC solution as its nodesets: at tt ngspice went on to gmin stepping at 30 and 35 C, and at -20 C gmin and source stepping failed and the transient fallback ran from a supply at 0 V. The cause is the 38 dummy npn13G2 of the extracted core, whose four terminals all sit on VSS. VBIC starts every junction at its critical voltage in the first iteration of a DC solve, and from there a lone npn13G2 with grounded terminals never converges at 25 to 35 C and 50 to 85 C at tt, while it does at -20 to 20 C and at 40 and 45 C. The same solve on the schematic core, which has no dummies, took 7 iterations, and so did the extracted core with the dummies taken out in a scratch copy. The earlier failures of ``dc temp`` at its first point, on a dummy npn13G2, were most likely the same. The copy of the deck now marks every npn13G2 ``off``, which starts its junctions at zero bias, the dummies' own solution, and changes nothing else, while the nodesets hold the working transistors at the power-up state.
 
-At the default reltol of 1e-4 the sweep at tt in the 0.50 V range then stopped 20 uV short of the solution from 75 C up, and it came back to the power-up transient's 0.498804 V at 75 C when a transient was run from the same state. With a reltol of 1e-6 for the DC solves every point agrees with the old bench.
+At the default reltol of 1e-4 the sweep at tt in the 0.50 V range then stopped 20 uV short of the solution from 75 C up. A solve seeded with that point converged to 0.498804 V, the power-up transient's value at 75 C, and a 200 us transient from there stayed at it. With a reltol of 1e-6 for the DC solves every point agrees with the old bench.
 
 Each bench now runs the power-up transient with the 10 us supply ramp once (tc at -20 C, the others at the corner's temperature), writes its last 0.5 us to an ASCII raw file, loads a copy of the deck with the last point as nodesets and every npn13G2 off (gruref/nodeset.py), and solves there. tc sweeps from -20 to 85 C, each point seeded with the one before, psrr solves at the power-up supply and then at 1.14 and 1.32 V, and loop and noise solve once before their small-signal analyses. ``gruref.measure`` fails the run if any solve after the copy was loaded left Newton iteration for gmin stepping, source stepping or a transient, if the first solve lands more than 5 uV or 0.1 % of loop current from the transient, or if any point is not in the working state. A working point has the start-up released (at most 0.2 V of VSG on its switch), G at least 0.2 V below VDD, and the start-up's sense voltage, a copy of the loop current in rhigh, within 10 % of the point before. The supply current could not serve for the last check, because it moves by 11 % over the supply range at slow_cold.
 
@@ -226,7 +226,7 @@ Run Q1 is the old method on the decks of f781844 (the six-section circuit of H1)
      - 435 / 428
      - 25 / 30
 
-Every point of Q2 lies within 0.63 uV of Q1, whose deck printed VREF to six digits (1 uV steps), and the Q2 points rounded to six digits give Q1's box TC to the fourth decimal in all eight runs. Printed to two decimals, as in H1, six of the eight agree, and at slow_cold and fast_hot in the 0.50 V range Q2 reads 4.70 and 4.51 where Q1 and H1 read 4.71 and 4.52. The old deck with every digit printed (run Q1F) gives 4.6979 and 4.5081 there, within 0.13 uV of Q2 at every point, so those two last digits came from the rounding of the old printout. psrr, loop and noise gave the same figures in Q2 as in Q1 to the digits they print. A psrr run now takes 24 to 31 s against 84 to 172 s, and a loop run 30 to 36 s against 75 to 372 s.
+Every point of Q2 lies within 0.63 uV of Q1, whose deck printed VREF to six digits (1 uV steps), and the Q2 points rounded to six digits give Q1's box TC to the fourth decimal in all eight runs. Printed to two decimals, as in H1, six of the eight agree, and at slow_cold and fast_hot in the 0.50 V range Q2 reads 4.70 and 4.51 where Q1 and H1 read 4.71 and 4.52. The old deck with every digit printed (run Q1F) gives 4.6979 and 4.5081 there, within 0.13 uV of Q2 at every point, so those two last digits came from the rounding of the old printout. loop and noise gave every figure of Q1 in Q2 to the last digit printed. psrr differs by at most one unit in the fifth digit, for example 51.645 against 51.646 dB at fast_hot in the 0.50 V range, because the operating points of Q1 were the ends of 100 us transients and those of Q2 are DC solutions, and to the tenth of a decibel every supply rejection is the same. A psrr run now takes 26 to 32 s against 84 to 172 s, a loop run 28 to 35 s against 75 to 372 s, and the noise run 26 s against 175 s.
 
 Major-carry step under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
