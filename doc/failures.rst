@@ -181,7 +181,7 @@ Small-signal state that depends on the power-up step
 
 With the finer power-up step, run S5 read 342.9 uVrms of noise at tt where S3 read 321.6 uVrms, and a phase margin of 80.3 and 77.4 deg where S3 read 75.2 and 72.7 deg, while VREF, the supply rejection and the DC loop gain agreed to four digits. The circuits were the same. In scratch copies of the noise deck at tt (run D1) the power-up step gave 321.6, 332.3 and 342.9 uVrms at 0.1, 0.05 and 0.02 us, and 342.9 uVrms again with a 300 us transient, while every node voltage agreed to 1e-8. So the operating point was the same, and the small-signal state was not. The PSP103 MOS parameters agreed to 1e-4, but every npn13G2 showed an extra gpi and a gmu equal to its junction capacitances times the integration coefficient of the last transient step (for example gmu of 1.03e-8 S at 0.1 us and 7.20e-8 S at 0.02 us). ngspice's VBIC adds the capacitor companion conductance to its junction conductances during a transient, and the small-signal load before ``ac`` or ``noise`` does not store them again, so they stay as left by the power-up transient.
 
-The loop and noise benches now write the transient's solution out, load a copy of the deck with a ``.nodeset`` at every node (gruref/nodeset.py), and run their small-signal analyses there, where ngspice reaches the same state by gmin stepping. A check after each run (``gruref.measure dcsolve``) fails it if that solve fell back on a power-up transient. The noise is then 307.8 uVrms at all three steps (D1), and ``signoff sim`` gave 307.8 uVrms and a phase margin of 72.4 / 71.7 deg at tt (run D2). The DC figures (VREF, psrr, tc) never saw this, because they read node voltages only. Each small-signal analysis costs about 80 s more for the gmin stepping.
+The loop and noise benches now write the transient's solution out, load a copy of the deck with a ``.nodeset`` at every node (gruref/nodeset.py), and run their small-signal analyses there, where ngspice reaches the same state by gmin stepping. A check after each run (``gruref.measure dcsolve``) fails it if that solve fell back on a power-up transient. The noise is then 307.8 uVrms at all three steps (D1), and ``signoff sim`` gave 307.8 uVrms and a phase margin of 72.4 / 71.7 deg at tt (run D2). The DC figures (VREF, psrr, tc) never saw this, because they read node voltages only. Each small-signal analysis costs about 80 s more for the gmin stepping. The next section replaces the transient and the gmin stepping with a seeded solve that needs neither.
 
 Operating points from one power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
