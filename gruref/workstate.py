@@ -6,11 +6,11 @@ import numpy as np
 # The start-up switch counts as on above this VSG, as in the startup bench.
 PULL_MAX_V = 0.2
 # With less than this VSG on M1 to M3 (threshold about -0.36 V) the loop carries far less than its
-# working current at every corner, and G at VDD is the zero-current state.
+# working current, and G at VDD is the zero-current state. Working points have 0.37 to 0.50 V.
 HEADROOM_MIN_V = 0.2
 # The loop current is read as the start-up's own sense voltage (vs), a copy of the M1 current in
-# rhigh, which barely moves with temperature or supply (0.8225 V at 30 C and 0.8230 V at 75 C at
-# tt), while the low-current saddle sits at 22 to 55 % of the working current.
+# rhigh, which stays within 0.817 to 0.830 V over every corner, temperature and supply, while the
+# low-current saddle sits at 22 to 55 % of the working current.
 SENSE_STEP_MAX = 0.10
 
 # the first DC solve against the power-up transient that seeded it
