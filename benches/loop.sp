@@ -67,5 +67,23 @@ echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
 set wr_singlescale
 wrdata loop.dat loop_db loop_deg
+
+* DC loop gain again with the mirror's vcas held quiet, which opens the path through the cascodes
+alter @l.xdut.lquiet[inductance]=1e9
+alter @c.xdut.cquiet[capacitance]=1
+alter @iinj[acmag]=0
+alter @vinj[acmag]=1
+ac dec 40 10 100
+let va = v(gamp)
+let vb = v(g)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 10 100
+let iv = i(vinj)
+let tv = -ac3.va / ac3.vb
+let ti = -(1 + iv) / iv
+let quiet = (tv * ti - 1) / (tv + ti + 2)
+let dc_gain_quiet_db = db(quiet)[0]
+echo "dc_gain_quiet_db = $&dc_gain_quiet_db"
 .endc
 .end
