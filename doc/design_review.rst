@@ -354,3 +354,94 @@ The psrr bench steps the supply from 1.14 to 1.32 V itself, so the two supply en
 The mismatch runs M2 used 30 fixed-seed samples in both ranges. The lowest supply rejection over the samples was 55.9 dB at slow_cold and 47.9 dB at fast_hot, both in the 0.80 V range (the row is 45 dB). The M3 to M1 ratio moved by at most 0.016 % over the supply step at slow_cold and 0.077 % at fast_hot.
 
 Every start-up sample at slow_cold started. Each of the 180 ramps (30 samples, two ranges, and the amplifier pair skewed by 0 and +-2.4 mV) ended with the injection switch off (VSG at most 0.046 V) and VREF between 0.477 and 0.522 V (0.50 V range) or 0.762 and 0.834 V (0.80 V range). Read against each ramp's own final value with gruref.settling.settling_time, the slowest settled to 1 % in 27.9 us (0.50 V) and 35.1 us (0.80 V). The startup bench itself reported its run length (200 us) for 18 and 15 samples, because it also requires the final VREF within 3 % of nominal, and a sample's own mismatch plus the bench's 2.4 mV skew (about 2.3 % of VREF) exceeds that. This is a limit of the bench's window under mismatch, not a failed start, and the row itself is judged without mismatch. At fast_hot every sample started as well. All 180 ramps ended with the injection switch off (VSG at most 0.036 V) and VREF between 0.477 and 0.523 V or 0.761 and 0.837 V, and the slowest settled to its own final value in 18.3 us (0.50 V) and 21.1 us (0.80 V). The bench's 3 % window flagged 21 samples in each range there. The fast_hot start-up run was made on commit 3bc3014, after S2, whose circuits and benches equal those of 736719a.
+
+Third review: the seven-section trim, RANGE changes of a trimmed part and CI time
+-------------------------------------------------------------------------------
+
+The landed project was run again from a clean clone (RV1), and its trim, its RANGE change between codes and its CI time were worked through against the plan. The first trim's residual had no room (T6), a RANGE change between unequal codes had never run through at every corner (T7), and CI took up to 75 minutes on a slower machine (P1). The runs named here are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Run
+     - Command
+     - Circuits
+   * - LY1
+     - ``signoff run signoff/gruref_core.toml -j 2``
+     - commit c9b3a79, the core drawn with seven sections and seven switches
+   * - G2
+     - ``signoff sim signoff/gruref.toml logic``, the same for flow, and ``model --corner tt --schematic``
+     - commit 89b9030, the 14-bit register and the 7-bit model
+   * - TS1
+     - ``signoff sim signoff/gruref_core.toml trim_steps --corner tt --samples 30 --out build/trim_steps`` and ``python3 -m gruref.trim_steps build/trim_steps/spec/trim_steps --run TS1 --out doc/trim_steps.csv``, the two steps of ``make trim-steps RUN=TS1``
+     - commit 146325d, extracted core
+   * - TR1
+     - ``signoff sim signoff/gruref.toml trim_search --corner tt --samples 30 --out build/trim_search`` and ``python3 -m gruref.trim_search --collect build/trim_search/spec/trim_search --run TR1 --out doc/trim_search.csv``, the two steps of ``make trim-search RUN=TR1``
+     - the circuits of commit 64de6a2 with the select capacitor of T7F, extracted core. The search holds RANGE from power-up in each range, so the select filter is static in it
+   * - T7A to T7D
+     - ``signoff sim signoff/gruref.toml toggle_trimmed --corner tt --schematic --samples 30``
+     - the trim cell without and with each mend of doc/failures.rst, schematic core
+   * - T7E
+     - ``signoff sim signoff/gruref.toml toggle_trimmed --corner tt --samples 30 -j 6 --out build/toggle_trimmed``, the step of ``make toggle-trimmed``
+     - the circuits of commit 64de6a2, extracted core
+   * - T7F
+     - as T7E
+     - the select capacitor at 1 pF, extracted core
+   * - X4
+     - ``signoff sim signoff/gruref.toml toggle_trimmed --corner C`` at the four corners
+     - commit 64de6a2, extracted core
+   * - W2
+     - ``signoff sim signoff/gruref_core.toml switches --corner tt,slow_cold,fast_hot,ff_wcs_cold`` and ``signoff sim review/crossings.toml switches`` at the nine crossings
+     - commit 146325d, extracted core
+   * - F1R
+     - ``signoff sim signoff/gruref.toml loop psrr --corner tt`` with and without the quiet vcas elements of the loop bench's open copy
+     - commit bd55ae4, extracted core
+   * - R1
+     - ``.ci/run`` on a clean clone with an empty HOME (README)
+     - commit 7e89f49, extracted core
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T6
+     - The first trim's residual (0.21 % and 0.13 %) was exactly half its step, and the search lands near the middle code, on the major carry, where b5 against b0 to b4 had a spread of 0.4 step. One sample of 30 missed in each range (0.281 % and 0.168 %, P5).
+     - serious
+     - Seven sections of 1/8 to 8 units, middle code 64, every section unit of four times the string unit's area (two in series by two in parallel), the sections common-centroid among themselves in the three middle rows of the core (LY1). A step may now grow to twice nominal before the residual is missed.
+     - TS1: over 30 samples the carry's spread is 0.40 step (0.05 unit) and the largest step 0.434 % and 0.272 % (2.07 and 2.09 nominal steps, code 63 to 64). TR1: all 30 samples trimmed to at most 0.106 % (0.50 V, codes 53 to 81) and 0.064 % (0.80 V, codes 49 to 92). The trim search rows in CI on 8 samples (R1).
+   * - T7
+     - A RANGE change between unequal codes stalled ngspice in most mismatch samples (E1), so the RANGE change of a trimmed part was never shown.
+     - serious
+     - The stall comes with the logic-speed RANGE edge on the seven mux selects, which flipped every mux, inverter and switch at once and kicked G by about 40 mV (doc/failures.rst). The trim cell takes its select through about 100 k and 0.5 pF (about 50 ns) and has 5 pF of decoupling, which brings the kick to 11 to 14 mV. ngspice still stalls in 2 of 30 extracted samples when the muxes flip, after three recorded attempts, and the row stays in signoff/pending with its stand-in.
+     - toggle_trimmed (0 against 127, 0 against 63, 64 against 63, five edges) with the row range_toggle_trimmed at every corner: 13.03 us at tt, 19.51 us at slow_cold, 7.82 us at fast_hot and 19.26 us at ff_wcs_cold (X4). Over 30 samples at tt, 28 settled in 13.28 to 13.40 us (T7E), and the other two, at a 0.02 us step, in 13.26 and 13.32 us. The injection switch saw at most 0.040 V of VSG.
+   * - P1
+     - CI took 37 to 42 minutes here and 75 minutes on another machine of the same kind (RV1), most of it in tc's 22 power-up transients a corner and range.
+     - serious
+     - One power-up transient a run, then DC solves seeded with its last point and checked for the working state (L4 above).
+     - Q2 against Q1 and Q1F: every tc point within 0.63 uV, every box TC the same to its printed digit once the old printout's rounding is taken out, loop and noise to the last digit. The whole .ci/run time of R1 is in the README.
+   * - D1
+     - The datasheet's temperature plot put the model fitted in S3 beside the transistor points of S7, up to 1.36 mV apart.
+     - minor
+     - ``make plots RUN=NAME`` draws the model's line from the model bench of the same run (its model_dc files), beside that run's tc points, and no longer reads the sweeps of another run.
+     - tests/test_plots.py and the plots of R1.
+   * - F1
+     - The loop bench's DC loop gain (34 to 43 dB) was stated as a limit of the design.
+     - minor
+     - The loop bench prints both readings. dc_gain_db breaks the loop at g only and leaves the path through vcas closed, which sets it. dc_gain_quiet_db holds the mirror's vcas quiet for AC through 1 GH and 1 F, which opens that path and reads the amplifier's gain times the core's factor.
+     - loop at every corner (R1). At tt 38.8 and 82.0 dB, and the quiet elements move no figure of loop or psrr by a printed digit (F1R).
+   * - T10
+     - At 133 ohm each, six closed switches would add 0.23 unit at the middle code, and b5's narrow switch is closed there.
+     - minor
+     - Every switch of b0 to b5 is 1400 um wide (sg13_hv_nmos, l = 0.45 um), and the narrow 100 um switch belongs to b6, which is open at code 64.
+     - switches bench (W2): the six closed switches add at most 0.0112 unit (ss MOS with bcs passives, 85 C, 1.14 V) against 0.02, and open-switch leakage moves VREF by at most 0.059 mV at fast_hot (code 63) and 0.097 mV at ff MOS with wcs passives and 85 C, against 0.1 mV.
+   * - T11
+     - The switches' gate drive follows VDD, so their resistance moves over the supply step.
+     - minor
+     - The same 1400 um switches.
+     - switches bench (W2): the six closed switches change by at most 0.0038 unit from 1.14 to 1.32 V (ss MOS with bcs passives, 85 C) against 0.004. psrr at every corner (R1).

@@ -12,6 +12,7 @@ from pathlib import Path
 from gruref import model_decks as decks
 from gruref import model_fit as fit
 from gruref.data import read_wrdata
+from gruref.workstate import check_anchor, check_log, check_points
 
 FIT_TEMPS = [-20, -5, 10, 25, 40, 55, 70, 85]
 COMPARE_TEMPS = [-20, -5, 10, 27, 40, 55, 70, 85]
@@ -147,19 +148,53 @@ def fit_model(run_dir, setting, osdi):
     return params, residual
 
 
+STATE_COLUMNS = ["temp", "vref", "sense", "headroom", "pull", "idd"]
+
+
+def transistor_rows(run_dir, range_value, temps, keep):
+    """VREF and supply current of the whole circuit at temps, from the power-up at keep and the
+    seeded DC sweeps away from it, each point checked for the working state."""
+    start = fit.read_rows(run_dir / f"compare_{range_value}_powerup.dat", STATE_COLUMNS, minimum=1)
+    if len(start) != 1 or start[0]["temp"] != keep:
+        raise BenchError(f"range {range_value}: no single power-up row at {keep:g} C")
+    start = start[0]
+    check_log((run_dir / f"compare_{range_value}.log").read_text(errors="replace"))
+
+    points = {}
+    for name, end in (("down", min(temps)), ("up", max(temps))):
+        if end == keep:
+            continue
+        rows = fit.read_rows(run_dir / f"compare_{range_value}_{name}.dat", STATE_COLUMNS,
+                             minimum=abs(end - keep) + 1)
+        if abs(rows[0]["temp"] - keep) > 1e-6:
+            raise BenchError(f"range {range_value}: the {name} sweep starts at {rows[0]['temp']:g} C")
+        check_anchor((start["vref"], start["sense"]), (rows[0]["vref"], rows[0]["sense"]))
+        labels = [f"power-up at {keep:g} C"] + [f"{row['temp']:g} C" for row in rows]
+        check_points(labels, *[[start[key]] + list(fit.column(rows, key))
+                               for key in ("vref", "sense", "headroom", "pull")])
+        for row in rows:
+            points[round(row["temp"], 6)] = row
+
+    selected = []
+    for temp in temps:
+        row = points.get(round(float(temp), 6))
+        if row is None:
+            raise BenchError(f"range {range_value}: no DC point at {temp:g} C")
+        selected.append(row)
+    return selected
+
+
 def compare(run_dir, setting, osdi, params):
     header, netlist, vdd = setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"], setting["vdd"]
     figures = {}
     worst = 0.0
+    keep = setting["temp"]
+    temps = sorted(set(COMPARE_TEMPS) | {keep})
     for range_value in (0, 1):
-        rows = fit.read_rows(run_dir / f"compare_{range_value}.dat", fit.COMPARE_COLUMNS,
-                             minimum=len(COMPARE_TEMPS))
-        for row in rows:
-            if row["idd"] < 3e-6:
-                raise BenchError(f"range {range_value}: no working state at {row['temp']:g} C")
-            if abs(row["vref"] - row["vref_early"]) > 1e-4:
-                raise BenchError(f"range {range_value}: VREF still moves at {row['temp']:g} C")
-        temps = [row["temp"] for row in rows]
+        try:
+            rows = transistor_rows(run_dir, range_value, temps, keep)
+        except ValueError as error:
+            raise BenchError(f"range {range_value}: {error}") from None
         name = f"model_dc_{range_value}.dat"
         run_deck(run_dir, f"model_dc_{range_value}", decks.model_dc_deck(
             header, netlist, osdi, params, temps, vdd, range_value, name))

@@ -203,29 +203,45 @@ wrdata {name} v(vdd) v(vref) idd
 
 
 def compare_deck(header, netlist, range_value, temps, vdd, keep_temp):
-    """Whole circuit after a 1 us supply step, settled VREF and supply current at each temperature."""
+    """Whole circuit over temperature: one power-up at the corner temperature after a 1 us supply
+    step, then DC solves seeded with its last point, swept from there to each end of temps."""
+    netlist_part = whole_netlist(f"DC {vdd} PWL(0 0 1u {vdd})", range_value)
+    state = "let sense = v(xdut.xstart.vs)\nlet headroom = v(vdd) - v(xdut.g)\n" \
+            "let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)\nlet idd = -i(vsup)\n"
+    body = [f"option temp={keep_temp}"]
+
+    # the model's output pole is fitted to this step at the corner temperature
+    if range_value == 1:
+        body.append(f"""tran 0.1u 100u
+wrdata compare_{range_value}_step v(vref)
+destroy all""")
+
     # A 0.2 us step stalled at 0.63 us in an extracted npn13G2 at slow_cold, -20 C, 0.80 V range.
-    netlist_part = whole_netlist(f"PWL(0 0 1u {vdd})", range_value)
-    blocks = []
-    for temp in temps:
-        keep = f"wrdata compare_{range_value}_step v(vref)\n" if temp == keep_temp else ""
-        blocks.append(f"""
-option temp={temp}
-tran 0.1u 100u
-let m_vref = -1
-let m_early = -1
-let m_idd = 0
-meas tran m_vref avg v(vref) from=90u to=100u
-meas tran m_early avg v(vref) from=80u to=90u
-meas tran m_idd avg i(vsup) from=90u to=100u
-let idd = -m_idd
-{keep}echo "{temp} $&m_vref $&m_early $&idd" >> compare_{range_value}.dat
-destroy all
-""")
+    body.append(f"""tran 0.1u 120u 119.5u 0.1u
+set filetype=ascii
+write compare_{range_value}_powerup.raw
+let last = length(time) - 1
+let vout = v(vref)[last]
+let sense = v(xdut.xstart.vs)[last]
+let headroom = v(vdd)[last] - v(xdut.g)[last]
+let pull = v(xdut.xstart.inj)[last] - v(xdut.xstart.y)[last]
+let idd = -i(vsup)[last]
+echo "{keep_temp} $&vout $&sense $&headroom $&pull $&idd" > compare_{range_value}_powerup.dat
+shell rm -f compare_{range_value}_dc.sp
+shell python3 {ROOT / 'gruref/nodeset.py'} compare_{range_value}.sp compare_{range_value}_powerup.raw compare_{range_value}_dc.sp""")
+
+    # each sweep in a fresh copy, from the power-up temperature outwards
+    for end, step, name in ((min(temps), -1, "down"), (max(temps), 1, "up")):
+        if end == keep_temp:
+            continue
+        body.append(f"""source compare_{range_value}_dc.sp
+option reltol=1e-6
+save v(vref) i(vsup) v(vdd) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y) v(xdut.xstart.vs)
+dc temp {keep_temp} {end} {step}
+{state}wrdata compare_{range_value}_{name}.dat v(vref) sense headroom pull idd""")
     title = f"gruref model bench: whole circuit over temperature, range {range_value}"
-    body = f"save v(vref) i(vsup)\nshell rm -f compare_{range_value}.dat\n" + "".join(blocks)
     return (preamble(title, header, netlist) + netlist_part
-            + ".option method=gear reltol=1e-4\n" + control(body))
+            + ".option method=gear reltol=1e-4\n" + control("\n\n".join(body)))
 
 
 def startup_deck(header, netlist, range_value, vdd, ramp, name):

@@ -49,7 +49,6 @@ IDD_GAIN = 4.25
 
 CORE_COLUMNS = ["temp", "vbal", "ibal", "ioff", "r64", "t64", "r0", "r63", "r127"]
 AMP_COLUMNS = ["temp", "gate", "ratio", "offset"]
-COMPARE_COLUMNS = ["temp", "vref", "vref_early", "idd"]
 
 
 def read_rows(path, columns, minimum=2):

@@ -104,7 +104,7 @@ The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every
 - `rshunt=1e12` is set for all runs, which gives the cold operating points a pivot at 1 pA per volt.
 - npn13G2 runs with `selft=0`. At microamperes its self-heating is far below a millikelvin, and the thermal node stalls the solver at zero current. The extraction carries only nx, so `make extracted` puts `selft=0` back on every extracted instance (layout/no_self_heating.py), and the configurations simulate that netlist through their `extracted` key. Without it the dummy transistors at zero power gave NaN in the thermal limiting and the loop bench lost its operating point at the hot crossings.
 - The extraction leaves 407 floating metal pieces, so the core configuration sets `rshunt=1e12` as well. These shunts move the string by about 30 ppm and its box TC by 0.4 ppm/C.
-- The loop bench breaks the loop at g only, and vcas follows the amplifier output through the amplifier's own bias branch, so a second loop through the cascodes stays closed. The DC loop gain that it prints (34 to 43 dB at the corners, 24 dB with ss MOS and bcs passives at 85 C and 1.14 V) is set by that path, not by the amplifier, whose own DC gain is 74.5 dB at tt (`make review`, amp_gain bench).
+- The loop bench prints the DC loop gain two ways. dc_gain_db breaks the loop at g only, and vcas follows the amplifier output through the amplifier's own bias branch, so a second loop through the cascodes stays closed and sets the reading (34 to 43 dB at the corners). dc_gain_quiet_db holds the mirror's vcas quiet for AC through 1 GH and 1 F in the bench's open copy, which opens that path, and reads the amplifier's own gain times the core's factor (82.0 dB at tt, run F1R in doc/design_review.rst). The amplifier alone gives 74.5 dB at tt (`make review`, amp_gain bench).
 - The npn13G2 model is fitted for VBE from 0.65 to 0.96 V. Q1 and Q2 run at 0.51 to 0.67 V over the corners, below that range.
 
 ## Repository
