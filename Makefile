@@ -91,8 +91,16 @@ rules: layout
 test: core extracted
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py $(GDS) --cell gruref_core
+	@mkdir -p build/test
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/test/$$name.log build/test/$$name.status; \
+		{ signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; } & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		cat build/test/$$name.log; \
+		test "$$(cat build/test/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
