@@ -87,7 +87,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every analog row is judged untrimmed, at code 32, in both ranges unless its text names one, and at the corners in its Where column. Every corner means tt, slow_cold (ss MOS, wcs passives, 1.14 V, -20 C), fast_hot (ff MOS, bcs passives, 1.32 V, 85 C) and ff_wcs_cold (ff MOS, wcs passives, 1.32 V, -20 C). The measured column gives the least and greatest figure over those runs.
+Every analog row is judged untrimmed, at code 64, in both ranges unless its text names one, and at the corners in its Where column. Every corner means tt, slow_cold (ss MOS, wcs passives, 1.14 V, -20 C), fast_hot (ff MOS, bcs passives, 1.32 V, 85 C) and ff_wcs_cold (ff MOS, wcs passives, 1.32 V, -20 C). The measured column gives the least and greatest figure over those runs.
 
 .. include:: characteristics.rst
 
@@ -96,28 +96,30 @@ The tc points, 22 from -20 to 85 C, come from one power-up transient at -20 C an
 Trim
 ----
 
-The sections b0 to b5 sit in series below the string and weigh 1/4, 1/2, 1, 2, 4 and 8 rhigh units. A set bit puts its section in, and a clear bit closes the thick-oxide NMOS switch across it. A section at the foot adds the same voltage to both outputs, which is a smaller share of the 0.80 V output, so each range has its own code and the trim cell picks the code of the present range with RANGE (a kit mux and inverter for each section). VREF rises with the code. Code 32 puts only b5 in and gives the string its nominal 96 units (0.80 V) and 60 units (0.50 V), so it is the untrimmed state in which every row of the table above is judged.
+The sections b0 to b6 sit in series below the string and weigh 1/8, 1/4, 1/2, 1, 2, 4 and 8 rhigh units. Each is built from section units of four times the string unit's area at the same resistance (two in series by two in parallel), common-centroid among themselves, so the steps match better than single units would. A set bit puts its section in, and a clear bit closes the thick-oxide NMOS switch across it. A section at the foot adds the same voltage to both outputs, which is a smaller share of the 0.80 V output, so each range has its own code and the trim cell picks the code of the present range with RANGE (a kit mux and inverter for each section). VREF rises with the code. Code 64 puts only b6 in and gives the string its nominal 96 units (0.80 V) and 60 units (0.50 V), so it is the untrimmed state in which every row of the table above is judged.
 
 .. list-table::
    :header-rows: 1
 
    * - Range
-     - Units at code 32
-     - Code 0 and 63, against code 32
+     - Units at code 64
+     - Code 0 and 127, against code 64
      - Step
-     - Major carry (code 31 to 32)
+     - Major carry (code 63 to 64)
    * - 0.50 V
-     - 60.006
-     - -13.31 % and +12.88 %
-     - 0.412 to 0.424 %
-     - 0.996 steps
+     - 60.003
+     - -13.31 % and +13.10 %
+     - 0.201 to 0.213 %
+     - 0.968 steps
    * - 0.80 V
-     - 96.005
-     - -8.31 % and +8.03 %
-     - 0.257 to 0.265 %
-     - 0.996 steps
+     - 96.002
+     - -8.31 % and +8.16 %
+     - 0.126 to 0.133 %
+     - 0.968 steps
 
-These figures come from the trim bench at tt on the extracted core (runs K2 and S5, which agree), which sets each of the 64 codes in turn and reads VREF after 40 us (figure ``vref_trim.png``). VREF rises over every code in both ranges. The units at code 32 are VREF at code 32 over the nominal unit current, against the 60 and 96 of the string. The closed switches add at most 0.02 unit at the worst crossing, and their leakage moves VREF by at most 0.052 mV (ff MOS with wcs passives at 85 C).
+These figures come from the trim bench at tt on the extracted core (R1), which powers the reference up at code 0 and solves every code from 0 to 127 in turn (figure ``vref_trim.png``). VREF rises over every code in both ranges. The units at code 64 are VREF at code 64 over the unit current, against the 60 and 96 of the string. The six switches closed at code 64 add at most 0.0112 unit at the worst crossing (ss MOS with bcs passives, 85 C, 1.14 V) and change by at most 0.0038 unit over the supply range there, and the leakage of the open switches moves VREF by at most 0.059 mV at fast_hot and 0.097 mV with ff MOS and wcs passives at 85 C (W2).
+
+Under mismatch the steps spread most at the major carry, where b6 meets b0 to b5. Over 30 samples at tt (TS1, doc/trim_steps.csv) the carry's spread is 0.4 step, and the largest step of any sample was 0.434 % (0.50 V) and 0.272 % (0.80 V) there, and 0.323 % and 0.201 % at every other code.
 
 Trim register
 ~~~~~~~~~~~~~
@@ -142,9 +144,9 @@ For example, code080 = 70 and code050 = 58 are sent as the word 1000110 0111010,
 Production test
 ~~~~~~~~~~~~~~~
 
-The register is volatile, and the kit has no fuse or one-time-programmable cell, so the codes live in the host's non-volatile store. At 27 C and 1.2 V the tester holds RANGE low, searches code050 for the VREF nearest 0.500 V, then holds RANGE high and searches code080 for the VREF nearest 0.800 V, and writes both codes to the host's store. VREF rises with the code, so a binary search from code 32 converges in five trials, after which the tester keeps the nearer of the found code and the next one up.
+The register is volatile, and the kit has no fuse or one-time-programmable cell, so the codes live in the host's non-volatile store. At 27 C and 1.2 V the tester holds RANGE low, searches code050 for the VREF nearest 0.500 V, then holds RANGE high and searches code080 for the VREF nearest 0.800 V, and writes both codes to the host's store. VREF rises with the code, so a binary search from code 64 converges in seven trials, after which the tester keeps the nearer of the found code and the next one up.
 
-The trim-search bench runs this search on the transistors of fixed-seed mismatch samples at tt, each range in its own power-up with RANGE held. Over 30 samples (run P5, doc/trim_search.csv) the untrimmed error spread from -2.99 to +1.59 % (0.50 V) and -3.23 to +1.48 % (0.80 V), the codes found were 28 to 39 and 26 to 44, and the trimmed error was at most 0.281 % and 0.168 %. The design target of half a step (0.21 % and 0.13 %) held for 29 of the 30 samples in each range. The two misses lie beside the major carry, where rhigh mismatch between b5 and b0 to b4 can make one step up to twice its size (see Known limits).
+The trim-search bench runs this search on the transistors of fixed-seed mismatch samples at tt, each range in its own power-up with RANGE held. Over 30 samples (TR1, doc/trim_search.csv) the untrimmed error spread from -3.42 to +2.26 % (0.50 V) and -3.51 to +1.96 % (0.80 V), the codes found were 53 to 81 and 49 to 92, and the trimmed error was at most 0.106 % and 0.064 %, against half a nominal step with room for the steps' spread (0.21 % and 0.13 %).
 
 Power-up and load sequence
 --------------------------
@@ -164,13 +166,13 @@ Integration notes
 - Load. VREF comes from the string through a transmission gate, with an output resistance of about 320 k (0.50 V) and 510 k (0.80 V). Drive only high-impedance gates. A DC load of 1 nA moves VREF by about 0.3 to 0.5 mV. The 5 pF load sets the output pole and the settling after a RANGE change. More capacitance slows both start-up and RANGE settling in proportion.
 - Supply. The rows hold with 10 ohm and 1 nH in series with VDD. The supply rejection in the table is a DC figure. No AC rejection was simulated.
 - Reset. RESET_N must be low until VDD is valid. The codes then hold through any RANGE change.
-- RANGE may change at any time. The start-up does not fire on a RANGE edge.
+- RANGE may change at any time, also between unequal codes. The trim cell takes RANGE through a low-pass of about 50 ns before its muxes, so the sections switch on a slow edge, and G moves by at most 27 mV (fast_hot) on a RANGE edge with the codes far apart (X4). The start-up does not fire on a RANGE edge.
 - Every analog row was simulated with static trim inputs. Keep TRIM_CLK idle after the load.
 
 Typical curves
 --------------
 
-Each plot names its run. The plot of VREF against temperature has the tc bench's transistor points (S7) with the model's sweep (fits of run S3) beside them. The model follows the slope. Its level lies within 0.09 mV of the tc points at tt and slow_cold in the 0.50 V range, and up to 1.36 mV off them at ff_wcs_cold in the 0.80 V range, because the model bench fits and compares it against transistor runs of its own (model_agreement), not against the tc bench. The model's sweeps are tabulated in doc/sweeps.rst.
+Every plot comes from the run folders of R1. The plot of VREF against temperature has the tc bench's transistor points beside the model fitted in the model bench of the same run, drawn through that bench's comparison temperatures. The two lie within the model_agreement figure of each other, at most 0.61 mV (ff_wcs_cold, 0.50 V range, 85 C). The model's dense sweeps are tabulated in doc/sweeps.rst.
 
 .. image:: vref_temperature.png
 
@@ -180,21 +182,21 @@ Each plot names its run. The plot of VREF against temperature has the tc bench's
 
 .. image:: vref_trim.png
 
-The drawn core (151 by 158 um):
+The drawn core (158 by 202 um):
 
 .. image:: gruref_core.png
 
 Known limits
 ------------
 
-The figures in this section name their run. S7 is the ``.ci/run`` of the README, P5 the 30-sample trim search, and A2, D1 and E1 are runs of the design review.
+The figures in this section name their run. R1 is the ``.ci/run`` of the README, TR1 the 30-sample trim search, TS1 the steps of every code over 30 samples, and A2, D1, X4, T7E and W2 are runs of the design review.
 
 npn13G2 below its fitted range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit's npn13G2 model is fitted for VBE from 0.65 to 0.96 V. At its working current Q1 runs below that range over most of the temperature range, so the curvature of VBE1, and with it the shape of VREF against temperature, rests on the model's extrapolation:
 
-.. list-table:: VBE1 at the working current (tc bench, both ranges, S7)
+.. list-table:: VBE1 at the working current (tc bench, both ranges, R1)
    :header-rows: 1
 
    * - Process corner of the run
@@ -225,29 +227,29 @@ The trim removes an error of the absolute value at 27 C but not one of the slope
 DC loop gain
 ~~~~~~~~~~~~
 
-The loop bench reads a DC loop gain of 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (S7). Its probe breaks the loop at G only, and a second loop through the cascode bias vcas stays closed and sets that figure. The amplifier alone has 74.5 dB at tt (A2). The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
+The loop bench reads the DC loop gain two ways (R1). Broken at G only, it is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold. The amplifier makes the cascode bias vcas from its own bias branch, so vcas follows G, and that second loop through the cascodes stays closed when only G is broken and sets this reading. With the mirror's vcas held quiet for AC as well, the bench reads 82.0, 81.1, 82.3 and 76.6 dB, the amplifier's own gain (74.5 dB at tt, A2) times the core's factor. The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
 
 Output noise
 ~~~~~~~~~~~~
 
-The output noise from 10 Hz to 100 kHz in the 0.80 V range is 307.8 uVrms at tt, from .noise (S7), against a goal of 300 uVrms. Flicker noise of M2, M3 and the amplifier load dominates. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
+The output noise from 10 Hz to 100 kHz in the 0.80 V range is 306.3 uVrms at tt, from .noise (R1), against a goal of 300 uVrms. Flicker noise of M2, M3 and the amplifier load dominates. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
 
 Simulated operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop has a zero-current state, so every operating point starts from a power-up transient. ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of that transient's last step in its small-signal state, which made the phase margins of S5 4 to 12 deg higher than those of S7, and the noise 4 to 11 % high depending on the step (D1). The benches therefore take every operating point from a DC solve in a fresh copy of the circuit, seeded with the transient's last point, and a run fails if a solve falls back on gmin stepping, source stepping or a transient, or if a point is not in the working state (start-up released, G well below VDD, the supply current continuous from point to point). The DC rows (VREF, supply rejection, tc) read node voltages only and were never affected by the small-signal state.
+The loop has a zero-current state, so every operating point starts from one power-up transient. ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of that transient's last step in its small-signal state, which made the phase margins 4 to 12 deg high and the noise 4 to 11 % high in earlier runs, depending on the step (D1). The benches therefore take every operating point from a DC solve in a fresh copy of the circuit, seeded with the transient's last point, and a run fails if a solve falls back on gmin stepping, source stepping or a transient, or if a point is not in the working state (start-up released, G well below VDD, the loop current continuous from point to point). The DC rows (VREF, supply rejection, tc) read node voltages only and were never affected by the small-signal state.
 
-Trim residual
-~~~~~~~~~~~~~
+Trim step at the major carry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The production search trims to within half a step (0.21 % and 0.13 %) for 29 of 30 mismatch samples in each range (P5). The worst samples ended at 0.281 % and 0.168 %, beside the major carry (code 31 to 32), where the mismatch of the b5 section against b0 to b4 made that one step up to twice its size. A system that needs the half step on every part must allow for this.
+The search trimmed all 30 mismatch samples to within 0.106 % and 0.064 % (TR1). The residual of 0.21 % and 0.13 % holds wherever a step is under 0.42 % and 0.26 %. At the major carry one sample in 30 had a step of 0.434 % and 0.272 % (TS1), so a part of that kind whose untrimmed error falls in the middle 3 % of that one step would trim to 0.217 % and 0.136 %. Taking the carry's spread (TS1) and the untrimmed spread (TR1) as normal, that is about 2 parts in 100,000 in each range.
 
 RANGE change on a trimmed part
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The toggle bench changes RANGE with both codes at 32. A RANGE change between unequal codes also switches the trim sections. With codes 0 and 63 over 30 mismatch samples at tt (E1), 12 samples settled to 1 % in 12.55 to 12.64 us, and the simulator stalled in the other 18, so the settling on every trimmed part has not been shown. The trim search sets RANGE before power-up in each range.
+The toggle_trimmed bench changes RANGE five times with the codes apart (0 against 127, 0 against 63, and 64 against 63 across the major carry). It settled to 1 % in 13.03 us at tt, 19.51 us at slow_cold, 7.82 us at fast_hot and 19.26 us at ff_wcs_cold (X4). Over 30 mismatch samples at tt, 28 settled in 13.28 to 13.40 us (T7E). ngspice stalled in the other two at the instant the trim muxes flip, and at a finer time step those two settled in 13.26 and 13.32 us. The stall was not cleared in three recorded attempts (design review, T7), and it is listed as open in the project.
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
-The Verilog-A model (doc/model.rst) is continuous-time and gives VREF and the supply current only. It agrees with the transistors on VREF over -20 to 85 C within 0.106 mV at tt, 0.125 mV at slow_cold, 0.385 mV at fast_hot and 0.622 mV at ff_wcs_cold (S7), against 2 mV allowed. After a supply ramp it settles 1.2 to 2.7 us earlier than the transistors and ends within 0.16 mV of them. It has no noise, mismatch or loop dynamics.
+The Verilog-A model (doc/model.rst) is continuous-time and gives VREF and the supply current only. It agrees with the transistors on VREF over -20 to 85 C within 0.099 mV at tt, 0.124 mV at slow_cold, 0.375 mV at fast_hot and 0.610 mV at ff_wcs_cold (R1), against 2 mV allowed. After a supply ramp it settles 1.3 to 2.6 us earlier than the transistors and ends within 0.15 mV of them. It has no noise, mismatch or loop dynamics.

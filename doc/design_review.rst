@@ -397,9 +397,21 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
    * - F1R
      - ``signoff sim signoff/gruref.toml loop psrr --corner tt`` with and without the quiet vcas elements of the loop bench's open copy
      - commit bd55ae4, extracted core
+   * - C2
+     - ``.ci/run`` on a clean clone with an empty HOME, stopped in its faults stage, with other runs sharing the machine
+     - commit 62f921e, extracted core
+   * - M3
+     - ``signoff sim signoff/gruref.toml model --corner C`` at the four corners, the model bench on seeded DC sweeps
+     - the model bench of commit 4e1e233 on the circuits of 64de6a2, extracted core
+   * - K3
+     - ``signoff sim signoff/gruref.toml trim --corner tt``, the trim bench on a seeded DC sweep of the code
+     - the trim bench of commit 4e1e233 on the circuits of 64de6a2, extracted core
    * - R1
      - ``.ci/run`` on a clean clone with an empty HOME (README)
-     - commit 7e89f49, extracted core
+     - commit 4e1e233, extracted core
+   * - R2
+     - as R1, with both configurations run at once and 4 trim-search samples
+     - commit c84ef48, extracted core
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +426,7 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
      - The first trim's residual (0.21 % and 0.13 %) was exactly half its step, and the search lands near the middle code, on the major carry, where b5 against b0 to b4 had a spread of 0.4 step. One sample of 30 missed in each range (0.281 % and 0.168 %, P5).
      - serious
      - Seven sections of 1/8 to 8 units, middle code 64, every section unit of four times the string unit's area (two in series by two in parallel), the sections common-centroid among themselves in the three middle rows of the core (LY1). A step may now grow to twice nominal before the residual is missed.
-     - TS1: over 30 samples the carry's spread is 0.40 step (0.05 unit) and the largest step 0.434 % and 0.272 % (2.07 and 2.09 nominal steps, code 63 to 64). TR1: all 30 samples trimmed to at most 0.106 % (0.50 V, codes 53 to 81) and 0.064 % (0.80 V, codes 49 to 92). The trim search rows in CI on 8 samples (R1).
+     - TS1: over 30 samples the carry's spread is 0.40 step (0.05 unit) and the largest step 0.434 % and 0.272 % (2.07 and 2.09 nominal steps, code 63 to 64). TR1: all 30 samples trimmed to at most 0.106 % (0.50 V, codes 53 to 81) and 0.064 % (0.80 V, codes 49 to 92). The trim search rows in CI on 8 samples (R1) and 4 (R2), at most 0.100 % and 0.063 %.
    * - T7
      - A RANGE change between unequal codes stalled ngspice in most mismatch samples (E1), so the RANGE change of a trimmed part was never shown.
      - serious
@@ -423,8 +435,8 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
    * - P1
      - CI took 37 to 42 minutes here and 75 minutes on another machine of the same kind (RV1), most of it in tc's 22 power-up transients a corner and range.
      - serious
-     - One power-up transient a run, then DC solves seeded with its last point and checked for the working state (L4 above).
-     - Q2 against Q1 and Q1F: every tc point within 0.63 uV, every box TC the same to its printed digit once the old printout's rounding is taken out, loop and noise to the last digit. The whole .ci/run time of R1 is in the README.
+     - One power-up transient a run, then DC solves seeded with its last point and checked for the working state (L4 above), in tc, psrr, loop and noise, and then in the model bench and the trim bench too (doc/failures.rst).
+     - Q2 against Q1 and Q1F: every tc point within 0.63 uV, every box TC the same to its printed digit once the old printout's rounding is taken out, loop and noise to the last digit. M3 and K3 against C2: the model bench's figures to the digits that it printed before, the trim bench's to four digits except 0.1 % of a step where the old hold had not settled. R1 took 27 min 22 s and R2 26 min 8 s, against 20 minutes, with each stage's time in the README. The CI time stays in signoff/pending after these three attempts.
    * - D1
      - The datasheet's temperature plot put the model fitted in S3 beside the transistor points of S7, up to 1.36 mV apart.
      - minor

@@ -250,3 +250,15 @@ The bench toggle_trimmed changes RANGE five times between unequal codes (0 again
 So the stall comes with a logic-speed edge on the seven mux selects, which flips every mux, inverter and 1400 um switch at once and kicks G by about 40 mV. The trim cell now takes its select through an rhigh of about 100 k and a 0.5 pF cmim (about 50 ns). With that, 2 of 30 samples stalled (run T7C), both at the carry edge, 89 ns after it, while the select crossed mid-rail and VDD dipped by 0.7 mV in the package inductance. The trim cell now also has 5 pF of cmim decoupling across its supply, and all 30 samples ran (run T7D), settling in 12.91 to 13.07 us with a G excursion of 10.9 to 13.3 mV. The two changes make the circuit quieter, since G moves about a third as far on a RANGE change with codes apart.
 
 On the extracted core the nominal run passed at every corner (run X4), but 2 of 30 samples still stalled at tt (run T7E, samples 16 and 20), both 91 ns after the carry edge at 340 us, again as the select crossed mid-rail. A select filter of twice the capacitance (1 pF, about 100 ns) ran those two and stalled 5 others (run T7F), each about 128 ns after an edge, when that slower select crossed mid-rail. So the stall follows the moment the seven muxes flip, whatever the edge rate, and 0.5 pF stays. The two stalled samples ran at a 0.02 us step, the same circuit, and settled in 13.26 and 13.32 us, within the 13.28 to 13.40 us of the 28 others. Which device's equations fail at that moment was not found, and the stall stays in signoff/pending.
+
+Model and trim benches still on transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With tc, psrr, loop and noise on seeded DC solves, a .ci/run on a clean clone of commit 62f921e (run C2, stopped in its faults stage, with other runs sharing the machine) passed every spec item in a spec stage of 1500 s and showed where the rest of the time went: the model bench took 446 to 482 s a corner, most of it in two whole-circuit runs of 340 s that each took a 100 us transient at nine temperatures, and the trim bench took over 12 minutes a range for its 128 holds of 40 us. The planted fault startup_leak runs the model bench again at every corner. Both now take one power-up and then DC solves in the seeded copy, with the same working-state checks. The model bench sweeps temperature in 1 C steps from the corner temperature down to -20 C and up to 85 C and reads its comparison temperatures from the sweeps (3 min 22 s at slow_cold against about 8 min). The trim bench powers up at code 0 and sweeps the code to 127 (1 min 53 s for both ranges at tt).
+
+The model bench's figures equal those of the transient version to the digits it printed before (for example err_mv 0.124 against 0.12352 at slow_cold, 0.375 against 0.37544 at fast_hot and 0.61 against 0.61039 at ff_wcs_cold), since the old deck echoed VREF to 1 uV. The trim bench's figures agree to four digits except where the old 40 us hold had not settled: the largest step in the 0.80 V range reads 0.13312 % against 0.13324 %, and the major carry 0.96821 against 0.96859 steps, differences of 0.1 % of a step, the size of the slow tail that the hold left (8 % of a step after 14 us).
+
+CI above 20 minutes
+~~~~~~~~~~~~~~~~~~~
+
+With every operating point on seeded DC solves, a clean-clone ``.ci/run`` took 27 min 22 s (R1): spec stage 924 s, faults 469 s and the core's configuration 215 s. Running both configurations at once, with 4 trim-search samples in CI instead of 8, gave 26 min 8 s (R2), because the run is bound by the 8 cores rather than by any one bench. What fills them is the startup bench (three 200 us ramps in each of 8 runs, 110 to 130 s each), the model bench at every corner (about 270 s with two threads) run again in the startup_leak fault, 30 mismatch samples of the dc bench (about 28 s each) and the toggle transients (150 s a corner). Each of these could take its settled state from a seeded DC solve as the others now do, except the start-up and toggle transients, which are what those rows measure. The time stays in signoff/pending.

@@ -39,44 +39,58 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
 
 ## Results
 
-The figures below come from run S7, the `.ci/run` on a clean clone of commit c763fd9 with an empty HOME on 2026-12-25 (the shared folder lay beside the clone, and CI reads nothing from it). It took 41 min 59 s on 8 cores, above the 30-minute aim. The pytest suite passed 254 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF OPEN: the lock passed, the planted faults were caught 4 of 4, and 25 of 26 spec items passed (spec stage 1569 s). The open item is the own row trim_residual_050, which is in signoff/pending. `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS (DRC clean, LVS match, core_tc met, layout fault caught). So the whole reference is not signed off. Run S8, the same `.ci/run` on a clean clone of commit 9478677 (S7's circuits and benches, with documentation and plot changes after it), gave every spec and core figure exactly as S7, the same verdicts and the same fault catches, in 36 min 51 s (spec stage 1552 s).
+The figures below come from run R1, the `.ci/run` on a clean clone of commit 4e1e233 with an empty HOME on 2026-12-26 (the shared folder lay beside the clone, and CI reads nothing from it). It took 27 min 22 s on 8 cores. The pytest suite passed 313 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF PASS: the lock passed, 27 of 27 spec items passed (spec stage 923.9 s) and the planted faults were caught 4 of 4 (faults stage 469.3 s). `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS: DRC clean (10.3 s), LVS match (4.0 s), extraction (4.0 s), core_tc met (spec stage 190.7 s) and the layout fault caught (6.1 s). Run R2, the same `.ci/run` on a clean clone of commit c84ef48, which runs both configurations at once and the trim search rows on 4 of the 30 samples instead of 8, took 26 min 8 s and ended in SIGNOFF PASS for both configurations, with every figure equal to R1's apart from the four samples left out. The commits after c84ef48 change only documents, plots and the pending list.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
 | Row | tt | slow_cold | fast_hot | ff_wcs_cold | Limit |
 |---|---|---|---|---|---|
-| vref_typ, vref_corners (untrimmed error, %) | -0.233 / -0.274 | -0.038 / -0.049 | -0.041 / -0.211 | +0.015 / -0.151 | within 1 % at tt, 3 % elsewhere |
+| vref_typ, vref_corners (untrimmed error, %) | -0.237 / -0.277 | -0.042 / -0.052 | -0.047 / -0.215 | +0.013 / -0.152 | within 1 % at tt, 3 % elsewhere |
 | supply_current (uA) | 8.27 | | | | at most 13 |
-| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.31 % | | | | at most 2.0 % |
-| tc (box, -20 to 85 C, ppm/C) | 2.42 / 4.11 | 4.71 / 3.82 | 4.52 / 2.64 | 10.15 / 1.98 | at most 60 |
-| tc_typ (stretch, ppm/C) | 4.11 | | | | at most 30 |
-| psrr (1.14 to 1.32 V, dB) | 60.8 / 59.0 | 64.6 / 60.7 | 51.6 / 51.2 | 54.3 / 55.9 | at least 45 |
-| phase_margin (deg) | 72.4 / 71.7 | 76.0 / 74.9 | 64.8 / 64.3 | 61.4 / 59.9 | at least 50 |
-| startup (10 us ramp, us) | 22.1 / 26.7 | 27.0 / 34.0 | 17.7 / 20.5 | 22.2 / 29.1 | at most 100 |
-| range_toggle (slower edge, us) | 10.2 | 15.4 | 6.2 | 15.3 | at most 50 |
-| noise (stretch, 10 Hz to 100 kHz, 0.80 V, from .noise) | 307.8 uVrms | | | | at most 300, missed |
-| core_tc (extracted core alone, ppm/C) | 4.93 / 5.21 | 2.61 / 2.32 | 1.24 / 1.42 | 2.02 / 1.94 | at most 60 |
-| model_agreement (mV) | 0.106 | 0.125 | 0.385 | 0.622 | at most 2 |
+| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.36 % | | | | at most 2.0 % |
+| tc (box, -20 to 85 C, ppm/C) | 2.64 / 4.27 | 4.41 / 3.65 | 4.24 / 2.76 | 9.98 / 2.04 | at most 60 |
+| tc_typ (stretch, ppm/C) | 4.27 | | | | at most 30 |
+| psrr (1.14 to 1.32 V, dB) | 60.4 / 58.6 | 64.0 / 60.3 | 51.5 / 51.0 | 54.3 / 55.8 | at least 45 |
+| phase_margin (deg) | 72.4 / 71.6 | 76.0 / 74.8 | 64.8 / 64.3 | 61.7 / 60.1 | at least 50 |
+| startup (10 us ramp, us) | 22.7 / 27.0 | 27.7 / 34.3 | 18.2 / 20.7 | 21.8 / 29.0 | at most 100 |
+| range_toggle (slower edge, us) | 10.4 | 15.6 | 6.3 | 15.6 | at most 50 |
+| range_toggle_trimmed (own row, slowest of five edges, codes apart, us) | 13.0 | 19.5 | 7.8 | 19.3 | at most 50 |
+| noise (stretch, 10 Hz to 100 kHz, 0.80 V, from .noise) | 306.3 uVrms | | | | at most 300, missed |
+| core_tc (extracted core alone, ppm/C) | 5.22 / 5.37 | 2.33 / 2.14 | 1.43 / 1.51 | 1.85 / 1.85 | at most 60 |
+| model_agreement (mV) | 0.099 | 0.124 | 0.375 | 0.610 | at most 2 |
 | logic_bench (failures) | 0 | | | | 0 |
-| flow_setup, flow_hold (worst slack, ns) | 43.50, 0.137 | | | | at least 0 |
+| flow_setup, flow_hold (worst slack, ns) | 43.76, 0.133 | | | | at least 0 |
 | flow_route (violations) | 0 | | | | 0 |
 
-The trim rows are our own and are judged at tt. In S7 the trim bench gave, in the 0.50 V and 0.80 V ranges, -13.31 / -8.31 % at code 0 and +12.88 / +8.03 % at code 63 against code 32, a largest step of 0.424 / 0.265 %, a major carry of 0.996 / 0.996 steps, VREF rising over all 64 codes, and 60.006 / 96.005 units at code 32. The trim search on CI's 4 mismatch samples trimmed to at most 0.281 % (sample 3, open) and 0.119 %, and settled within 0.0001 step. `make trim-search` on all 30 samples (run P5, doc/trim_search.csv) trimmed 29 of 30 in each range to within half a step, the worst being 0.281 % and 0.168 % (signoff/pending). The model also follows the transistors' startup run: its supply ramp settles 1.2 to 2.7 us earlier and ends within 0.16 mV.
+The trim rows are our own and are judged at tt. In R1 the trim bench gave, in the 0.50 V and 0.80 V ranges, -13.31 / -8.31 % at code 0 and +13.10 / +8.16 % at code 127 against code 64, a largest step of 0.213 / 0.133 % (rows at most 0.231 and 0.143), a major carry of 0.968 / 0.968 steps, VREF rising over all 128 codes, and 60.003 / 96.002 units at code 64. The trim search on R1's 8 mismatch samples trimmed to at most 0.100 % and 0.063 % (rows 0.21 and 0.13 %) and settled within 0.0006 step, and CI now runs the first 4 of them. `make trim-search` on all 30 samples (run TR1, doc/trim_search.csv) trimmed every sample, to at most 0.106 % and 0.064 %, and `make trim-steps` (run TS1, doc/trim_steps.csv) gives the largest step of every code over 30 samples, 0.434 % and 0.272 % at the major carry. The model also follows the transistors' startup run: its supply ramp settles 1.3 to 2.6 us earlier and ends within 0.15 mV.
 
-The planted faults were caught in S7 as follows: trim_reset_zero (register reset to code 0) by logic_bench with 22 failures, range_swapped by vref_typ at +59.6 %, startup_open by startup at the whole 200 us run, startup_leak by model_agreement at 8.09 mV (ff_wcs_cold), and the moved core unit by LVS.
+The planted faults were caught in R1 as follows: trim_reset_zero (register reset to code 0) by logic_bench, range_swapped by vref_typ, startup_open by startup, startup_leak by model_agreement, and the moved core unit by LVS.
 
-The benches print more beside their rows in S7. The DC loop gain read by the loop bench is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge G moves by at most 4.0 mV and the start-up's injection switch sees at most 0.040 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot. The tc points, the supply rejection, the phase margin and the noise come from DC solves seeded with one power-up transient, and the phase margin and the noise run in a fresh copy of the circuit, because ngspice's npn13G2 model keeps the last transient step's capacitor conductances in its small-signal state (L3 in doc/design_review.rst). Runs S3 and S5 read 4 to 12 deg more margin and 321.6 and 342.9 uVrms that way.
+The benches print more beside their rows in R1. The loop bench's DC loop gain, broken at g only, is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold, and with the mirror's vcas held quiet 82.0, 81.1, 82.3 and 76.6 dB (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge with both codes at 64 G moves by at most 4.5 mV, and the start-up's injection switch sees at most 0.041 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot. Every operating point, tc point and trim code is a DC solve seeded with one power-up transient and checked for the working state (simulation notes).
 
-The drawn core is 151 x 158 um (24,000 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in S7) find a worst LU.b distance of 6.85 um against 20 um, over 116 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature and with 30 mismatch samples at slow_cold and fast_hot, are recorded in doc/design_review.rst.
+The drawn core is 158 x 202 um (31,950 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in R1) find a worst LU.b distance of 11.4 um against 20 um, over 117 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature, with 30 mismatch samples at slow_cold and fast_hot, and the RANGE change of a trimmed part over 30 samples, are recorded in doc/design_review.rst.
 
-signoff/pending lists what is open: the trim residual beside the major carry (in both ranges, the 0.50 V one failing on a CI sample), a RANGE change between unequal codes, which stalls ngspice in most mismatch samples, the noise stretch row, and the CI time.
+### CI time
+
+| Stage, from build/signoff/*/report.json | R1 (s) | R2 (s) |
+|---|---|---|
+| gruref spec (27 items) | 923.9 | 1029.5 |
+| gruref faults (4) | 469.3 | 487.1 |
+| gruref_core drc, lvs, pex | 10.3, 4.0, 4.0 | 17.1, 4.7, 4.7 |
+| gruref_core spec (core_tc) | 190.7 | 405.7 |
+| gruref_core faults (1) | 6.1 | 10.0 |
+| whole `.ci/run`, with the build, pytest and rule checks | 1642 (27 min 22 s) | 1568 (26 min 8 s) |
+
+In R2 the core's configuration ran beside the whole reference's, so its stages overlap the others and took longer. CI is above the 20-minute aim, because the run is bound by the cores: the startup bench (8 runs of 110 to 130 s), the model bench at every corner (about 270 s with two threads each), run again in the startup_leak fault, 30 mismatch samples of the dc bench and the toggle transients fill the 8 cores for the whole spec stage. The steps taken and what is left are in signoff/pending and doc/failures.rst.
+
+signoff/pending lists what is open: the noise stretch row, two of 30 mismatch samples of toggle_trimmed in which ngspice stalls at the instant the trim muxes flip, and the CI time.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | regenerates the core netlist, draws and extracts the core, and runs every bench at tt with `signoff sim`, printing its figures |
-| `make test` | runs the pytest suite and our own rule checks on the drawn core, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the pytest suite and our own rule checks on the drawn core, then `signoff run` on every configuration in signoff/, all at once, printing each one's log when all have ended, then prints signoff/pending |
 | `make layout` | draws the core into build/gds/gruref_core.gds (KLayout with the kit's PCells) |
 | `make extracted` | extracts the drawn core with `signoff extract` and sets `selft=0` on its npn13G2 instances for simulation |
 | `make rules` | our own LU.b and wide-metal spacing checks on the drawn core |
@@ -94,11 +108,11 @@ signoff/pending lists what is open: the trim residual beside the major carry (in
 | `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
 | `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of one whole signoff run, the model's line from that run's model bench |
 
-The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the whole reference ends in SIGNOFF OPEN, because the rows in signoff/pending are still open, and the drawn core's own configuration ends in SIGNOFF PASS.
+The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. In R1 both configurations ended in SIGNOFF PASS. signoff/pending lists what is still open beside the rows.
 
 ## Simulation notes
 
-- The loop also has a zero-current state, and an unseeded DC solve either fails at -20 C or lands in a wrong state. So tc, psrr, loop and noise power the reference up once, in a 120 us transient with a 10 us supply ramp as in the startup bench, and write its last points to an ASCII raw file. gruref/nodeset.py loads a copy of the deck with a `.nodeset` at every node of the last point, and every operating point is a DC solve in that copy at a reltol of 1e-6. tc sweeps temperature from -20 to 85 C in 5 C steps from the power-up at -20 C, each point seeded with the one before, and psrr solves at the supply of the power-up and then at 1.14 and 1.32 V. At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
+- The loop also has a zero-current state, and an unseeded DC solve either fails at -20 C or lands in a wrong state. So tc, psrr, loop, noise, trim and the model bench's whole-circuit runs power the reference up once, in a 120 us transient with a 10 us supply ramp as in the startup bench (the model bench keeps its 1 us supply step), and write its last points to an ASCII raw file. gruref/nodeset.py loads a copy of the deck with a `.nodeset` at every node of the last point, and every operating point is a DC solve in that copy at a reltol of 1e-6. tc sweeps temperature from -20 to 85 C in 5 C steps from the power-up at -20 C, each point seeded with the one before, psrr solves at the supply of the power-up and then at 1.14 and 1.32 V, trim powers up at code 0 and sweeps the code to 127, and the model bench sweeps temperature in 1 C steps from the corner temperature to each end. At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
 - After each run, `python3 -m gruref.measure` checks every DC point for the working state and fails the run otherwise: the start-up released (at most 0.2 V of VSG on its switch), G at least 0.2 V below VDD, the supply current within 10 % of the point before, and the first solve within 5 uV and 0.1 % of the transient. It also fails the run if any solve after the copy was loaded left Newton iteration for gmin stepping, source stepping or a transient, since those can end in a wrong state.
 - ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of the last transient step in its small-signal state, which is why `ac` and `noise` also run in the copy. VBIC also starts every junction at its critical voltage in the first iteration of a DC solve, and the core's 38 dummy npn13G2 (all terminals on VSS) then never converge at some temperatures (25 to 35 C and 50 to 85 C at typical). The copy marks every npn13G2 `off`, which only starts its junctions at zero bias, while the nodesets hold the working devices at the power-up state.
 - `rshunt=1e12` is set for all runs, which gives the cold operating points a pivot at 1 pA per volt.
