@@ -6,12 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from gruref.data import read_wrdata
 from gruref.settling import startup_settle, toggle_settle
 from gruref.tc import box_tc_ppm
-from gruref.workstate import check_anchor, check_log, check_points
+from gruref.workstate import check_log, check_seeded
 
 NOMINAL_BY_RANGE = {"0": 0.50, "1": 0.80}
 
@@ -71,19 +69,14 @@ def measure_tc(args):
     check_log(resolve(args.log).read_text())
     if start[0] != temperature[0]:
         raise ValueError(f"the sweep starts at {temperature[0]:g} C, the power-up ran at {start[0]:g} C")
-    check_anchor((start[1], start[3]), (vref[0], sense[0]))
-    labels = [f"power-up at {start[0]:g} C"] + [f"{value:g} C" for value in temperature]
-    check_points(labels, np.r_[start[1], vref], np.r_[start[3], sense],
-                 np.r_[start[4], headroom], np.r_[start[5], pull])
+    check_seeded(f"power-up at {start[0]:g} C", start[1], start[3], start[4], start[5],
+                 [f"{value:g} C" for value in temperature], vref, sense, headroom, pull)
     return "tc_ppm", box_tc_ppm(temperature, vref)
 
 
 def measure_toggle(args):
-    times = []
-    for name in [args.file] + args.more:
-        time, vref = read_wrdata(resolve(name), 2)
-        times += toggle_settle(time, vref, args.edges)
-    return "settle_us", max(times) * 1e6
+    time, vref = read_wrdata(resolve(args.file), 2)
+    return "settle_us", max(toggle_settle(time, vref, args.edges)) * 1e6
 
 
 def measure_startup(args):
@@ -100,9 +93,9 @@ def measure_workstate(args):
     """Power-up row, then each DC point: label, vref, sense, headroom, pull."""
     labels, vref, sense, headroom, pull = read_wrdata(resolve(args.file), 5, minimum_rows=2)
     check_log(resolve(args.log).read_text())
-    check_anchor((vref[0], sense[0]), (vref[1], sense[1]))
-    names = ["power-up"] + [f"DC point {index} ({label:g})" for index, label in enumerate(labels[1:], 1)]
-    check_points(names, vref, sense, headroom, pull)
+    names = [f"DC point {index} ({label:g})" for index, label in enumerate(labels[1:], 1)]
+    check_seeded("power-up", vref[0], sense[0], headroom[0], pull[0],
+                 names, vref[1:], sense[1:], headroom[1:], pull[1:])
     return "working_points", len(labels) - 1
 
 
@@ -136,9 +129,8 @@ def main(argv=None):
 
     workstate.add_argument("log", help="run log, checked for a DC solve that left Newton iteration")
 
-    # several runs of one bench, the slowest counts
+    # several ramps of one bench, the slowest counts
     startup.add_argument("more", nargs="*", help="more wrdata files of the same bench")
-    toggle.add_argument("more", nargs="*", help="more wrdata files of the same bench")
 
     args = parser.parse_args(argv)
     try:

@@ -12,7 +12,7 @@ from pathlib import Path
 from gruref import model_decks as decks
 from gruref import model_fit as fit
 from gruref.data import read_wrdata
-from gruref.workstate import check_anchor, check_log, check_points
+from gruref.workstate import check_log, check_seeded
 
 FIT_TEMPS = [-20, -5, 10, 25, 40, 55, 70, 85]
 COMPARE_TEMPS = [-20, -5, 10, 27, 40, 55, 70, 85]
@@ -168,10 +168,9 @@ def transistor_rows(run_dir, range_value, temps, keep):
                              minimum=abs(end - keep) + 1)
         if abs(rows[0]["temp"] - keep) > 1e-6:
             raise BenchError(f"range {range_value}: the {name} sweep starts at {rows[0]['temp']:g} C")
-        check_anchor((start["vref"], start["sense"]), (rows[0]["vref"], rows[0]["sense"]))
-        labels = [f"power-up at {keep:g} C"] + [f"{row['temp']:g} C" for row in rows]
-        check_points(labels, *[[start[key]] + list(fit.column(rows, key))
-                               for key in ("vref", "sense", "headroom", "pull")])
+        keys = ("vref", "sense", "headroom", "pull")
+        check_seeded(f"power-up at {keep:g} C", *[start[key] for key in keys],
+                     [f"{row['temp']:g} C" for row in rows], *[fit.column(rows, key) for key in keys])
         for row in rows:
             points[round(row["temp"], 6)] = row
 

@@ -59,6 +59,15 @@ def check_anchor(powerup, first):
         raise ValueError(f"the DC solve lands {sense_step * 100:.3g} % from the power-up loop current")
 
 
+def check_seeded(start_label, start_vref, start_sense, start_headroom, start_pull,
+                 labels, vref, sense, headroom, pull):
+    """Raise ValueError unless the first DC solve lands on the power-up state that seeded it and
+    the power-up and every DC point are working points."""
+    check_anchor((start_vref, start_sense), (vref[0], sense[0]))
+    check_points([start_label] + list(labels), np.r_[start_vref, vref], np.r_[start_sense, sense],
+                 np.r_[start_headroom, headroom], np.r_[start_pull, pull])
+
+
 def check_log(text):
     """Return the node count of the seeded deck copy, and raise ValueError if no copy was
     loaded or a DC solve after it left Newton iteration."""
