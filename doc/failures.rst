@@ -261,4 +261,4 @@ The model bench's figures equal those of the transient version to the digits it 
 CI above 20 minutes
 ~~~~~~~~~~~~~~~~~~~
 
-With every operating point on seeded DC solves, a clean-clone ``.ci/run`` took 27 min 22 s (R1): spec stage 924 s, faults 469 s and the core's configuration 215 s. Running both configurations at once, with 4 trim-search samples in CI instead of 8, gave 26 min 8 s (R2), because the run is bound by the 8 cores rather than by any one bench. What fills them is the startup bench (three 200 us ramps in each of 8 runs, 110 to 130 s each), the model bench at every corner (about 270 s with two threads) run again in the startup_leak fault, 30 mismatch samples of the dc bench (about 28 s each) and the toggle transients (150 s a corner). Each of these could take its settled state from a seeded DC solve as the others now do, except the start-up and toggle transients, which are what those rows measure. The time stays in signoff/pending.
+With every operating point on seeded DC solves, a clean-clone ``.ci/run`` took 27 min 22 s (R1): spec stage 924 s, faults 469 s and the core's configuration 215 s. Running both configurations at once, with 4 trim-search samples in CI instead of 8, gave 26 min 8 s (R2), because the run is bound by the 8 cores rather than by any one bench. What fills them is the startup bench (three 200 us ramps in each of 8 runs, 110 to 130 s each), the model bench at every corner (about 270 s with two threads) run again in the startup_leak fault, 30 mismatch samples of the dc bench (about 28 s each) and the toggle transients (150 s a corner). Each of these could take its settled state from a seeded DC solve as the others now do, except the start-up and toggle transients, which are what those rows measure. Runs R3 and R4, with the same work, took 27 min 58 s and 29 min 32 s. The time stays in signoff/pending.

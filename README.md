@@ -39,7 +39,7 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
 
 ## Results
 
-The figures below come from run R1, the `.ci/run` on a clean clone of commit 4e1e233 with an empty HOME on 2026-12-26 (the shared folder lay beside the clone, and CI reads nothing from it). It took 27 min 22 s on 8 cores. The pytest suite passed 313 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF PASS: the lock passed, 27 of 27 spec items passed (spec stage 923.9 s) and the planted faults were caught 4 of 4 (faults stage 469.3 s). `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS: DRC clean (10.3 s), LVS match (4.0 s), extraction (4.0 s), core_tc met (spec stage 190.7 s) and the layout fault caught (6.1 s). Run R2, the same `.ci/run` on a clean clone of commit c84ef48, which runs both configurations at once and the trim search rows on 4 of the 30 samples instead of 8, took 26 min 8 s and ended in SIGNOFF PASS for both configurations, with every figure equal to R1's apart from the four samples left out. The commits after c84ef48 change only documents, plots and the pending list. Run R3, the same `.ci/run` on a clean clone of da19760 (these documents), took 27 min 58 s and ended in SIGNOFF PASS for both configurations, with every figure equal to R2's.
+The figures below come from run R1, the `.ci/run` on a clean clone of commit 4e1e233 with an empty HOME on 2026-12-26 (the shared folder lay beside the clone, and CI reads nothing from it). It took 27 min 22 s on 8 cores. The pytest suite passed 313 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF PASS: the lock passed, 27 of 27 spec items passed (spec stage 923.9 s) and the planted faults were caught 4 of 4 (faults stage 469.3 s). `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS: DRC clean (10.3 s), LVS match (4.0 s), extraction (4.0 s), core_tc met (spec stage 190.7 s) and the layout fault caught (6.1 s). Run R2, the same `.ci/run` on a clean clone of commit c84ef48, which runs both configurations at once and the trim search rows on 4 of the 30 samples instead of 8, took 26 min 8 s and ended in SIGNOFF PASS for both configurations, with every figure equal to R1's apart from the four samples left out. The commits after c84ef48 change only documents, plots and the pending list. Run R3, the same `.ci/run` on a clean clone of da19760 (these documents), took 27 min 58 s and ended in SIGNOFF PASS for both configurations, with every figure equal to R2's. Run R4, the same on a clean clone of fbfbc07 (one working-state check shared by tc, the psrr-type benches and the model bench), took 29 min 32 s (gruref spec 1221 s, faults 500 s, core spec 499 s), ended in SIGNOFF PASS for both, and gave every figure of R2 again. The run times of R2 to R4 vary by 3.5 minutes with the same work.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
