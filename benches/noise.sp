@@ -6,7 +6,7 @@
 Vsup vsrc 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
 Erange rin 0 vsrc 0 {range}
 Xh vsrc rin vdd range vref hi lo harness
-Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo gruref
+Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gruref
 
 .control
 set num_threads=1

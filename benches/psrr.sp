@@ -7,7 +7,7 @@
 Vsup vsrc 0 DC {vdd} PWL(0 0 10u {vdd})
 Erange rin 0 vsrc 0 {range}
 Xh vsrc rin vdd range vref hi lo harness
-Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo gamp g gruref_open
+Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gamp g gruref_open
 Vclosed g gamp 0
 
 .control

@@ -6,7 +6,7 @@
 Vsup vsrc 0 {vdd}
 Erange rin 0 vsrc 0 0
 Xh vsrc rin vdd range vref hi lo harness
-Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo gamp g gruref_open
+Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gamp g gruref_open
 
 * g forced, the amplifier output tied to it so its bias follows
 Vg g 0 1.32

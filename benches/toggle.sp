@@ -6,7 +6,7 @@
 Vsup vsrc 0 PWL(0 0 1u {vdd})
 Vrange rin 0 PWL(0 0 150u 0 150.1u {vdd} 300u {vdd} 300.1u 0)
 Xh vsrc rin vdd range vref hi lo harness
-Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo gruref
+Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gruref
 
 .option method=gear reltol=1e-4
 .control

@@ -6,7 +6,7 @@
 Vsup vsrc 0 PWL(0 0 1u {vdd})
 Xh vsrc rin vdd range vref hi lo harness
 Xdut vdd 0 range vref c050_6 c050_5 c050_4 c050_3 c050_2 c050_1 c050_0
-+ c080_6 c080_5 c080_4 c080_3 c080_2 c080_1 c080_0 gruref
++ c080_6 c080_5 c080_4 c080_3 c080_2 c080_1 c080_0 lo gruref
 
 * edges: 100 us 0 to 127, 160 us 127 to 0, 220 us 0 to 63, 280 us 63 to 64, 340 us 64 to 63
 Vrange rin 0 PWL(0 0 100u 0 100.1u {vdd} 160u {vdd} 160.1u 0 220u 0 220.1u {vdd}

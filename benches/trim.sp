@@ -8,7 +8,7 @@ Vsup vsrc 0 DC {vdd} PWL(0 0 10u {vdd})
 Erange rin 0 vsrc 0 {range}
 Xh vsrc rin vdd range vref hi lo harness
 Xdut vdd 0 range vref c050_6 c050_5 c050_4 c050_3 c050_2 c050_1 c050_0
-+ c080_6 c080_5 c080_4 c080_3 c080_2 c080_1 c080_0 gruref
++ c080_6 c080_5 c080_4 c080_3 c080_2 c080_1 c080_0 lo gruref
 
 * swept code of the present range, code 0 at power-up
 Vcode code 0 0

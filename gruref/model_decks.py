@@ -8,6 +8,8 @@ TIE_CELLS = ("sg13g2_tiehi", "sg13g2_tielo")
 
 # order of the model's and the top level's ports after vdd vss range vref
 MIDDLE_CODE = "hi lo lo lo lo lo lo hi lo lo lo lo lo lo"
+# PD low: the reference runs
+PD_LOW = "lo"
 
 
 def kit_subckts(kit_file, names):
@@ -185,7 +187,7 @@ def whole_netlist(supply, range_value, dut="gruref", model_card=""):
 Vsup vsrc 0 {supply}
 Erange rin 0 vsrc 0 {range_value}
 Xh vsrc rin vdd range vref hi lo harness
-{"Xdut" if dut == "gruref" else "Ndut"} vdd 0 range vref {MIDDLE_CODE} {dut}
+{"Xdut" if dut == "gruref" else "Ndut"} vdd 0 range vref {MIDDLE_CODE} {PD_LOW} {dut}
 """
 
 
@@ -290,7 +292,7 @@ def model_ramp_deck(header, netlist, osdi, models, vdd, range_value, ramp, stop,
         lines.append(f"Xh{index} vsrc{index} rin{index} vdd{index} range{index} vref{index} "
                      f"hi{index} lo{index} harness")
         code = " ".join(f"{word}{index}" for word in MIDDLE_CODE.split())
-        lines.append(f"N{index} vdd{index} 0 range{index} vref{index} {code} gm{index}")
+        lines.append(f"N{index} vdd{index} 0 range{index} vref{index} {code} lo{index} gm{index}")
     vectors = " ".join(f"v(vref{index})" for index in range(len(models)))
     body = f"""pre_osdi {osdi}
 tran {stop / 4000} {stop}

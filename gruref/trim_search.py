@@ -64,7 +64,7 @@ Vsup vsrc 0 PWL(0 0 1u {vdd})
 Vrsel rsel 0 dc {range_level}
 Brange rin 0 V = v(vsrc) * v(rsel)
 Xh vsrc rin vdd range vref hi lo harness
-Xdut vdd 0 range vref {ports} gruref
+Xdut vdd 0 range vref {ports} lo gruref
 
 * register outputs through the flip-flops' output resistance
 * An alter steps its source at a stop with no breakpoint, which stalled the solver in an

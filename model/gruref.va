@@ -10,14 +10,16 @@
 
 module gruref_model(vdd, vss, range, vref,
     code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0,
-    code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0);
+    code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0, pd);
 
 inout vdd, vss, range, vref;
 inout code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
 inout code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
+inout pd;
 electrical vdd, vss, range, vref;
 electrical code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, code050_0;
 electrical code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
+electrical pd;
 
 // start-up states, in volts from 0 to 1
 electrical start1, start2;

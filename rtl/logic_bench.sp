@@ -49,9 +49,10 @@ ahost_out [exp050_6 exp050_5 exp050_4 exp050_3 exp050_2 exp050_1 exp050_0 exp080
 + [e050_6 e050_5 e050_4 e050_3 e050_2 e050_1 e050_0 e080_6 e080_5 e080_4 e080_3 e080_2 e080_1 e080_0 check done] host_view
 .model host_view dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
 
-* the reference and its load
+* the reference and its load, running
+vpd pd 0 0
 nref vdd 0 range vref code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
-+ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 gm
++ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 pd gm
 .model gm gruref_model
 cload vref 0 5p
 
