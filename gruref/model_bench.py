@@ -9,6 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from gruref import model_decks as decks
 from gruref import model_fit as fit
 from gruref.data import read_wrdata
@@ -22,6 +24,10 @@ SLOW_RAMP_TOP = 1.35
 STEP = 1e-6
 RAMP = 10e-6
 TRIAL_TAUS = [0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6]
+TRIAL_WAKE_TAUS = [0.25e-6, 1e-6, 4e-6, 16e-6, 64e-6, 256e-6]
+# power-down current over the last part of PD, and the draw while G slews after PD falls
+PD_AVERAGE = 10e-6
+WAKE_AVERAGE_START = 1e-6
 WORKERS = 2
 
 
@@ -106,6 +112,7 @@ def whole_runs(setting):
         ("compare_0", decks.compare_deck(header, netlist, 0, temps, vdd, keep)),
         ("slow_ramp", decks.ramp_deck(header, netlist, 1, SLOW_RAMP_TOP, SLOW_RAMP, "slow_ramp.dat")),
         ("startup", decks.startup_deck(header, netlist, 1, vdd, RAMP, "startup.dat")),
+        ("pd_cycle", decks.pd_deck(header, netlist, 1, vdd, "pd_cycle.dat")),
     ]
 
 
@@ -145,6 +152,21 @@ def fit_model(run_dir, setting, osdi):
     settles = [fit.settle_time(traces[0], trace) for trace in traces[1:]]
     params["tau_start"] = fit.interpolate_tau(TRIAL_TAUS, settles, target)
     residual["step_settle_us"] = target * 1e6
+
+    # power-down current, the draw during the wake, and the wake delay against trial time constants
+    pd_time, pd_vref, pd_idd = read_wrdata(run_dir / "pd_cycle.dat", 3)
+    wake = fit.wake_time(pd_time, pd_vref, decks.PD_UP)
+    params["idd_off"] = fit.mean_between(pd_time, pd_idd, decks.PD_UP - PD_AVERAGE, decks.PD_UP)
+    params["idd_wait"] = fit.mean_between(pd_time, pd_idd, decks.PD_UP + WAKE_AVERAGE_START,
+                                          decks.PD_UP + max(wake / 2, 2 * WAKE_AVERAGE_START))
+    trials = [dict(params, tau_wake=tau) for tau in TRIAL_WAKE_TAUS]
+    run_deck(run_dir, "model_wake", decks.model_pd_deck(
+        setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"], osdi, trials, setting["vdd"], 1,
+        "model_wake.dat"))
+    traces = read_wrdata(run_dir / "model_wake.dat", 1 + len(TRIAL_WAKE_TAUS))
+    wakes = [fit.wake_time(traces[0], trace, decks.PD_UP) for trace in traces[1:]]
+    params["tau_wake"] = fit.interpolate_tau(TRIAL_WAKE_TAUS, wakes, wake)
+    residual["wake_us"] = wake * 1e6
     return params, residual
 
 
@@ -222,6 +244,19 @@ def compare(run_dir, setting, osdi, params):
     figures["ramp_settle_transistors_us"] = 1e6 * settle
     figures["ramp_settle_diff_us"] = 1e6 * (model_settle - settle)
     figures["ramp_final_err_mv"] = 1e3 * (model_vref[-1] - vref[-1])
+
+    # the power-down cycle, model against transistors
+    run_deck(run_dir, "model_pd", decks.model_pd_deck(header, netlist, osdi, [params], vdd, 1,
+                                                     "model_pd.dat"))
+    model_time, model_vref = read_wrdata(run_dir / "model_pd.dat", 2)
+    time, vref, _ = read_wrdata(run_dir / "pd_cycle.dat", 3)
+    model_wake = fit.wake_time(model_time, model_vref, decks.PD_UP)
+    wake = fit.wake_time(time, vref, decks.PD_UP)
+    figures["wake_model_us"] = 1e6 * model_wake
+    figures["wake_transistors_us"] = 1e6 * wake
+    figures["wake_diff_us"] = 1e6 * (model_wake - wake)
+    figures["pd_vref_model_mv"] = 1e3 * np.interp(decks.PD_UP, model_time, model_vref)
+    figures["pd_vref_transistors_mv"] = 1e3 * np.interp(decks.PD_UP, time, vref)
     return figures
 
 

@@ -301,3 +301,59 @@ wrdata {name} {vectors}
     title = f"gruref model bench: model on a {ramp * 1e6:g} us supply ramp"
     return (preamble(title, header, netlist) + "\n".join(lines) + "\n"
             + ".option method=gear reltol=1e-4\n" + control(body))
+
+
+# power-down cycle: PD high from PD_DOWN to PD_UP, after a 1 us supply step
+PD_DOWN = 60e-6
+PD_UP = 80e-6
+PD_STOP = 260e-6
+
+
+def pd_source(name, pin, vdd, supply_node):
+    """PD from a PWL through two kit inverters on VDD, as the harness drives RANGE."""
+    return f"""V{name} {pin}in 0 PWL(0 0 {PD_DOWN} 0 {PD_DOWN + 10e-9} {vdd} {PD_UP} {vdd} {PD_UP + 10e-9} 0)
+X{name}1 {pin}b {pin}in {supply_node} 0 sg13g2_inv_1
+X{name}2 {pin} {pin}b {supply_node} 0 sg13g2_inv_1
+"""
+
+
+def pd_deck(header, netlist, range_value, vdd, name):
+    """Whole circuit through a power-down cycle, with its own supply current apart from the harness."""
+    netlist_part = f"""
+Vsup vsrc 0 PWL(0 0 1u {vdd})
+Erange rin 0 vsrc 0 {range_value}
+Xh vsrc rin vdd range vref hi lo harness
+{pd_source("pd", "pd", vdd, "vdd")}Vblock vdd vdd_block 0
+Xdut vdd_block 0 range vref {MIDDLE_CODE} pd gruref
+"""
+    body = f"""
+save v(vref) i(vblock)
+tran 0.1u {PD_STOP}
+let idd = i(vblock)
+wrdata {name} v(vref) idd
+"""
+    title = f"gruref model fit: whole circuit through a power-down cycle, range {range_value}"
+    return (preamble(title, header, netlist) + netlist_part
+            + ".option method=gear reltol=1e-4\n" + control(body))
+
+
+def model_pd_deck(header, netlist, osdi, models, vdd, range_value, name):
+    """Model instances, each with its own harness and parameters, through the power-down cycle."""
+    lines = []
+    for index, parameters in enumerate(models):
+        lines.append(model_card(f"gm{index}", parameters))
+        lines.append(f"Vsup{index} vsrc{index} 0 PWL(0 0 1u {vdd})")
+        lines.append(f"Erange{index} rin{index} 0 vsrc{index} 0 {range_value}")
+        lines.append(f"Xh{index} vsrc{index} rin{index} vdd{index} range{index} vref{index} "
+                     f"hi{index} lo{index} harness")
+        lines.append(pd_source(f"pd{index}_", f"pd{index}", vdd, f"vdd{index}").rstrip("\n"))
+        code = " ".join(f"{word}{index}" for word in MIDDLE_CODE.split())
+        lines.append(f"N{index} vdd{index} 0 range{index} vref{index} {code} pd{index} gm{index}")
+    vectors = " ".join(f"v(vref{index})" for index in range(len(models)))
+    body = f"""pre_osdi {osdi}
+tran 0.1u {PD_STOP}
+wrdata {name} {vectors}
+"""
+    title = "gruref model bench: model through a power-down cycle"
+    return (preamble(title, header, netlist) + "\n".join(lines) + "\n"
+            + ".option method=gear reltol=1e-4\n" + control(body))

@@ -318,3 +318,31 @@ def worst_difference(model, transistors):
     difference = np.abs(model - transistors)
     index = int(np.argmax(difference))
     return float(difference[index]), index
+
+
+def wake_time(time, vref, pd_up):
+    """Time from PD falling until VREF stays within 1 % of its last value, which must be a working
+    VREF: a run whose VREF never left power-down gives no wake time."""
+    time = np.asarray(time, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if not 0.4 < vref[-1] < 0.9:
+        raise ValueError(f"VREF ends at {vref[-1]:g} V after power-down, not in the working state")
+    if np.interp(pd_up, time, vref) > 0.01:
+        raise ValueError(f"VREF is {np.interp(pd_up, time, vref):g} V at the end of power-down")
+    return settle_from(time, vref, pd_up)
+
+
+def settle_from(time, vref, start, band=0.01):
+    from gruref.settling import settling_time
+    return settling_time(time, vref, start, band=band)
+
+
+def mean_between(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoid rule on the samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"averaging window {start:g} to {stop:g} s lies outside the data")
+    grid = np.linspace(start, stop, 401)
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))

@@ -7,7 +7,7 @@ ahost [vdd_on vdd_good trim_clk_d trim_data_d trim_load_d reset_n_d]
 +  reg080_6 reg080_5 reg080_4 reg080_3 reg080_2 reg080_1 reg080_0
 +  exp050_6 exp050_5 exp050_4 exp050_3 exp050_2 exp050_1 exp050_0
 +  exp080_6 exp080_5 exp080_4 exp080_3 exp080_2 exp080_1 exp080_0
-+  check_d done_d] host
++  check_d done_d pd_d down_d] host
 .model host d_cosim simulation="ivlng" sim_args=["tb_trim_host.vvp"]
 
 * supply with a 10 us ramp, switched by the host
@@ -20,7 +20,7 @@ avalid [vdd] [vdd_good] supply_valid
 .model supply_valid adc_bridge in_low=1.14 in_high=1.14
 
 * host pins with 5 ns edges
-apins [reset_n_h clk_h data_h load_h range_h] [reset_n trim_clk trim_data trim_load range] host_pin
+apins [reset_n_h clk_h data_h load_h range_h pd_d] [reset_n trim_clk trim_data trim_load range pd] host_pin
 .model host_pin dac_bridge out_low=0 out_high=1.2 t_rise=5n t_fall=5n
 ainputs [reset_n trim_clk trim_data trim_load] [reset_n_d trim_clk_d trim_data_d trim_load_d] register_input
 .model register_input adc_bridge in_low=0.6 in_high=0.6
@@ -47,10 +47,10 @@ bc080_0 code080_0 0 v=v(vdd)*v(q080_0)
 * the codes that the host sent, and its check strobe
 ahost_out [exp050_6 exp050_5 exp050_4 exp050_3 exp050_2 exp050_1 exp050_0 exp080_6 exp080_5 exp080_4 exp080_3 exp080_2 exp080_1 exp080_0 check_d done_d]
 + [e050_6 e050_5 e050_4 e050_3 e050_2 e050_1 e050_0 e080_6 e080_5 e080_4 e080_3 e080_2 e080_1 e080_0 check done] host_view
+adown [down_d] [down] host_view
 .model host_view dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
 
-* the reference and its load, running
-vpd pd 0 0
+* the reference and its load
 nref vdd 0 range vref code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
 + code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 pd gm
 .model gm gruref_model
@@ -60,13 +60,13 @@ cload vref 0 5p
 * the compiled model comes from the command line: ngspice -D osdi_file=PATH
 pre_osdi $osdi_file
 set num_threads=1
-save vdd vref range check done code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
+save vdd vref range pd down check done code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
 + code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0
 + e050_6 e050_5 e050_4 e050_3 e050_2 e050_1 e050_0 e080_6 e080_5 e080_4 e080_3 e080_2 e080_1 e080_0
 * After a rejected step ngspice goes back in time and Icarus cannot, so the
 * shim may print 'time reversal' and take an input a few ns late. Every
 * check comes 50 us after the last change, so this does not reach them.
-tran 10n 1.1m
+tran 10n 1.4m
 
 * Each check compares the register's outputs with the code that the host
 * sent, and VREF with that code. The first middle-code value in each range
@@ -75,7 +75,7 @@ tran 10n 1.1m
 * ideal ratio leaves out, so the 0.1 % tolerance is widened by 0.04 units for
 * each switch closed at this code, less the middle code's six scaled by the ratio.
 let failures = 0
-let checks = 14
+let checks = 17
 let vmid050 = 0
 let vmid080 = 0
 let k = 1
@@ -124,6 +124,19 @@ while k le checks
   if wrong gt 0
     echo "FAIL check $&k: $&wrong code outputs differ from the host's codes $&code050 and $&code080"
     let failures = failures + 1
+  end
+
+  * VREF in power-down, with the codes kept
+  meas tran expected_down find v(down) at=$&tk
+  if expected_down gt 0.5
+    if vk gt 0.01
+      echo "FAIL check $&k: VREF $&vk in power-down"
+      let failures = failures + 1
+    else
+      echo "ok check $&k: VREF $&vk in power-down"
+    end
+    let k = k + 1
+    continue
   end
 
   * VREF in the selected range

@@ -20,7 +20,9 @@ module tb_trim_host (
     output logic [6:0] expected050,
     output logic [6:0] expected080,
     output logic       check,
-    output logic       done
+    output logic       done,
+    output logic       host_pd,
+    output logic       expect_down
 );
 
   // The register sees only the analog pins, which the host drives with real edges.
@@ -53,6 +55,7 @@ module tb_trim_host (
   localparam int STARTUP = 150_000;
   localparam int SETTLE = 50_000;
   localparam int POWER_OFF = 100_000;
+  localparam int WAKE = 150_000;
 
   task automatic clock_pulse;
     #HALF_PERIOD host_clk = 1'b1;
@@ -108,6 +111,8 @@ module tb_trim_host (
     expected050 = 7'd64;
     check = 1'b0;
     done = 1'b0;
+    host_pd = 1'b0;
+    expect_down = 1'b0;
     #1000;
 
     // first power-up: the middle code in both ranges
@@ -137,6 +142,16 @@ module tb_trim_host (
     #SETTLE strobe();
     load_codes(7'd90, 7'd37);
     check_both_ranges();
+
+    // power-down with the codes kept: VREF at 0 V, then the same trimmed VREF after the wake
+    host_pd = 1'b1;
+    expect_down = 1'b1;
+    #SETTLE strobe();
+    expect_down = 1'b0;
+    host_pd = 1'b0;
+    #WAKE strobe();
+    host_range = !host_range;
+    #SETTLE strobe();
 
     #1000 done = 1'b1;
   end

@@ -228,3 +228,35 @@ def test_kit_subckts(tmp_path):
                                                         ".ends"]
     with pytest.raises(ValueError, match="no subcircuit"):
         kit_subckts(kit, ["nokit_tie"])
+
+
+def wake_trace(delay, final=0.8):
+    time = np.linspace(0, 200e-6, 4001)
+    vref = np.where(time < 60e-6, final, 0.0)
+    after = time >= 80e-6 + delay
+    vref[after] = final * (1 - np.exp(-(time[after] - 80e-6 - delay) / 1e-6))
+    return time, vref
+
+
+def test_wake_time_known_answer():
+    time, vref = wake_trace(30e-6)
+    assert fit.wake_time(time, vref, 80e-6) == pytest.approx(30e-6 + 1e-6 * math.log(100), abs=0.2e-6)
+
+
+def test_wake_time_rejects_a_part_that_stays_down():
+    time, vref = wake_trace(300e-6)
+    with pytest.raises(ValueError, match="not in the working state"):
+        fit.wake_time(time, vref, 80e-6)
+
+
+def test_wake_time_rejects_a_part_that_never_went_down():
+    time = np.linspace(0, 200e-6, 401)
+    with pytest.raises(ValueError, match="end of power-down"):
+        fit.wake_time(time, np.full_like(time, 0.8), 80e-6)
+
+
+def test_mean_between_known_answer():
+    time = np.array([0.0, 1.0, 2.0])
+    assert fit.mean_between(time, np.array([0.0, 2.0, 2.0]), 0.0, 2.0) == pytest.approx(1.5)
+    with pytest.raises(ValueError, match="outside"):
+        fit.mean_between(time, time, 1.0, 3.0)
