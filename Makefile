@@ -1,6 +1,7 @@
 # gruref: build, simulate at typical, and sign off
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 BENCHES := dc startup tc psrr loop toggle noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -118,6 +119,18 @@ logic: $(MODEL_OSDI)
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# leakage of the routed register, kept powered in power-down: the kit's Liberty corners and its
+# transistor netlists at the reference's corners, outside CI
+LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell
+FINAL_NETLIST := build/flow/results/ihp-sg13g2/gruref_trim_reg/base/6_final.v
+
+.PHONY: register-leakage
+register-leakage:
+	@test -s $(FINAL_NETLIST) || { echo "register-leakage: run make flow first"; exit 1; }
+	$(PYTHON) -m gruref.register_leakage $(FINAL_NETLIST) $(LIBERTY)_fast_1p32V_m40C.lib \
+		$(LIBERTY)_typ_1p20V_25C.lib $(LIBERTY)_slow_1p08V_125C.lib \
+		--corners tt,slow_cold,fast_hot,ff_wcs_cold --work build/register_leakage
 
 # datasheet plots from the run folders of one whole signoff run, named by RUN
 RUNS ?= build/signoff/gruref/spec
