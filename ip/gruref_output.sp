@@ -9,7 +9,7 @@ XM3 s3 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16 $ as M1
 * cascodes on vcas
 XM1c na vcas s1 vdd sg13_lv_pmos w=16u l=1u ng=8 $ weak inversion, about 4 VT is enough
 XM2c nb vcas s2 vdd sg13_lv_pmos w=16u l=1u ng=8 $ as M1c
-XM3c top vcas s3 vdd sg13_lv_pmos w=16u l=1u ng=8 $ as M1c, 0.09 V left at slow_cold, just under 4 VT
+XM3c top vcas s3 vdd sg13_lv_pmos w=20u l=1u ng=10 $ two fingers more than M1c, offsets its extra VSG at 0.1 V VDS so s3 holds s1 over VDD
 
 * RANGE inverter
 XMip rangeb range vdd vdd sg13_lv_pmos w=1u l=0.5u $ drives only four gates
@@ -18,7 +18,7 @@ XMin rangeb range vss vss sg13_lv_nmos w=0.5u l=0.5u $ drives only four gates
 * transmission gates
 XT8n top range vref vss sg13_lv_nmos w=4u l=1u $ long channel for the lowest threshold, a few k on
 XT8p top rangeb vref vdd sg13_lv_pmos w=4u l=1u $ as XT8n
-XT5n t050 rangeb vref vss sg13_lv_nmos w=4u l=1u $ as XT8n
+XT5n t050 rangeb vref vss sg13_lv_nmos w=0.5u l=1u $ small gate, whose current into t050 follows VDD (0.9 nA more at 1.32 V, fast_hot, at 4 um2)
 XT5p t050 range vref vdd sg13_lv_pmos w=4u l=1u $ as XT8n
 
 * wire loads
