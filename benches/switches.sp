@@ -46,8 +46,8 @@ let lower = v(lower)
 set lower = $&lower
 let unit = (v(top) - v(xcore.sbot)) / ($above * $work)
 set unit = $&unit
-let closed_units = (v(xcore.sbot) - v(xcore.tb6)) / ($work * unit)
-let leak_064 = 1000 * ($middle * $work * unit - v(xcore.tb6))
+let closed_units = v(xcore.tb5) / ($work * unit)
+let leak_064 = 1000 * ($middle * $work * unit - (v(xcore.sbot) - v(xcore.tb5)))
 echo "closed_units_064 = $&closed_units"
 echo "leak_mv_064 = $&leak_064"
 
@@ -59,7 +59,7 @@ alter vg2 dc = 1.14
 alter vg1 dc = 1.14
 alter vg0 dc = 1.14
 op
-let closed_low = (v(xcore.sbot) - v(xcore.tb6)) / ($work * $unit)
+let closed_low = v(xcore.tb5) / ($work * $unit)
 set closed_low = $&closed_low
 alter vg5 dc = 1.32
 alter vg4 dc = 1.32
@@ -68,7 +68,7 @@ alter vg2 dc = 1.32
 alter vg1 dc = 1.32
 alter vg0 dc = 1.32
 op
-let closed_high = (v(xcore.sbot) - v(xcore.tb6)) / ($work * $unit)
+let closed_high = v(xcore.tb5) / ($work * $unit)
 let closed_change = $closed_low - closed_high
 echo "closed_units_064_low = $closed_low"
 echo "closed_units_064_high = $&closed_high"
@@ -84,8 +84,8 @@ alter vg1 dc = 0
 alter vg0 dc = 0
 op
 let unit = (v(top) - v(xcore.sbot)) / ($above * $work)
-let closed_units = v(xcore.tb6) / ($work * unit)
-let leak_063 = 1000 * ($lower * $work * unit - (v(xcore.sbot) - v(xcore.tb6)))
+let closed_units = (v(xcore.sbot) - v(xcore.tb5)) / ($work * unit)
+let leak_063 = 1000 * ($lower * $work * unit - v(xcore.tb5))
 echo "closed_units_063 = $&closed_units"
 echo "leak_mv_063 = $&leak_063"
 

@@ -12,7 +12,10 @@ Q2_COUNT = 64
 # built from units of four times the string unit's area at its resistance, two in series by two in
 # parallel, so the major carry's mismatch is halved. Written as strings of string units, a section
 # of n such units is two strings of 2 n, and one of 1/2**k units is 2**(k + 1) strings of 2.
-TRIM = [("b0", 2, 16), ("b1", 2, 8), ("b2", 2, 4), ("b3", 2, 2), ("b4", 4, 2), ("b5", 8, 2), ("b6", 16, 2)]
+# b6 sits at sbot and b0 at VSS. The closed switches' gates follow VDD, so a supply step drives their
+# channel charge into the nodes below them, and with the largest sections on top that charge reaches VSS
+# through closed switches and short sections instead of through b6 into the string foot.
+TRIM = [("b6", 16, 2), ("b5", 8, 2), ("b4", 4, 2), ("b3", 2, 2), ("b2", 2, 4), ("b1", 2, 8), ("b0", 2, 16)]
 TRIM_DEVICES = sum(series * parallel for _, series, parallel in TRIM)
 WEIGHTS = {name: series / parallel for name, series, parallel in TRIM}
 MIDDLE_UNITS = 8
@@ -24,7 +27,7 @@ assert WEIGHTS["b6"] == MIDDLE_UNITS
 WIDE = "w=1400u l=0.45u ng=70"
 SWITCH = {"b0": WIDE, "b1": WIDE, "b2": WIDE, "b3": WIDE, "b4": WIDE, "b5": WIDE,
           "b6": "w=100u l=0.45u ng=10"}
-SWITCH_GATES = " ".join(f"sw{name[1:]}" for name, _, _ in reversed(TRIM))
+SWITCH_GATES = " ".join(f"sw{name[1:]}" for name, _, _ in sorted(TRIM, reverse=True))
 
 
 def read_units(path):

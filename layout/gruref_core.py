@@ -546,6 +546,12 @@ riser_span.setdefault(("vss", "vss"), []).append(bottom + RING / 2)
 for (net, key), ys in riser_span.items():
     vbar("m3", riser_x[key], min(ys) - 0.19, max(ys) + 0.19)
 
+    # pads closer than the Metal3 space would leave notches in the riser's edge
+    ys = sorted(ys)
+    for lower, upper in zip(ys, ys[1:]):
+        if upper - lower < PAD + 0.21:
+            rect("m3", riser_x[key] - PAD / 2, lower, riser_x[key] + PAD / 2, upper)
+
 # port labels
 for net in ("na", "nb", "top", "t050"):
     label("m3", net, riser_x[net], max(riser_span[(net, net)]), TRACK, 0.38)
