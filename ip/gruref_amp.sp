@@ -1,12 +1,12 @@
 * gruref_amp: two-stage Miller error amplifier with the cascode bias
-.subckt gruref_amp vdd vss inp inn g vcas
+.subckt gruref_amp vdd vss inp inn g vcas pd
 
 * bias branch
 XMb nbias g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ two M1 fingers, one eighth of the branch current
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1 $ unit of the NMOS bias mirror
 
-* floor bias
-XMon nbias vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ about 50 nA, so the amplifier works from the zero state
+* floor bias, off in power-down
+XMon nbias pd vdd vdd sg13_lv_pmos w=0.15u l=100u $ about 50 nA, so the amplifier works from the zero state
 
 * vcas stack
 * Rcas times the bias current is a bandgap-like drop, so VSD of M1 to M3 holds over corners
@@ -45,7 +45,14 @@ XRz11 rz10 rz11 vss rhigh w=1u l=3.5u
 XRz12 rz11 rz12 vss rhigh w=1u l=3.5u
 XRz13 rz12 cz vss rhigh w=1u l=3.5u
 
+* power-down
+XMpdp pdb pd vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide, so no gate current with PD high
+XMpdn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u $ as XMpdp
+XMgup g pdb vdd vdd sg13_lv_pmos w=1u l=0.5u $ pulls G to VDD well within 1 us, then carries the leakage of XMn2
+XMboff nbias pd vss vss sg13_hv_nmos w=0.3u l=0.45u $ thick oxide, so it leaks pA off the bias in operation
+
 * wire loads
+Cw_pdb pdb vss 5f
 Cw_o1 o1 vss 20f
 Cw_tail tail vss 10f
 Cw_nbias nbias vss 15f

@@ -1,5 +1,5 @@
 * gruref_output: cascoded PMOS mirror and RANGE switch
-.subckt gruref_output vdd vss g vcas na nb top t050 range vref
+.subckt gruref_output vdd vss g vcas na nb top t050 range vref pd
 
 * mirror
 XM1 s1 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16 $ 128 um2 for 0.27 % sigma, W/L 2 for a low VDSsat
@@ -28,4 +28,8 @@ Cw_s2 s2 vss 10f
 Cw_s3 s3 vss 10f
 Cw_rangeb rangeb vss 10f
 Cw_vref vref vss 40f
+
+* VREF pull-down in power-down
+* A thin-oxide device leaks 0.1 to 0.4 nA here at 85 C, 0.2 mV through the 0.80 V tap's 555 k.
+XMvoff vref pd vss vss sg13_hv_nmos w=1u l=1u $ thick oxide, a few pA at ff MOS and 85 C
 .ends gruref_output

@@ -1,5 +1,5 @@
 * gruref_startup: injects current into na until the core current passes its release threshold
-.subckt gruref_startup vdd vss g na
+.subckt gruref_startup vdd vss g na pd
 
 * sense copy
 XMs vs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ two M1 fingers, one eighth of the branch current
@@ -18,23 +18,27 @@ XMq qs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ as XMs
 XQs1 qs qs vss vss npn13G2 Nx=1 selft=0 $ two emitters, near the density of Q1
 XQs2 qs qs vss vss npn13G2 Nx=1 selft=0
 
-* always-on weak bias
-XMw nw vss vdd vdd sg13_lv_pmos w=0.15u l=50u $ about 0.1 uA, it sets no threshold
+* weak bias, off in power-down
+XMw nw pd vdd vdd sg13_lv_pmos w=0.15u l=50u $ about 0.1 uA, it sets no threshold
 XMwd nw nw vss vss sg13_lv_nmos w=1u l=4u ng=1 $ unit of the weak mirror
 
 * comparator
 XMc1 cd vs ct vss sg13_lv_nmos w=2u l=4u $ 1.4 mV sigma, 0.2 % of the threshold
 XMc2 y qs ct vss sg13_lv_nmos w=2u l=4u $ as XMc1
 XMct ct nw vss vss sg13_lv_nmos w=5u l=4u ng=5 $ five weak units
-XMcl1 cd cd vdd vdd sg13_lv_pmos w=1u l=4u $ small load, high gain
-XMcl2 y cd vdd vdd sg13_lv_pmos w=1u l=4u $ as XMcl1
+XMcl1 cd cd vc vdd sg13_lv_pmos w=1u l=4u $ small load, high gain
+XMcl2 y cd vc vdd sg13_lv_pmos w=1u l=4u $ as XMcl1
+
+* comparator header, off in power-down
+* The long comparator NMOS leak several nA at ff MOS and 85 C even with their gates at VSS.
+XMhd vc pd vdd vdd sg13_lv_pmos w=2u l=0.5u $ a few mV at the comparator current
 
 * y rests low while nothing flows, so the injection is on from the zero state
 XMyl y nw vss vss sg13_lv_nmos w=1u l=4u ng=1 $ one weak unit, a fifth of the tail
 
 * injection into na, switched by y
 * y sits near the comparator tail while the current is low, so a PMOS switch is hard on there
-XMinj inj vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ about 0.6 uA at tt, far above any offset current
+XMinj inj pd vdd vdd sg13_lv_pmos w=0.15u l=10u $ about 0.6 uA at tt, far above any offset current
 XMsw na y inj vdd sg13_lv_pmos w=1u l=0.5u $ short, so it leaks pA into na when off
 
 * wire loads
@@ -42,4 +46,5 @@ Cw_vs vs vss 20f
 Cw_qs qs vss 10f
 Cw_y y vss 5f
 Cw_inj inj vss 5f
+Cw_vc vc vss 5f
 .ends gruref_startup
