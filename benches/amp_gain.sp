@@ -4,7 +4,7 @@
 .param vin=0.6 vshift=0.145
 
 Vsup vdd 0 {vdd}
-Xamp vdd 0 inp inn g vcas gruref_amp
+Xamp vdd 0 inp inn g vcas 0 gruref_amp
 
 * inputs at the core node voltage, AC on inp (nb in the circuit)
 Vinp inp 0 DC {vin} AC 1
