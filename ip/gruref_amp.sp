@@ -1,12 +1,9 @@
 * gruref_amp: two-stage Miller error amplifier with the cascode bias
-.subckt gruref_amp vdd vss inp inn g vcas
+.subckt gruref_amp vdd vss inp inn g vcas nbias
 
 * bias branch
 XMb nbias g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ two M1 fingers, one eighth of the branch current
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1 $ unit of the NMOS bias mirror
-
-* floor bias
-XMon nbias vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ about 50 nA, so the amplifier works from the zero state
 
 * vcas stack
 * Rcas times the bias current is a bandgap-like drop, so VSD of M1 to M3 holds over corners
@@ -15,6 +12,7 @@ XRcas2 rc1 rc2 vss rhigh w=0.5u l=87u
 XRcas3 rc2 rcs vss rhigh w=0.5u l=87u
 XMxc vcas vcas rcs vdd sg13_lv_pmos w=2u l=1u ng=1 $ one cascode finger at a similar density, so vcas tracks its VSG
 XMncas vcas nbias vss vss sg13_lv_nmos w=2u l=8u ng=1 $ one bias unit
+XCcas vdd vcas cap_cmim w=36.5u l=36.5u $ 2 pF, so vcas follows a fast supply step as its RC stack does slowly
 
 * input pair
 XMin1 o1a inn tail vss sg13_lv_nmos w=20u l=8u ng=4 $ 160 um2 for 0.3 mV sigma

@@ -1,5 +1,5 @@
 * gruref_startup: injects current into na until the core current passes its release threshold
-.subckt gruref_startup vdd vss g na
+.subckt gruref_startup vdd vss g na nbias
 
 * sense copy
 XMs vs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ two M1 fingers, one eighth of the branch current
@@ -28,6 +28,11 @@ XMc2 y qs ct vss sg13_lv_nmos w=2u l=4u $ as XMc1
 XMct ct nw vss vss sg13_lv_nmos w=5u l=4u ng=5 $ five weak units
 XMcl1 cd cd vdd vdd sg13_lv_pmos w=1u l=4u $ small load, high gain
 XMcl2 y cd vdd vdd sg13_lv_pmos w=1u l=4u $ as XMcl1
+
+* floor bias of the amplifier while the start-up is on
+* Its current rises with VDD and moved the amplifier's whole bias with it, so it stops at release.
+XMfl fl vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ about 50 nA, so the amplifier works from the zero state
+XMfs nbias y fl vdd sg13_lv_pmos w=1u l=0.5u $ as XMsw
 
 * y rests low while nothing flows, so the injection is on from the zero state
 XMyl y nw vss vss sg13_lv_nmos w=1u l=4u ng=1 $ one weak unit, a fifth of the tail
