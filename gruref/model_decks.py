@@ -129,7 +129,7 @@ Vtop top 0 0.8
 Vt050 t050 0 0.5
 Vrange range 0 {vdd}
 Rvref vref 0 1e12
-Xamp vdd 0 nb na gamp vcas 0 gruref_amp
+Xamp vdd 0 nb na gamp vcas nbias 0 gruref_amp
 Vtie gamp g 0
 Vg g 0 0.6
 Xout vdd 0 g vcas na nb top t050 range vref 0 gruref_output
