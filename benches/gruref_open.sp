@@ -8,7 +8,7 @@ Xamp vdd vss nb na gamp vcas_amp nbias pd gruref_amp
 Xout vdd vss g vcas na_m1 nb top_m3 t050 range vref pd gruref_output
 Xstart vdd vss g na nbias pd gruref_startup
 Xtrim vdd vss range code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
-+ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 sw6 sw5 sw4 sw3 sw2 sw1 sw0 gruref_trim
++ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 sw6 sw5 sw4 sw3 sw2 sw1 sw0 pd gruref_trim
 Vm1 na_m1 na 0
 Vm3 top_m3 top 0
 Lquiet vcas_amp vcas 1n

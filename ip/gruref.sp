@@ -6,7 +6,7 @@ Xamp vdd vss nb na g vcas nbias pd gruref_amp
 Xout vdd vss g vcas na nb top t050 range vref pd gruref_output
 Xstart vdd vss g na nbias pd gruref_startup
 Xtrim vdd vss range code050_6 code050_5 code050_4 code050_3 code050_2 code050_1 code050_0
-+ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 sw6 sw5 sw4 sw3 sw2 sw1 sw0 gruref_trim
++ code080_6 code080_5 code080_4 code080_3 code080_2 code080_1 code080_0 sw6 sw5 sw4 sw3 sw2 sw1 sw0 pd gruref_trim
 
 * top-level wire loads
 Cw_na na vss 30f

@@ -12,8 +12,10 @@ XM2c nb vcas s2 vdd sg13_lv_pmos w=16u l=1u ng=8 $ as M1c
 XM3c top vcas s3 vdd sg13_lv_pmos w=20u l=1u ng=10 $ two fingers more than M1c, offsets its extra VSG at 0.1 V VDS so s3 holds s1 over VDD
 
 * RANGE inverter
-XMip rangeb range vdd vdd sg13_lv_pmos w=1u l=0.5u $ drives only four gates
+XMip rangeb range vri vdd sg13_lv_pmos w=1u l=0.5u $ drives only four gates
 XMin rangeb range vss vss sg13_lv_nmos w=0.5u l=0.5u $ drives only four gates
+
+XMrh vri pd vdd vdd sg13_hv_pmos w=1u l=0.45u $ header, off in power-down, so rangeb falls and no gate current flows from VDD into the gates
 
 * transmission gates
 XT8n top range vref vss sg13_lv_nmos w=4u l=1u $ long channel for the lowest threshold, a few k on
