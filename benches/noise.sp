@@ -36,8 +36,17 @@ let sense = v(xdut.xstart.vs)
 let headroom = v(vdd) - v(xdut.g)
 let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
 echo "$&supply_v $&vout $&sense $&headroom $&pull" >> state.dat
-noise v(vref) vsup dec 20 10 100k
+noise v(vref) vsup dec 20 10 100k 1
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
+
+* three largest contributors, from every device's noise generators in the summary
+setplot noise2
+print all > noise_devices.txt
+shell python3 $ROOT/gruref/noise_top.py noise_devices.txt
+if $shellstatus ne 0
+  echo "noise: no contributor list"
+  quit 1
+end
 .endc
 .end

@@ -2,7 +2,7 @@
 .subckt gruref_amp vdd vss inp inn g vcas
 
 * bias branch
-XMb nbias g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ two M1 fingers, one eighth of the branch current
+XMb nbias g vdd vdd sg13_lv_pmos w=3u l=12u ng=2 $ two M1 fingers, one eighth of the branch current
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=8u ng=1 $ unit of the NMOS bias mirror
 
 * floor bias
@@ -19,31 +19,23 @@ XMncas vcas nbias vss vss sg13_lv_nmos w=2u l=8u ng=1 $ one bias unit
 * input pair
 XMin1 o1a inn tail vss sg13_lv_nmos w=20u l=8u ng=4 $ 160 um2 for 0.3 mV sigma
 XMin2 o1 inp tail vss sg13_lv_nmos w=20u l=8u ng=4 $ as XMin1
-XMtail tail nbias vss vss sg13_lv_nmos w=4u l=8u ng=2 $ two bias units, because gm1 Rz sets the gain above the Rz zero, highest with cold wcs rhigh
+XMtail tail nbias vss vss sg13_lv_nmos w=12u l=8u ng=6 $ six bias units, a third of the pair and load thermal noise of two units, with Cc scaled to match
 
 * first-stage load
-XMl1 o1a o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3 $ 3 of the 12 fingers of Mp2, at the same density for zero systematic offset
-XMl2 o1 o1a vdd vdd sg13_lv_pmos w=15u l=2u ng=3 $ as XMl1
+XMl1 o1a o1a vdd vdd sg13_lv_pmos w=60u l=2u ng=12 $ 120 um2 against flicker, at the finger density of Mp2 for zero systematic offset
+XMl2 o1 o1a vdd vdd sg13_lv_pmos w=60u l=2u ng=12 $ as XMl1
 
 * second stage
-XMp2 g o1 vdd vdd sg13_lv_pmos w=60u l=2u ng=12 $ weak inversion for the highest gm2 at four bias units, 12 fingers to keep the load at 30 um2
-XMn2 g nbias vss vss sg13_lv_nmos w=8u l=8u ng=4 $ four bias units
+XMp2 g o1 vdd vdd sg13_lv_pmos w=200u l=2u ng=40 $ weak inversion for the highest gm2, 40 fingers at the load's density for ten units
+XMn2 g nbias vss vss sg13_lv_nmos w=20u l=8u ng=10 $ ten bias units, so the pole at g stays above the crossover with the larger mirror gates
 
 * Miller capacitor and nulling resistor
-XCc cz g cap_cmim w=63.2u l=63.2u $ 6 pF, with 13 units (69 k) in Rz, which balances the hot bcs corners against ff_wcs_cold
-XRz1 o1 rz1 vss rhigh w=1u l=3.5u
+XCc cz g cap_cmim w=109.5u l=109.5u $ 18 pF, three times the first cut's for three times its gm1, so the crossover stays near 0.3 MHz at tt
+XRz1 o1 rz1 vss rhigh w=1u l=3.5u $ 5 units (27 k), which balance ss MOS with bcs passives at 85 C against ff_wcs_cold
 XRz2 rz1 rz2 vss rhigh w=1u l=3.5u
 XRz3 rz2 rz3 vss rhigh w=1u l=3.5u
 XRz4 rz3 rz4 vss rhigh w=1u l=3.5u
-XRz5 rz4 rz5 vss rhigh w=1u l=3.5u
-XRz6 rz5 rz6 vss rhigh w=1u l=3.5u
-XRz7 rz6 rz7 vss rhigh w=1u l=3.5u
-XRz8 rz7 rz8 vss rhigh w=1u l=3.5u
-XRz9 rz8 rz9 vss rhigh w=1u l=3.5u
-XRz10 rz9 rz10 vss rhigh w=1u l=3.5u
-XRz11 rz10 rz11 vss rhigh w=1u l=3.5u
-XRz12 rz11 rz12 vss rhigh w=1u l=3.5u
-XRz13 rz12 cz vss rhigh w=1u l=3.5u
+XRz5 rz4 cz vss rhigh w=1u l=3.5u
 
 * wire loads
 Cw_o1 o1 vss 20f

@@ -2,9 +2,9 @@
 .subckt gruref_output vdd vss g vcas na nb top t050 range vref
 
 * mirror
-XM1 s1 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16 $ 128 um2 for 0.27 % sigma, W/L 2 for a low VDSsat
-XM2 s2 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16 $ as M1
-XM3 s3 g vdd vdd sg13_lv_pmos w=16u l=8u ng=16 $ as M1
+XM1 s1 g vdd vdd sg13_lv_pmos w=24u l=12u ng=16 $ W/L 2 for a low VDSsat, 288 um2 for half the flicker of 128 um2, as large as the phase margin allows
+XM2 s2 g vdd vdd sg13_lv_pmos w=24u l=12u ng=16 $ as M1
+XM3 s3 g vdd vdd sg13_lv_pmos w=24u l=12u ng=16 $ as M1
 
 * cascodes on vcas
 XM1c na vcas s1 vdd sg13_lv_pmos w=16u l=1u ng=8 $ weak inversion, about 4 VT is enough
