@@ -29,11 +29,12 @@ XMn2 g nbias vfoot vss sg13_lv_nmos w=20u l=8u ng=10 $ ten bias units, so the po
 
 * Miller capacitor and nulling resistor
 XCc cz g cap_cmim w=109.5u l=109.5u $ 18 pF, three times the first cut's for three times its gm1, so the crossover stays near 0.3 MHz at tt
-XRz1 o1 rz1 vss rhigh w=1u l=3.5u $ 5 units (27 k), which balance ss MOS with bcs passives at 85 C against ff_wcs_cold
+XRz1 o1 rz1 vss rhigh w=1u l=3.5u $ 6 units (32 k), which balance fast_hot against ff_wcs_cold
 XRz2 rz1 rz2 vss rhigh w=1u l=3.5u
 XRz3 rz2 rz3 vss rhigh w=1u l=3.5u
 XRz4 rz3 rz4 vss rhigh w=1u l=3.5u
-XRz5 rz4 cz vss rhigh w=1u l=3.5u
+XRz5 rz4 rz5 vss rhigh w=1u l=3.5u
+XRz6 rz5 cz vss rhigh w=1u l=3.5u
 
 * power-down
 XMpdp pdb pd vdd vdd sg13_hv_pmos w=0.5u l=0.5u $ thick oxide, so no gate current with PD high
