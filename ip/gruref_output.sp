@@ -23,6 +23,12 @@ XT8p top rangeb vref vdd sg13_lv_pmos w=4u l=1u $ as XT8n
 XT5n t050 rangeb vref vss sg13_lv_nmos w=0.5u l=1u $ small gate, whose current into t050 follows VDD (0.9 nA more at 1.32 V, fast_hot, at 4 um2)
 XT5p t050 range vref vdd sg13_lv_pmos w=4u l=1u $ as XT8n
 
+* output filter
+* The string's source resistance and these put a pole near 40 kHz on both taps, below most of the
+* mirror's channel noise, which larger devices do not lower.
+XCtop top vss cap_cmim w=44.7u l=44.7u $ 3 pF
+XCt050 t050 vss cap_cmim w=44.7u l=44.7u $ 3 pF
+
 * wire loads
 Cw_g g vss 80f
 Cw_s1 s1 vss 10f

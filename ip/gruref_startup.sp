@@ -2,7 +2,7 @@
 .subckt gruref_startup vdd vss g na nbias pd
 
 * sense copy
-XMs vs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ two M1 fingers, one eighth of the branch current
+XMs vs g vdd vdd sg13_lv_pmos w=3u l=12u ng=2 $ two M1 fingers, one eighth of the branch current
 XRs1 vs rs1 vss rhigh w=0.5u l=162u $ eight of these, 3.8 M, so vs is 0.83 V at the working point
 XRs2 rs1 rs2 vss rhigh w=0.5u l=162u
 XRs3 rs2 rs3 vss rhigh w=0.5u l=162u
@@ -14,7 +14,7 @@ XRs8 rs7 vss vss rhigh w=0.5u l=162u
 
 * reference diode
 * vs falls with the current and VBE only by VT ln, so they cross at 64 to 85 % of the working current
-XMq qs g vdd vdd sg13_lv_pmos w=2u l=8u ng=2 $ as XMs
+XMq qs g vdd vdd sg13_lv_pmos w=3u l=12u ng=2 $ as XMs
 XQs1 qs qs vss vss npn13G2 Nx=1 selft=0 $ two emitters, near the density of Q1
 XQs2 qs qs vss vss npn13G2 Nx=1 selft=0
 
