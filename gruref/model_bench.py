@@ -24,7 +24,7 @@ SLOW_RAMP_TOP = 1.35
 STEP = 1e-6
 RAMP = 10e-6
 TRIAL_TAUS = [0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6]
-TRIAL_WAKE_TAUS = [0.25e-6, 1e-6, 4e-6, 16e-6, 64e-6, 256e-6]
+TRIAL_WAKE_TAUS = [0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 64e-6]
 # power-down current over the last part of PD, and the draw while G slews after PD falls
 PD_AVERAGE = 10e-6
 WAKE_AVERAGE_START = 1e-6
