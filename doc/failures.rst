@@ -262,3 +262,48 @@ CI above 20 minutes
 ~~~~~~~~~~~~~~~~~~~
 
 With every operating point on seeded DC solves, a clean-clone ``.ci/run`` took 27 min 22 s (R1): spec stage 924 s, faults 469 s and the core's configuration 215 s. Running both configurations at once, with 4 trim-search samples in CI instead of 8, gave 26 min 8 s (R2), because the run is bound by the 8 cores rather than by any one bench. What fills them is the startup bench (three 200 us ramps in each of 8 runs, 110 to 130 s each), the model bench at every corner (about 270 s with two threads) run again in the startup_leak fault, 30 mismatch samples of the dc bench (about 28 s each) and the toggle transients (150 s a corner). Each of these could take its settled state from a seeded DC solve as the others now do, except the start-up and toggle transients, which are what those rows measure. Runs R3 and R4, with the same work, took 27 min 58 s and 29 min 32 s. The time stays in signoff/pending.
+
+Power-down and the margins
+--------------------------
+
+A fast supply step through the trim switches' gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With VDD stepped from 1.14 to 1.32 V in 100 ns, VREF moved by 31 to 43 mV at the four corners (runs ls2_tt to ls2_ff_wcs_cold of the line_step bench, settling in 7 to 19 us). The six switches closed at code 64 are 1400 um thick-oxide devices whose gates the trim cell's inverters drive from VDD, so a supply step moves their channel charge, roughly 13 pF times 0.18 V, into the string foot. At code 64 the foot returned to VSS only through b6 (8 units, 42.6 k), so the foot rose from 66 to 191 mV for about 0.8 us (run ls1_tt) and VREF followed through the string. With the trim cell on a quiet 1.14 V source the step fell to 7.1 mV (diag/lsq), and with the sections in reverse order to 7.4 mV (diag/rev). The sections now run from b6 at sbot down to b0 at VSS, so at the middle code the closed switches sit between the foot and VSS and their charge goes straight to VSS: 34.1 to 7.37 mV at tt in the 0.80 V range (run ls_rev_tt). The layout script places the sections as before and only connects them in the new order. Two switch bars then met one Metal3 riser 0.06 and 0.08 um apart and left notches (M3.b), so pads on one riser closer than the Metal3 space are now joined.
+
+The floor bias moved the whole amplifier bias with VDD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rest of the step came from the loop. An AC run from the seeded operating point at tt (diag1) gave vcas minus VDD 0.224 V/V and nbias 26 mV/V already at 1 kHz. The floor bias, a PMOS with its gate at VSS, draws about 50 nA that rises steeply with VDD, and through nbias it moved the tail, the second stage and the vcas stack, which the loop corrects only below a few kHz. The floor now sits in the start-up behind a switch on y, so it stops at release and in power-down. The step's settling fell from 7.65 to 4.10 us and the step from 7.08 to 6.75 mV (ls_fl_tt). During the 100 ns edge itself vcas still lagged VDD by 77 mV through its 2.3 M stack, and 2 pF from vcas to VDD brought the step to 5.99 mV (ls_cc_tt) and raised the phase margin at ff_wcs_cold from 61.7 to 67.5 deg (v2 loop). Three other attempts did not help and were not kept:
+
+- vcas from its own copy of G instead of nbias: 7.37 to 7.08 mV (ls_nc_tt);
+- 1 pF from G to VDD: 5.74 mV, and the margin at ff_wcs_cold fell by 4.7 deg (v3);
+- 2 pF from o1 to VDD, since o1 sits between the large XMp2 gate and a few tens of fF to VSS and lagged the edge by 9 mV: 9.24 mV, and the margin at ff_wcs_cold fell to 34 deg (v4).
+
+With the noise change below the step was 5.07 mV at tt (m4). The output filter of the next section, which also filters the step, brought it to 3.04 mV at tt and 2.40 mV at slow_cold (m9).
+
+Noise of the mirror
+~~~~~~~~~~~~~~~~~~~
+
+Larger devices lowered the flicker of the mirror and the amplifier load, and the amplifier was brought to three times its gm1 with three times Cc, 245 uVrms at tt (the noise branch's run N1). The attempts that lost the phase margin are kept here:
+
+- the load and XMp2 at L = 4 um (four times the area) halved the load flicker, but the margin at ff_wcs_cold fell from 80.9 to 47.9 deg through the larger gates on o1a and o1;
+- M1 to M3 at L = 16 um halved their flicker but put about 8 pF more on G, and with Cc at 18 pF the Rz window closed (4 units gave 57 deg at ss_bcs_hot, 6 units 18 deg at ff_wcs_cold);
+- M1 to M3 at W/L = 1 cut their channel noise, but they then sat at their saturation edge and the G-only loop gain at ss_bcs_hot fell to 14 dB;
+- with the larger gm1 one Rz unit flipped the ff_wcs_cold margin between about 70 and 18 deg, because Rz minus 1/gm2 spreads five times over the corners; ten units in XMn2 widened the window.
+
+With the floor bias off after release and the vcas capacitor, the margin at fast_hot read 59.8 deg with Rz at 5 units (m6), and 6 units give 64.6 deg there (m7b). The noise then read 252.9 uVrms at tt (m8_base_noise). What remained was mostly the channel noise of M1 to M3, which area does not lower: M3's current noise at 1.56 uA alone gives about 115 uVrms over 100 kHz at the 0.80 V tap. A 3 pF cmim on each tap puts a pole near 40 kHz below most of it, 216.0 uVrms at tt (m8_noise_tt), and slows the RANGE change at slow_cold from 15.6 to 22.7 us (m8_toggle_slow_cold), within its 50 us. The line-step bench's first edge then came before the power-up had settled to 0.1 % in the 0.80 V range (m8_line_step_tt), so the edges moved from 60 and 90 us to 100 and 130 us.
+
+Supply rejection at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply rejection at fast_hot was 51.5 dB. M3c has only 0.10 to 0.12 V across it at 1.14 V and needed about 2 mV more VSG than M1c, so s3 sat 2 to 3 mV above s1. That offset shrinks as VDD rises, and with M1 to M3 near their knee the M3 to M1 ratio moved 0.046 %. M3c two fingers wider cancels the extra VSG (76.2 and 72.6 dB at fast_hot, run p1_fast_hot). In the 0.50 V range a further 4 dB came from the gate current of the 4 um2 XT5n, whose gate sits at VDD and whose current into t050 rose by 0.9 nA over the step at fast_hot, so XT5n is now 0.5 um wide. Shorter or longer cascodes (L of 2 um) and a stack of two Rcas units moved the ratio by 0.06 to 0.11 %.
+
+Power-down current at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first power-down cut drew 138 and 130 nA at fast_hot against 100 nA (run pd5_all). Long thin-oxide NMOS with their gates at VSS leak several nA per um at ff MOS and 85 C, and the trim cell's kit muxes and inverters drew 70 to 88 nA, the amplifier's bias mirror 39 nA, and the RANGE inverter with the gate current of the transmission gates 27 nA in the 0.50 V range. The trim cell and the RANGE inverter now sit behind thick-oxide headers that open in power-down, which gave 43 nA (m2_pd_fh), and a thick-oxide footer under the amplifier's NMOS mirror gave 8.1 nA (m6_pd_fast_hot). The register keeps the codes, so the trim cell gives them back when the header closes.
+
+The first pd bench held PD high from the supply ramp. A start-up that latched off after its first release still woke there, since it had never released (run fB_pd_tt), so the bench now powers up first and then pulses PD. Gating the injection from G was tried for that fault and also failed the supply ramp, since G follows VDD during the ramp (fA runs). With the latched start-up the loop still came up after PD at slow_cold and ff_wcs_cold in the 0.80 V range (run f7_latched_r1), so the wake row there does not test the start-up, while tt and fast_hot catch the fault.
+
+The model bench's wake trials went up to a time constant of 256 us, whose trial never woke inside the power-down cycle, so the fit failed (m10_model_tt). The trials now stop at 64 us.
