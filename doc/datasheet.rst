@@ -1,7 +1,7 @@
 gruref datasheet
 ================
 
-gruref is a dual-range bandgap voltage reference for the analog domain of an optical-link transceiver, delivered as a hard IP block on IHP SG13G2. It gives 0.50 V or 0.80 V, selected by the RANGE pin, into the high-impedance inputs of the LDO error amplifiers and the bias generator. It runs from 1.14 to 1.32 V over -20 to 85 C and draws about 8.3 uA.
+gruref is a dual-range bandgap voltage reference for the analog domain of an optical-link transceiver, delivered as a hard IP block on IHP SG13G2. It gives 0.50 V or 0.80 V, selected by the RANGE pin, into the high-impedance inputs of the LDO error amplifiers and the bias generator. It runs from 1.14 to 1.32 V over -20 to 85 C and draws about 10 uA, and a few nA with PD high.
 
 It is a current-mode bandgap. VBE of Q1 (8 npn13G2) drives a current through R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) drives a current through R0. An error amplifier holds the two core nodes equal, and a cascoded PMOS mirror returns the summed current through a tapped rhigh string. A transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. Because the output is a current times a resistor ratio, it is not tied to the 1.2 V bandgap voltage and fits under the 1.14 V supply.
 
@@ -26,9 +26,12 @@ Ports
    * - RANGE
      - input
      - CMOS level of VDD. Low selects 0.50 V and high selects 0.80 V
+   * - PD
+     - input
+     - CMOS level of VDD. High powers the reference down and pulls VREF to VSS, low runs it
    * - VREF
      - output
-     - 0.50 or 0.80 V into high-impedance gates and up to 5 pF
+     - 0.50 or 0.80 V into high-impedance gates and up to 5 pF, 0 V in power-down
    * - TRIM_CLK
      - input
      - serial clock of the trim register, at most 10 MHz, held low when idle
