@@ -135,6 +135,28 @@ def plot_loop(plt, root, run, out):
     plt.close(figure)
 
 
+def load_psrr_ac(root, corner):
+    """Frequency (Hz) and supply rejection (dB) of one psrr_ac run, 0.80 V range."""
+    frequency, rejection_db = read_wrdata(run_folder(root, "psrr_ac", corner) / "psrr_ac.dat", 2)
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"psrr_ac at {corner}: frequencies are not rising")
+    return frequency, rejection_db
+
+
+def plot_psrr_ac(plt, root, run, out):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        frequency, rejection_db = load_psrr_ac(root, corner)
+        axis.semilogx(frequency, rejection_db, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel("VDD to VREF rejection (dB)", fontsize=8)
+    axis.legend(fontsize=7)
+    _style(axis, f"Supply rejection, 0.80 V range (run {run})")
+    figure.tight_layout()
+    figure.savefig(out / "psrr_ac.png", dpi=110)
+    plt.close(figure)
+
+
 def load_trim(root, range_value):
     """Codes and VREF (V) of one trim run, every code from 0 to 127."""
     code, vref = read_wrdata(run_folder(root, "trim", "tt", range_value) / "trim.dat", 2)
@@ -177,6 +199,7 @@ def main(argv=None):
         plot_waveforms(plt, args.runs, args.run, out)
         plot_loop(plt, args.runs, args.run, out)
         plot_trim(plt, args.runs, args.run, out)
+        plot_psrr_ac(plt, args.runs, args.run, out)
     except ValueError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

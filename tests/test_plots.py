@@ -67,3 +67,16 @@ def test_model_line_comes_from_the_same_run(tmp_path):
         plots.load_model(tmp_path, "fast_hot", 0)
     with pytest.raises(ValueError):
         plots.load_model(tmp_path, "tt", 1)
+
+
+def test_psrr_ac_reads_its_curve(tmp_path):
+    frequency = np.logspace(1, 7, 121)
+    write(tmp_path / "psrr_ac" / "fast_hot" / "psrr_ac.dat", [(f, 60 - np.log10(f)) for f in frequency])
+    got_f, rejection_db = plots.load_psrr_ac(tmp_path, "fast_hot")
+    assert got_f[0] == pytest.approx(10) and rejection_db[-1] == pytest.approx(53)
+
+
+def test_psrr_ac_with_falling_frequency_fails(tmp_path):
+    write(tmp_path / "psrr_ac" / "tt" / "psrr_ac.dat", [(f, 50.0) for f in (1e6, 1e3, 10.0)])
+    with pytest.raises(ValueError):
+        plots.load_psrr_ac(tmp_path, "tt")

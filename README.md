@@ -2,7 +2,7 @@
 
 gruref is a dual-range, microwatt bandgap voltage reference, a hard IP block on IHP SG13G2 for the analog domain of an optical-link transceiver. It gives 0.50 V or 0.80 V, selected by the RANGE pin, into the high-impedance inputs of the LDO error amplifiers and the bias generator, from a 1.14 to 1.32 V supply over -20 to 85 C.
 
-It is a current-mode bandgap. VBE of Q1 (8 npn13G2) is turned into a current in R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) into a current in R0. An error amplifier holds the two core nodes equal, a cascoded PMOS mirror returns the summed current through a tapped rhigh string, and a transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. A start-up circuit injects current into the core until the loop current passes its release threshold. Seven trim sections (1/8 to 8 units, built from section units of four times the string unit's area) sit at the foot of the string, each shorted by a thick-oxide NMOS switch. The trim cell (a kit mux and inverter for each section, the mux select slowed to about 50 ns and the cell decoupled by 5 pF) puts the 7-bit code of the present range on the switch gates, and a synthesised 14-bit register beside the block holds both codes. Its reset gives the middle code (code 64, only b6 in), which is the untrimmed state that every row is judged in, so the analog benches drive both codes at 64 through kit tie cells.
+It is a current-mode bandgap. VBE of Q1 (8 npn13G2) is turned into a current in R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) into a current in R0. An error amplifier holds the two core nodes equal, a cascoded PMOS mirror returns the summed current through a tapped rhigh string, and a transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. A start-up circuit injects current into the core, and gives the amplifier a floor bias, until the loop current passes its release threshold. A 3 pF capacitor on each tap filters the mirror's channel noise. Seven trim sections (1/8 to 8 units, built from section units of four times the string unit's area) sit at the foot of the string, b6 on top and b0 at VSS, each shorted by a thick-oxide NMOS switch. The trim cell (a kit mux and inverter for each section, the mux select slowed to about 50 ns and the cell decoupled by 5 pF) puts the 7-bit code of the present range on the switch gates, and a synthesised 14-bit register beside the block holds both codes. Its reset gives the middle code (code 64, only b6 in), which is the untrimmed state that every row is judged in, so the analog benches drive both codes at 64 through kit tie cells. PD high powers the reference down: G is pulled to VDD, the amplifier's bias, the start-up and the trim cell are switched off by thick-oxide devices, and VREF is pulled to VSS, while the register keeps the codes. When PD falls the reference starts again through its own start-up.
 
 The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gruref_core.py and is simulated as extracted in every bench. The amplifier, output, start-up and trim cells are schematics with estimated wire loads. A Verilog-A model of the whole reference (model/gruref.va) is fitted from block runs at each corner and carries the long records, and doc/datasheet.rst is the datasheet.
 
@@ -19,8 +19,8 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
       |           |           t050 --TG-----+
      VSS         VSS          |
                               sbot
-                              trim sections b0..b6, each shorted by a
-                              thick-oxide NMOS (gates sw0..sw6 from the trim cell)
+                              trim sections b6..b0, each shorted by a
+                              thick-oxide NMOS (gates sw6..sw0 from the trim cell)
                              VSS
    error amplifier: inputs na and nb, output G, cascode bias vcas
    RANGE -- inverter -- gates of both TGs, and the select of the trim code
@@ -33,6 +33,7 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
 | VDD | supply | 1.14 to 1.32 V |
 | VSS | ground | also the substrate |
 | RANGE | input | CMOS level of VDD, low selects 0.50 V and high selects 0.80 V |
+| PD | input | CMOS level of VDD, high powers the reference down and pulls VREF to VSS |
 | VREF | output | 0.50 or 0.80 V into high-impedance gates and 5 pF |
 | TRIM_CLK, TRIM_DATA, TRIM_LOAD | input | serial load of the two trim codes into the trim register, at most 10 MHz |
 | RESET_N | input | low sets both codes to 64, the untrimmed state. The host holds it low until VDD is valid |
