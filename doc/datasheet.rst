@@ -151,17 +151,48 @@ The register is volatile, and the kit has no fuse or one-time-programmable cell,
 
 The trim-search bench runs this search on the transistors of fixed-seed mismatch samples at tt, each range in its own power-up with RANGE held. Over 30 samples (TR1, doc/trim_search.csv) the untrimmed error spread from -3.42 to +2.26 % (0.50 V) and -3.51 to +1.96 % (0.80 V), the codes found were 53 to 81 and 49 to 92, and the trimmed error was at most 0.106 % and 0.064 %, against half a nominal step with room for the steps' spread (0.21 % and 0.13 %).
 
+Power-down
+----------
+
+PD high switches every branch of the analog block off. G is pulled to VDD, so the mirror and the start-up's sense carry nothing, the amplifier's bias mirror is opened by a thick-oxide footer, the start-up's weak bias, comparator, floor bias and injection are off, and the trim cell and the RANGE inverter lose their supply through thick-oxide headers. VREF is pulled to VSS by a thick-oxide NMOS, so the LDOs see a defined 0 V. Its leakage with PD low moves VREF by under 1 uV at fast_hot and at ff MOS with wcs passives and 85 C, where a minimum thin-oxide device would move it by 0.14 and 0.23 mV (runs leak_fh and leak_ffwcsh of the design review). The register stays powered and keeps both codes, and the trim cell gives them back as soon as PD falls. When PD falls, the reference starts as from a supply ramp, through its own start-up.
+
+The power-down rows of the table above cover the analog block, trim cell included, from a transient of the pd bench. The whole IP's power-down current is that figure plus the leakage of the register, which is synthesised logic on VDD beside the block (28 flip-flops, 22 muxes and the buffers of the routed netlist):
+
+.. list-table:: Power-down current (RL1 for the register, the pd bench of the named CI run for the analog block)
+   :header-rows: 1
+
+   * - Part
+     - Source
+     - Current
+   * - Register
+     - kit's fast Liberty (1.32 V, -40 C)
+     - 40.5 nA
+   * - Register
+     - kit's typical Liberty (1.2 V, 25 C)
+     - 21.2 nA
+   * - Register
+     - kit's slow Liberty (1.08 V, 125 C)
+     - 108 nA
+   * - Register
+     - kit's transistor netlists at tt, slow_cold, fast_hot and ff_wcs_cold
+     - 21.7, 1.5, 1176 and 54.4 nA
+   * - Analog block
+     - pd bench, see the table above
+     - PD_CURRENT_FIGURES
+
+The fast Liberty is characterised at -40 C, where the leakage is small. At fast_hot the register's transistors leak about 1.2 uA (run RL1, every static state of each cell averaged, the routed netlist's cell counts), so the whole IP draws about 1.2 uA in power-down there, and the analog block is a small part of it. Filler and decoupling cells of the routed block are not in its netlist and are not counted.
+
 Power-up and load sequence
 --------------------------
 
 The trimmed codes do not survive a power cycle, so the host must load them after every power-up:
 
-#. Hold RESET_N low while VDD ramps up, until VDD is within 1.14 to 1.32 V. Both codes are then 64 and VREF is untrimmed (within the untrimmed figures above).
-#. Release RESET_N and wait for VREF to start up (the startup row).
+#. Hold RESET_N low while VDD ramps up, until VDD is within 1.14 to 1.32 V. Both codes are then 64 and VREF is untrimmed (within the untrimmed figures above). PD may be high or low during the ramp.
+#. Release RESET_N. With PD low, wait for VREF to start up (the startup row).
 #. Shift the 14-bit word (code080 first) into TRIM_DATA with TRIM_CLK at 10 MHz or less, then give one TRIM_CLK edge with TRIM_LOAD high.
 #. VREF moves to the trimmed value within the RANGE settling time.
 
-A register left without reset can wake at any code, which can put VREF 13 % low. The logic bench ramps the supply with RESET_N low, checks the middle code, loads codes in both ranges, cycles the power and reloads.
+The codes may be loaded while PD is high. PD may then rise and fall at any time: the codes are kept, VREF falls to 0 V, and after PD falls VREF comes back to its trimmed value within the wake time of the table above. A register left without reset can wake at any code, which can put VREF 13 % low. The logic bench ramps the supply with RESET_N low, checks the middle code, loads codes in both ranges, cycles the power and reloads, and then holds PD high for 50 us with the trimmed codes, checks that VREF is below 10 mV, and checks the trimmed VREF in both ranges after the wake.
 
 Integration notes
 -----------------

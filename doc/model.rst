@@ -3,7 +3,7 @@ Behavioural model
 
 ``model/gruref.va`` (module ``gruref_model``) is a Verilog-A model of the whole reference for system simulation and for the trim register's bench. It computes the core current from the same equations as the circuit, and VREF as that current in the string below the selected tap. ``make model`` compiles it with OpenVAF into ``build/model/gruref.osdi``, and ``.model gm gruref_model`` with no parameters gives the typical part (tt, 1.2 V).
 
-In ngspice it is loaded with ``pre_osdi build/model/gruref.osdi`` and placed as ``N1 vdd vss range vref code050_6 ... code050_0 code080_6 ... code080_0 gm``. Set ``reltol`` to 1e-6 or below, because the default leaves VREF up to a millivolt off.
+In ngspice it is loaded with ``pre_osdi build/model/gruref.osdi`` and placed as ``N1 vdd vss range vref code050_6 ... code050_0 code080_6 ... code080_0 pd gm``. Set ``reltol`` to 1e-6 or below, because the default leaves VREF up to a millivolt off.
 
 Ports
 -----
@@ -19,6 +19,7 @@ range                     input     low selects 0.50 V, high selects 0.80 V
 vref                      output    driven through the string resistance below the tap
 code050_6 to code050_0    input     trim code of the 0.50 V range, bit 6 first
 code080_6 to code080_0    input     trim code of the 0.80 V range, bit 6 first
+pd                        input     high powers the reference down
 ========================= ========= ==========================================================
 
 Inputs draw no current. A bit reads as 1 above V(vdd, vss)/2 through a tanh of 20 mV width, so an input between the rails gives a fraction of a section.
@@ -39,6 +40,8 @@ with r(T) the rhigh unit, quadratic in temperature. ``vos`` is the amplifier's o
 The output is a voltage behind the tap resistance (about 512 k for 0.80 V at tt), since the current source at the top of the string is ideal. With the 5 pF load this gives the output pole of about 2.6 us.
 
 Below the working supply VREF is scaled by a soft minimum of ``1 + psr (VDD - vdd0)`` and ``1 + k_head (VDD - v_head)``, fitted to a slow supply ramp. A start-up state, two first-order stages of time constant ``tau_start``, follows a tanh step at ``v_release``. VREF and the working supply current are gated by it, and before release the model draws only a small current that grows exponentially with VDD. Both go to zero at VDD = 0.
+
+PD high resets both start-up stages at once, pulls VREF to VSS through ``r_off`` and leaves the supply current ``idd_off``. A third state, the wake, follows PD low with the time constant ``tau_wake`` and gates the start-up through a tanh at half its range, so the start-up begins about ln 2 ``tau_wake`` after PD falls, as the circuit's G first slews from VDD on the floor bias. Meanwhile the model draws ``idd_wait``. During a supply ramp the wake follows at once, so it adds nothing to the supply-ramp delay.
 
 The model does not cover noise, mismatch, the loop's own dynamics or any leakage into the core from the start-up, and it gives one start-up delay whatever the ramp.
 
@@ -80,6 +83,10 @@ idd_slope               1.71 uA,
                         3.33 uA/V
 idd_pre, v_pre          0.50 uA,     supply current just below release and its voltage scale
                         0.129 V
+tau_wake, idd_wait      TAUWAKE,     wake time constant after PD falls, and the current then
+                        IDDWAIT
+idd_off, r_off          IDDOFF,      supply current with PD high, and the VREF pull-down
+                        20 k
 ======================= ============ =========================================================
 
 The fit
@@ -91,7 +98,8 @@ The model bench (``signoff sim signoff/gruref.toml model --corner C``, command `
 - The amplifier and the output mirror with the core replaced by sources at its balance. Gate G is swept until M1 carries I, which gives the M3/M1 ratio, and then the amplifier's input difference is swept until its output current is zero, which gives ``vos``.
 - One 500 us supply ramp of the whole circuit to 1.35 V in the 0.80 V range, a little past the top of the supply range because VDD sits behind the harness resistance. It gives the release supply (VREF at half its working value), the shape below the working supply, and the supply current.
 - The start-up time constant is set so that the model settles to 1 % after a 1 us supply step as fast as the whole circuit does at the corner's temperature.
+- One power-down cycle of the whole circuit in the 0.80 V range: a 1 us supply step, PD high from 60 to 80 us, and 180 us after it. The current into the block's own supply pin over the last 10 us of PD gives ``idd_off``, its mean from 1 us after PD falls to half the wake gives ``idd_wait``, and ``tau_wake`` is set so that the model's wake to 1 % takes as long as the circuit's. ``r_off`` is not fitted; it only sets how fast the model's VREF falls in power-down.
 
-The comparison is against the whole transistor circuit in the harness of the other benches, settled 100 us after a 1 us supply step at -20, -5, 10, 27, 40, 55, 70 and 85 C in both ranges. ``err_mv`` is the largest difference in VREF, and the row ``model_agreement`` holds it to 2 mV at every corner. The bench also prints the settling time of the model and of the transistors after the 10 us ramp of the startup bench (``ramp_settle_diff_us``), which no row judges.
+The comparison is against the whole transistor circuit in the harness of the other benches, settled 100 us after a 1 us supply step at -20, -5, 10, 27, 40, 55, 70 and 85 C in both ranges. ``err_mv`` is the largest difference in VREF, and the row ``model_agreement`` holds it to 2 mV at every corner. The bench also prints the settling time of the model and of the transistors after the 10 us ramp of the startup bench (``ramp_settle_diff_us``) and the wake of both after the power-down cycle (``wake_diff_us``), which no row judges.
 
 ``make sweeps`` runs the fitted model at 1 C steps over -20 to 85 C for codes 0, 32, 64, 96 and 127 in both ranges, and on supply ramps of 1 us, 10 us, 100 us and 1 ms, at each corner. It writes ``doc/sweeps/model_tc.csv``, ``doc/sweeps/ramps.csv`` and ``doc/sweeps.rst``.

@@ -24,10 +24,9 @@ SLOW_RAMP_TOP = 1.35
 STEP = 1e-6
 RAMP = 10e-6
 TRIAL_TAUS = [0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6]
-TRIAL_WAKE_TAUS = [0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6, 32e-6, 64e-6]
-# power-down current over the last part of PD, and the draw while G slews after PD falls
+TRIAL_WAKE_TAUS = [0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6]
+# power-down current over the last part of PD
 PD_AVERAGE = 10e-6
-WAKE_AVERAGE_START = 1e-6
 WORKERS = 2
 
 
@@ -153,12 +152,10 @@ def fit_model(run_dir, setting, osdi):
     params["tau_start"] = fit.interpolate_tau(TRIAL_TAUS, settles, target)
     residual["step_settle_us"] = target * 1e6
 
-    # power-down current, the draw during the wake, and the wake delay against trial time constants
+    # power-down current, and the restart after PD against trial time constants
     pd_time, pd_vref, pd_idd = read_wrdata(run_dir / "pd_cycle.dat", 3)
     wake = fit.wake_time(pd_time, pd_vref, decks.PD_UP)
     params["idd_off"] = fit.mean_between(pd_time, pd_idd, decks.PD_UP - PD_AVERAGE, decks.PD_UP)
-    params["idd_wait"] = fit.mean_between(pd_time, pd_idd, decks.PD_UP + WAKE_AVERAGE_START,
-                                          decks.PD_UP + max(wake / 2, 2 * WAKE_AVERAGE_START))
     trials = [dict(params, tau_wake=tau) for tau in TRIAL_WAKE_TAUS]
     run_deck(run_dir, "model_wake", decks.model_pd_deck(
         setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"], osdi, trials, setting["vdd"], 1,

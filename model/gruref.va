@@ -3,7 +3,7 @@
 // and VREF is that current times the string resistance below the selected tap, trim switches
 // included. A start-up state, released above a supply threshold, gates VREF and most of the
 // supply current, so the model draws nothing and gives 0 V at VDD = 0. PD high resets it and
-// leaves a leakage current, and after PD falls a wake delay passes before it starts again.
+// leaves a leakage current, and after PD falls it starts again with its own time constant.
 // The defaults are the model bench's fit at the typical corner (tt, 1.2 V, 27 C).
 
 `include "constants.vams"
@@ -22,8 +22,8 @@ electrical code050_6, code050_5, code050_4, code050_3, code050_2, code050_1, cod
 electrical code080_6, code080_5, code080_4, code080_3, code080_2, code080_1, code080_0;
 electrical pd;
 
-// start-up and wake states, in volts from 0 to 1
-electrical start1, start2, wake;
+// start-up states and the memory of a power-down, in volts from 0 to 1
+electrical start1, start2, woke;
 
 // VBE1 at 27 C, its slope and curvature
 parameter real vbe0 = 0.5986797 from (0:1.2);
@@ -74,8 +74,10 @@ parameter real v_release = 0.753234 from (0:inf);
 parameter real w_release = 0.01 from (0:inf);
 parameter real tau_start = 2.05068e-06 from (0:inf);
 
-// power-down: the wake delay is ln 2 tau_wake, and the states reset this much faster than they rise
-parameter real tau_wake = 20e-6 from (0:inf);
+// power-down: start-up time constant after PD falls, the time for which a power-down is
+// remembered, how much faster than they rise the states reset, and the VREF pull-down
+parameter real tau_wake = 6e-6 from (0:inf);
+parameter real tau_memory = 1e-3 from (0:inf);
 parameter real reset_speed = 1000 from (1:inf);
 parameter real r_off = 20e3 from (0:inf);
 
@@ -87,7 +89,6 @@ parameter real idd_pre = 4.984213e-07 from [0:inf);
 parameter real v_pre = 0.1294961 from (0:inf);
 parameter real w_supply = 0.05 from (0:inf);
 parameter real idd_off = 10e-9 from [0:inf);
-parameter real idd_wait = 0.5e-6 from [0:inf);
 
 // logic threshold width
 parameter real w_logic = 0.02 from (0:inf);
@@ -95,7 +96,7 @@ parameter real w_logic = 0.02 from (0:inf);
 real supply, t_kelvin, dt, vt, vbe1, r, core_current, out_current;
 real sel, b6, b5, b4, b3, b2, b1, b0;
 real tap_units, r_switches, r_tap, gate, state, shape, vref_target, offset, ratio;
-real down, released, awake, wake_speed, idd_start;
+real down, released, after_pd, tau;
 real idd_work, idd;
 
 analog function real bit;
@@ -148,22 +149,23 @@ analog begin
     r_switches = (r_sw6 * (1 - b6) + r_sw * (6 - b5 - b4 - b3 - b2 - b1 - b0)) * (1 + sw_tc1 * dt);
     r_tap = tap_units * r + r_switches;
 
-    // power-down resets everything at once
-    down = bit(V(pd, vss), supply / 2, w_logic);
+    // power-down resets everything at once; the threshold sits 50 mV above mid-supply, so PD
+    // reads low at zero supply
+    down = bit(V(pd, vss), supply / 2 + 0.05, w_logic);
     released = bit(supply, v_release, w_release);
 
-    // wake: G slews from VDD after PD falls, but follows the supply during a ramp
-    wake_speed = 1 + reset_speed * (down + 1 - released);
-    I(wake, vss) <+ wake_speed * (V(wake, vss) - (1 - down));
-    I(wake, vss) <+ ddt(tau_wake * V(wake, vss));
-    awake = bit(V(wake, vss), 0.5, 0.05);
+    // a power-down is remembered for about tau_memory, so the restart after it takes tau_wake
+    I(woke, vss) <+ ddt(tau_memory * V(woke, vss));
+    I(woke, vss) <+ V(woke, vss) + reset_speed * down * (V(woke, vss) - 1);
+    after_pd = bit(V(woke, vss), 0.5, 0.05);
+    tau = tau_start + (tau_wake - tau_start) * after_pd;
 
     // start-up: two first-order stages after the release threshold
-    gate = released * awake * (1 - down);
+    gate = released * (1 - down);
     I(start1, vss) <+ (1 + reset_speed * down) * V(start1, vss) - gate;
-    I(start1, vss) <+ ddt(tau_start * V(start1, vss));
+    I(start1, vss) <+ tau * ddt(V(start1, vss));
     I(start2, vss) <+ (1 + reset_speed * down) * V(start2, vss) - V(start1, vss);
-    I(start2, vss) <+ ddt(tau_start * V(start2, vss));
+    I(start2, vss) <+ tau * ddt(V(start2, vss));
     state = V(start2, vss);
 
     // headroom of the mirror and the string at low supply
@@ -175,8 +177,8 @@ analog begin
 
     // supply current, zero at zero supply
     idd_work = idd_gain * core_current + idd_fixed + idd_slope * (supply - vdd0);
-    idd_start = awake * idd_pre * exp(min((supply - v_release) / v_pre, 5)) + (1 - awake) * idd_wait;
-    idd = state * idd_work + (1 - state) * (down * idd_off + (1 - down) * idd_start);
+    idd = state * idd_work
+        + (1 - state) * (down * idd_off + (1 - down) * idd_pre * exp(min((supply - v_release) / v_pre, 5)));
     I(vdd, vss) <+ idd * pow(tanh(supply / w_supply), 2);
 end
 

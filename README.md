@@ -98,6 +98,7 @@ signoff/pending lists what is open: the noise stretch row, two of 30 mismatch sa
 | `make layout-png` | renders doc/gruref_core.png |
 | `make review` | the design-review runs with no row (release threshold, offset gain) at the three corners, and the amplifier's own DC gain at tt |
 | `make crossings` | every bench once at the crossings of process, passives, supply and temperature in review/crossings.toml, outside CI (`make -j7 -k crossings` takes about 20 minutes on 8 cores) |
+| `make register-leakage` | after `make flow`, the routed register's leakage in power-down from the kit's Liberty corners and from its transistor netlists at the reference's four corners |
 | `make units` | picks the core's unit counts again from the typical VBE(T) sweep, about a minute |
 | `make model` | compiles model/gruref.va with OpenVAF into build/model/gruref.osdi |
 | `make sweeps RUN=NAME` | runs the fitted model's dense temperature sweeps (1 C steps, five codes) and supply ramps (1 us to 1 ms) at every corner from the fits that the model bench of run NAME left in build/, into doc/sweeps.rst and doc/sweeps/model_tc.csv, with the ramp waveforms in build/sweeps/ |
