@@ -41,14 +41,14 @@ The output is a voltage behind the tap resistance (about 512 k for 0.80 V at tt)
 
 Below the working supply VREF is scaled by a soft minimum of ``1 + psr (VDD - vdd0)`` and ``1 + k_head (VDD - v_head)``, fitted to a slow supply ramp. A start-up state, two first-order stages of time constant ``tau_start``, follows a tanh step at ``v_release``. VREF and the working supply current are gated by it, and before release the model draws only a small current that grows exponentially with VDD. Both go to zero at VDD = 0.
 
-PD high resets both start-up stages at once, pulls VREF to VSS through ``r_off`` and leaves the supply current ``idd_off``. A third state, the wake, follows PD low with the time constant ``tau_wake`` and gates the start-up through a tanh at half its range, so the start-up begins about ln 2 ``tau_wake`` after PD falls, as the circuit's G first slews from VDD on the floor bias. Meanwhile the model draws ``idd_wait``. During a supply ramp the wake follows at once, so it adds nothing to the supply-ramp delay.
+PD high resets both start-up stages at once, pulls VREF to VSS through ``r_off`` and leaves the supply current ``idd_off``. The circuit restarts faster after PD than after a supply ramp, because its nodes start from the power-down state and not from 0 V, so the two stages then rise with their own time constant ``tau_wake``. A third state remembers a power-down for about ``tau_memory`` (1 ms) and switches between the two time constants. PD reads high above V(vdd, vss)/2 + 50 mV, so it reads low at zero supply.
 
 The model does not cover noise, mismatch, the loop's own dynamics or any leakage into the core from the start-up, and it gives one start-up delay whatever the ramp.
 
 Parameters
 ----------
 
-The tt values are the model's defaults. They come from the model bench at tt on the schematic (``--schematic``), because the drawn core does not have the seven trim sections yet, and that fit agrees with the transistors within 0.10 mV.
+The tt values are the model's defaults. Those of the core, the string, the supply shape and the start-up come from an earlier model bench at tt on the schematic (``--schematic``), before the amplifier, the mirror and the output filter were changed for the noise and supply margins, and that fit agreed with the transistors within 0.10 mV. The power-down defaults (``tau_wake``, ``idd_off``) are round starting values. The model bench refits every parameter at its corner in each run, so the defaults serve only the logic bench and system simulation, and refitting them from the present circuit is open (signoff/pending).
 
 ======================= ============ =========================================================
 Parameter               tt value     Meaning
@@ -83,10 +83,9 @@ idd_slope               1.71 uA,
                         3.33 uA/V
 idd_pre, v_pre          0.50 uA,     supply current just below release and its voltage scale
                         0.129 V
-tau_wake, idd_wait      TAUWAKE,     wake time constant after PD falls, and the current then
-                        IDDWAIT
-idd_off, r_off          IDDOFF,      supply current with PD high, and the VREF pull-down
-                        20 k
+tau_wake, tau_memory    6 us, 1 ms   start-up time constant after PD, and how long a power-down
+                                     is remembered
+idd_off, r_off          10 nA, 20 k  supply current with PD high, and the VREF pull-down
 ======================= ============ =========================================================
 
 The fit
@@ -98,7 +97,7 @@ The model bench (``signoff sim signoff/gruref.toml model --corner C``, command `
 - The amplifier and the output mirror with the core replaced by sources at its balance. Gate G is swept until M1 carries I, which gives the M3/M1 ratio, and then the amplifier's input difference is swept until its output current is zero, which gives ``vos``.
 - One 500 us supply ramp of the whole circuit to 1.35 V in the 0.80 V range, a little past the top of the supply range because VDD sits behind the harness resistance. It gives the release supply (VREF at half its working value), the shape below the working supply, and the supply current.
 - The start-up time constant is set so that the model settles to 1 % after a 1 us supply step as fast as the whole circuit does at the corner's temperature.
-- One power-down cycle of the whole circuit in the 0.80 V range: a 1 us supply step, PD high from 60 to 80 us, and 180 us after it. The current into the block's own supply pin over the last 10 us of PD gives ``idd_off``, its mean from 1 us after PD falls to half the wake gives ``idd_wait``, and ``tau_wake`` is set so that the model's wake to 1 % takes as long as the circuit's. ``r_off`` is not fitted; it only sets how fast the model's VREF falls in power-down.
+- One power-down cycle of the whole circuit in the 0.80 V range: a 1 us supply step, PD high from 60 to 80 us, and 180 us after it. The current into the block's own supply pin over the last 10 us of PD gives ``idd_off``, and ``tau_wake`` is set so that the model's wake to 1 % takes as long as the circuit's. ``r_off`` and ``tau_memory`` are not fitted. The first only sets how fast the model's VREF falls in power-down, and the second only has to outlast a wake.
 
 The comparison is against the whole transistor circuit in the harness of the other benches, settled 100 us after a 1 us supply step at -20, -5, 10, 27, 40, 55, 70 and 85 C in both ranges. ``err_mv`` is the largest difference in VREF, and the row ``model_agreement`` holds it to 2 mV at every corner. The bench also prints the settling time of the model and of the transistors after the 10 us ramp of the startup bench (``ramp_settle_diff_us``) and the wake of both after the power-down cycle (``wake_diff_us``), which no row judges.
 
