@@ -412,6 +412,33 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
    * - R2
      - as R1, with both configurations run at once and 4 trim-search samples
      - commit c84ef48, extracted core
+   * - LS2
+     - ``signoff sim signoff/gruref.toml line_step --corner C`` at the four corners, the line-step bench's first version (edges at 60 and 90 us)
+     - commit e2f7f1b, extracted core
+   * - LSR, LSF, LSC
+     - ``signoff sim signoff/gruref.toml line_step --corner tt`` with the trim sections reversed (run folder ls_rev_tt), then the floor bias off after release (ls_fl_tt), then 2 pF from vcas to VDD (ls_cc_tt)
+     - commits 92c884f and a8e4c9b and a scratch worktree, extracted core
+   * - LS9
+     - ``signoff sim signoff/gruref.toml line_step --corner C`` at tt and slow_cold (m9_ls_tt, m9_ls_sc) and ff_wcs_cold (m12_ls_fwc), edges at 100 and 130 us
+     - the circuits of commit b61c08b, extracted core
+   * - PD5
+     - ``signoff sim signoff/gruref.toml pd --corner tt,slow_cold,fast_hot,ff_wcs_cold`` on the first power-down cut (run folder pd5_all of the power-down branch)
+     - commit 6362021, extracted core
+   * - PDL
+     - scratch copies of the dc bench at fast_hot and at the crossing ff_wcs_hot, 0.80 V range, without the VREF pull-down, with the thick-oxide one and with a minimum thin-oxide one (leak_fh, leak_ffwcsh)
+     - the first power-down cut, extracted core
+   * - PDH
+     - ``signoff sim signoff/gruref.toml pd --corner fast_hot`` with the headers on the trim cell and the RANGE inverter (m2_pd_fh), and with the amplifier's footer as well (m6_pd_fast_hot)
+     - commits 2b5b3ad and 09d2a8f, extracted core
+   * - RL1
+     - ``make flow`` and ``make register-leakage``: the routed register's cells summed over the kit's Liberty leakage, and over every static state of each cell in the kit's transistor netlists at the four corners
+     - commit 348ffd9
+   * - CR1
+     - ``signoff run signoff/gruref_core.toml`` after the trim sections were reversed
+     - commit 92c884f
+   * - R5
+     - ``.ci/run`` on a clean clone with an empty HOME, read from its run folders before it finished (signoff/pending)
+     - commit 39df0bb, extracted core
 
 .. list-table::
    :header-rows: 1
@@ -457,3 +484,18 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
      - minor
      - The same 1400 um switches.
      - switches bench (W2): the six closed switches change by at most 0.0038 unit from 1.14 to 1.32 V (ss MOS with bcs passives, 85 C) against 0.004. psrr at every corner (R1).
+   * - T8
+     - The power-down current left out the register, which stays powered to keep the codes.
+     - serious
+     - The pd bench measures the current into the analog block's own supply pin, trim cell included, from a transient. Long thin-oxide devices leaked 138 and 130 nA at fast_hot (PD5), so the trim cell and the RANGE inverter sit behind thick-oxide headers and the amplifier's NMOS mirror above a thick-oxide footer, all open in power-down. The datasheet's power-down table gives the register's leakage from the kit's Liberty corners and from its transistor netlists, both named.
+     - pd_current at every corner in both ranges: 0.51 / 0.48 nA at tt (R5), 8.1 nA at fast_hot (PDH). Register (RL1): 40.5 nA from the fast Liberty (-40 C), 108 nA from the slow Liberty (125 C), 1176 nA from its transistors at fast_hot, so the whole IP draws about 1.2 uA in power-down there, more than the review's estimate of 0.2 uA.
+   * - T9
+     - A thin-oxide VREF pull-down would leak into the string tap.
+     - minor
+     - A thick-oxide NMOS (sg13_hv_nmos, 1 by 1 um) pulls VREF to VSS with PD high.
+     - PDL, 0.80 V range: it moves VREF by 0.6 uV at fast_hot and 0.9 uV at ff MOS with wcs passives and 85 C (1.6 pA), where a minimum thin-oxide device moves it by 141 and 229 uV (0.42 nA), against 50 uV. dc at every corner in R5. The crossings were not rerun (signoff/pending).
+   * - U1
+     - A fast supply step (0.18 V in 100 ns) jumped VREF by 19 to 26 mV.
+     - serious
+     - Two paths (doc/failures.rst). The closed trim switches' gates follow VDD and their channel charge reached the string foot through b6, so the sections now run from b6 at sbot to b0 at VSS (LSR, 34.1 to 7.4 mV at tt). The floor bias moved the amplifier's bias with VDD, so it now sits in the start-up and stops at release (LSF), and vcas has 2 pF to VDD (LSC). The output filter added for noise, 3 pF on each tap, filters the rest.
+     - line_step at every corner in both ranges, at most 5 mV and back within 0.1 % in 10 us: 3.04 mV and 7.49 us at tt, 2.40 mV and 8.87 us at slow_cold, 2.12 mV and 8.08 us at ff_wcs_cold (LS9, 0.80 V range). psrr_ac at every corner. The 30-sample runs and the crossings were not run (signoff/pending).

@@ -40,51 +40,33 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
 
 ## Results
 
-The figures below come from run R1, the `.ci/run` on a clean clone of commit 4e1e233 with an empty HOME on 2026-12-26 (the shared folder lay beside the clone, and CI reads nothing from it). It took 27 min 22 s on 8 cores. The pytest suite passed 313 tests and our own rule checks passed. `signoff run signoff/gruref.toml` ended SIGNOFF PASS: the lock passed, 27 of 27 spec items passed (spec stage 923.9 s) and the planted faults were caught 4 of 4 (faults stage 469.3 s). `signoff run signoff/gruref_core.toml` ended SIGNOFF PASS: DRC clean (10.3 s), LVS match (4.0 s), extraction (4.0 s), core_tc met (spec stage 190.7 s) and the layout fault caught (6.1 s). Run R2, the same `.ci/run` on a clean clone of commit c84ef48, which runs both configurations at once and the trim search rows on 4 of the 30 samples instead of 8, took 26 min 8 s and ended in SIGNOFF PASS for both configurations, with every figure equal to R1's apart from the four samples left out. The commits after c84ef48 change only documents, plots and the pending list. Run R3, the same `.ci/run` on a clean clone of da19760 (these documents), took 27 min 58 s and ended in SIGNOFF PASS for both configurations, with every figure equal to R2's. Run R4, the same on a clean clone of fbfbc07 (one working-state check shared by tc, the psrr-type benches and the model bench), took 29 min 32 s (gruref spec 1221 s, faults 500 s, core spec 499 s), ended in SIGNOFF PASS for both, and gave every figure of R2 again. The run times of R2 to R4 vary by 3.5 minutes with the same work.
+The figures below come from run R5, the `.ci/run` on a clean clone of commit 39df0bb with an empty HOME on 2026-12-26 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders. It is the first CI of the circuits of issue 13: power-down, the noise and supply-rejection margins, and the fast supply step. R5 is not green and had not finished when this was written (signoff/pending, ci_green): the model bench at tt and fast_hot failed its wake fit, which commit 5dd557d mends in the model (runs M5 below), and the trim bench's seeded DC sweep fell back on gmin stepping and a transient op at tt. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures are in the git history of this file.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
 | Row | tt | slow_cold | fast_hot | ff_wcs_cold | Limit |
 |---|---|---|---|---|---|
-| vref_typ, vref_corners (untrimmed error, %) | -0.237 / -0.277 | -0.042 / -0.052 | -0.047 / -0.215 | +0.013 / -0.152 | within 1 % at tt, 3 % elsewhere |
-| supply_current (uA) | 8.27 | | | | at most 13 |
-| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.36 % | | | | at most 2.0 % |
-| tc (box, -20 to 85 C, ppm/C) | 2.64 / 4.27 | 4.41 / 3.65 | 4.24 / 2.76 | 9.98 / 2.04 | at most 60 |
-| tc_typ (stretch, ppm/C) | 4.27 | | | | at most 30 |
-| psrr (1.14 to 1.32 V, dB) | 60.4 / 58.6 | 64.0 / 60.3 | 51.5 / 51.0 | 54.3 / 55.8 | at least 45 |
-| phase_margin (deg) | 72.4 / 71.6 | 76.0 / 74.8 | 64.8 / 64.3 | 61.7 / 60.1 | at least 50 |
-| startup (10 us ramp, us) | 22.7 / 27.0 | 27.7 / 34.3 | 18.2 / 20.7 | 21.8 / 29.0 | at most 100 |
-| range_toggle (slower edge, us) | 10.4 | 15.6 | 6.3 | 15.6 | at most 50 |
-| range_toggle_trimmed (own row, slowest of five edges, codes apart, us) | 13.0 | 19.5 | 7.8 | 19.3 | at most 50 |
-| noise (stretch, 10 Hz to 100 kHz, 0.80 V, from .noise) | 306.3 uVrms | | | | at most 300, missed |
-| core_tc (extracted core alone, ppm/C) | 5.22 / 5.37 | 2.33 / 2.14 | 1.43 / 1.51 | 1.85 / 1.85 | at most 60 |
-| model_agreement (mV) | 0.099 | 0.124 | 0.375 | 0.610 | at most 2 |
+| vref_typ, vref_corners (untrimmed error, %) | -0.145 / -0.178 | +0.022 / +0.013 | +0.168 / +0.045 | +0.012 / -0.108 | within 1 % at tt, 3 % elsewhere |
+| supply_current (uA) | 10.05 | 7.31 | 15.16 | 8.38 | at most 13 at tt |
+| tc (box, -20 to 85 C, ppm/C) | 11.39 / 9.81 | 16.39 / 15.68 | 21.09 / 16.46 | 12.76 / 5.98 | at most 60 (tc_typ at most 30 at tt) |
+| psrr (1.14 to 1.32 V, dB) | 88.3 / 88.2 | 72.8 / 68.1 | 67.5 / 63.2 | 67.6 / 63.7 | at least 45, own row psrr_margin at least 55 |
+| phase_margin (deg) | 71.3 / 71.1 | 79.1 / 79.0 | 64.2 / 64.1 | 80.0 / 79.9 | at least 50, issue 13 at least 60 |
+| startup (10 us ramp, us) | 34.4 / 39.0 | 46.5 / 53.4 | 25.1 / 27.8 | 39.4 / 46.2 | at most 100 |
+| range_toggle (slower edge, us) | 15.0 | 22.7 | 8.9 | 22.5 | at most 50 |
+| noise (10 Hz to 100 kHz, 0.80 V, uVrms) | 216.1 | | | | at most 300 (stretch), own row noise_margin at most 250 |
+| pd_current (PD high, analog block with the trim cell, nA) | 0.51 / 0.48 | | | | at most 100 |
+| pd_vref (PD high, mV) | 0.0003 / 0.021 | | | | at most 10 |
+| pd_wake, pd_pulse (us) | 24.3 / 28.9 | | | | at most 100 |
+| range_toggle_trimmed (us) | 19.6 | | | | at most 50 |
 | logic_bench (failures) | 0 | | | | 0 |
-| flow_setup, flow_hold (worst slack, ns) | 43.76, 0.133 | | | | at least 0 |
-| flow_route (violations) | 0 | | | | 0 |
+| flow_setup, flow_hold (worst slack, ns), flow_route | 43.76, 0.133, 0 | | | | at least 0, 0 |
+| core_tc (extracted core alone, ppm/C, run CR1) | 5.25 / 5.40 | 2.29 / 2.12 | 1.43 / 1.54 | 1.85 / 1.84 | at most 60 |
 
-The trim rows are our own and are judged at tt. In R1 the trim bench gave, in the 0.50 V and 0.80 V ranges, -13.31 / -8.31 % at code 0 and +13.10 / +8.16 % at code 127 against code 64, a largest step of 0.213 / 0.133 % (rows at most 0.231 and 0.143), a major carry of 0.968 / 0.968 steps, VREF rising over all 128 codes, and 60.003 / 96.002 units at code 64. The trim search on R1's 8 mismatch samples trimmed to at most 0.100 % and 0.063 % (rows 0.21 and 0.13 %) and settled within 0.0006 step, and CI now runs the first 4 of them. `make trim-search` on all 30 samples (run TR1, doc/trim_search.csv) trimmed every sample, to at most 0.106 % and 0.064 %, and `make trim-steps` (run TS1, doc/trim_steps.csv) gives the largest step of every code over 30 samples, 0.434 % and 0.272 % at the major carry. The model also follows the transistors' startup run: its supply ramp settles 1.3 to 2.6 us earlier and ends within 0.15 mV.
+The empty cells had not been reached in R5 when this was written. Scratch runs of the same circuits with `signoff sim` (doc/failures.rst) gave the line step at 3.04 mV and 7.49 us at tt (m9_ls_tt), 2.40 mV and 8.87 us at slow_cold (m9_ls_sc) and 2.12 mV and 8.08 us at ff_wcs_cold (m12_ls_fwc), all in the 0.80 V range against 5 mV and 10 us; the power-down current at fast_hot at 8.1 nA (m6_pd_fast_hot); and the noise at slow_cold, fast_hot and ff_wcs_cold was not run on these circuits. The three largest noise contributors at tt (R5) are M2 (128.5 uVrms), M3 (81.7 uVrms) and the amplifier load XMl2 (76.8 uVrms). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB. The M3 to M1 ratio moves by at most 0.039 % over the supply step (fast_hot). The drawn core (CR1, `signoff run signoff/gruref_core.toml` on commit 92c884f, SIGNOFF PASS with DRC clean and LVS matched after the trim sections were reversed) has an area figure of 30,865 um2.
 
-The planted faults were caught in R1 as follows: trim_reset_zero (register reset to code 0) by logic_bench, range_swapped by vref_typ, startup_open by startup, startup_leak by model_agreement, and the moved core unit by LVS.
+The register stays powered in power-down. Its leakage (run RL1, `make register-leakage` on the routed netlist of the flow) is 40.5 nA from the kit's fast Liberty (1.32 V, -40 C), 108 nA from the slow Liberty (125 C), and from its transistor netlists 21.7 nA at tt and 1176 nA at fast_hot, where it is most of the whole IP's power-down current (datasheet, Power-down).
 
-The benches print more beside their rows in R1. The loop bench's DC loop gain, broken at g only, is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold, and with the mirror's vcas held quiet 82.0, 81.1, 82.3 and 76.6 dB (see the simulation notes). The M3 to M1 current ratio moves by 0.010 to 0.012 % over the supply step at tt, 0.006 % at slow_cold, 0.042 to 0.046 % at fast_hot and 0.019 to 0.024 % at ff_wcs_cold. On a RANGE edge with both codes at 64 G moves by at most 4.5 mV, and the start-up's injection switch sees at most 0.041 V of VSG (it conducts above about 0.2 V). VBE1 at the working point is 0.599 V at tt, 0.670 V in the cold and 0.513 V at fast_hot. Every operating point, tc point and trim code is a DC solve seeded with one power-up transient and checked for the working state (simulation notes).
-
-The drawn core is 158 x 202 um (31,950 um2, signoff's area figure). Our own rule checks on it (`make rules`, also in R1) find a worst LU.b distance of 11.4 um against 20 um, over 117 N+ areas, and a worst wide-metal space of 0.25 um against 0.22 um (Metal1). Runs outside CI, at nine crossings of process, passives, supply and temperature, with 30 mismatch samples at slow_cold and fast_hot, and the RANGE change of a trimmed part over 30 samples, are recorded in doc/design_review.rst.
-
-### CI time
-
-| Stage, from build/signoff/*/report.json | R1 (s) | R2 (s) |
-|---|---|---|
-| gruref spec (27 items) | 923.9 | 1029.5 |
-| gruref faults (4) | 469.3 | 487.1 |
-| gruref_core drc, lvs, pex | 10.3, 4.0, 4.0 | 17.1, 4.7, 4.7 |
-| gruref_core spec (core_tc) | 190.7 | 405.7 |
-| gruref_core faults (1) | 6.1 | 10.0 |
-| whole `.ci/run`, with the build, pytest and rule checks | 1642 (27 min 22 s) | 1568 (26 min 8 s) |
-
-In R2 the core's configuration ran beside the whole reference's, so its stages overlap the others and took longer. CI is above the 20-minute aim, because the run is bound by the cores: the startup bench (8 runs of 110 to 130 s), the model bench at every corner (about 270 s with two threads each), run again in the startup_leak fault, 30 mismatch samples of the dc bench and the toggle transients fill the 8 cores for the whole spec stage. The steps taken and what is left are in signoff/pending and doc/failures.rst.
-
-signoff/pending lists what is open: the noise stretch row, two of 30 mismatch samples of toggle_trimmed in which ngspice stalls at the instant the trim muxes flip, and the CI time.
+signoff/pending lists what is open: the green CI of the mended commit, the trim bench's DC sweep, the rise of the box TC, the crossings and 30-sample runs of the new circuits, the model's defaults, the two stalled samples of toggle_trimmed and the CI time.
 
 ## Use
 
@@ -110,7 +92,7 @@ signoff/pending lists what is open: the noise stretch row, two of 30 mismatch sa
 | `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
 | `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of one whole signoff run, the model's line from that run's model bench |
 
-The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. In R1 both configurations ended in SIGNOFF PASS. signoff/pending lists what is still open beside the rows.
+The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. R1 to R4 ended in SIGNOFF PASS for both configurations, and R5, the first run of the circuits of issue 13, is not green (signoff/pending). signoff/pending lists what is still open beside the rows.
 
 ## Simulation notes
 
