@@ -1,7 +1,7 @@
 gruref datasheet
 ================
 
-gruref is a dual-range bandgap voltage reference for the analog domain of an optical-link transceiver, delivered as a hard IP block on IHP SG13G2. It gives 0.50 V or 0.80 V, selected by the RANGE pin, into the high-impedance inputs of the LDO error amplifiers and the bias generator. It runs from 1.14 to 1.32 V over -20 to 85 C and draws about 10 uA, and a few nA with PD high.
+gruref is a dual-range bandgap voltage reference for the analog domain of an optical-link transceiver, delivered as a hard IP block on IHP SG13G2. It gives 0.50 V or 0.80 V, selected by the RANGE pin, into the high-impedance inputs of the LDO error amplifiers and the bias generator. It runs from 1.14 to 1.32 V over -20 to 85 C and draws about 10 uA at typical. With PD high the analog block draws a few nA, and the trim register beside it keeps the codes (see Power-down).
 
 It is a current-mode bandgap. VBE of Q1 (8 npn13G2) drives a current through R1a, and the PTAT difference (kT/q) ln 8 between Q1 and Q2 (64 npn13G2) drives a current through R0. An error amplifier holds the two core nodes equal, and a cascoded PMOS mirror returns the summed current through a tapped rhigh string. A transmission gate puts the 0.50 V tap or the 0.80 V top of the string on VREF. Because the output is a current times a resistor ratio, it is not tied to the 1.2 V bandgap voltage and fits under the 1.14 V supply.
 
@@ -92,6 +92,8 @@ Electrical characteristics
 
 Every analog row is judged untrimmed, at code 64, in both ranges unless its text names one, and at the corners in its Where column. Every corner means tt, slow_cold (ss MOS, wcs passives, 1.14 V, -20 C), fast_hot (ff MOS, bcs passives, 1.32 V, 85 C) and ff_wcs_cold (ff MOS, wcs passives, 1.32 V, -20 C). The measured column gives the least and greatest figure over those runs.
 
+The table below was generated from run R1, on the circuits before power-down and the noise and supply-rejection margins were added. The present circuits' figures from run R5 are in the README, and the table is regenerated with ``make datasheet`` from the next complete run.
+
 .. include:: characteristics.rst
 
 The tc points, 22 from -20 to 85 C, come from one power-up transient at -20 C and a DC sweep of temperature seeded with its state, each point checked for the working state. The supply rejection, the phase margin and the noise are taken from DC solves seeded in the same way (see Simulated operating point below).
@@ -178,7 +180,7 @@ The power-down rows of the table above cover the analog block, trim cell include
      - 21.7, 1.5, 1176 and 54.4 nA
    * - Analog block
      - pd bench, see the table above
-     - PD_CURRENT_FIGURES
+     - 0.51 / 0.48 nA at tt (R5), 8.1 nA at fast_hot (run PDH of the design review)
 
 The fast Liberty is characterised at -40 C, where the leakage is small. At fast_hot the register's transistors leak about 1.2 uA (run RL1, every static state of each cell averaged, the routed netlist's cell counts), so the whole IP draws about 1.2 uA in power-down there, and the analog block is a small part of it. Filler and decoupling cells of the routed block are not in its netlist and are not counted.
 
@@ -198,7 +200,7 @@ Integration notes
 -----------------
 
 - Load. VREF comes from the string through a transmission gate, with an output resistance of about 320 k (0.50 V) and 510 k (0.80 V). Drive only high-impedance gates. A DC load of 1 nA moves VREF by about 0.3 to 0.5 mV. The 5 pF load sets the output pole and the settling after a RANGE change. More capacitance slows both start-up and RANGE settling in proportion.
-- Supply. The rows hold with 10 ohm and 1 nH in series with VDD. The supply rejection in the table is a DC figure. No AC rejection was simulated.
+- Supply. The rows hold with 10 ohm and 1 nH in series with VDD. The supply rejection in the table is a DC figure. The psrr_ac bench gives the rejection from 10 Hz to 10 MHz at every corner (``make plots`` draws it as psrr_ac.png), and a supply step of 0.18 V in 100 ns moves VREF by 2.1 to 3.0 mV, back within 0.1 % in 7.5 to 8.9 us (0.80 V range, runs LS9 of the design review).
 - Reset. RESET_N must be low until VDD is valid. The codes then hold through any RANGE change.
 - RANGE may change at any time, also between unequal codes. The trim cell takes RANGE through a low-pass of about 50 ns before its muxes, so the sections switch on a slow edge, and G moves by at most 27 mV (fast_hot) on a RANGE edge with the codes far apart (X4). The start-up does not fire on a RANGE edge.
 - Every analog row was simulated with static trim inputs. Keep TRIM_CLK idle after the load.
@@ -261,12 +263,12 @@ The trim removes an error of the absolute value at 27 C but not one of the slope
 DC loop gain
 ~~~~~~~~~~~~
 
-The loop bench reads the DC loop gain two ways (R1). Broken at G only, it is 38.8 dB at tt, 39.6 dB at slow_cold, 34.1 dB at fast_hot and 43.1 dB at ff_wcs_cold. The amplifier makes the cascode bias vcas from its own bias branch, so vcas follows G, and that second loop through the cascodes stays closed when only G is broken and sets this reading. With the mirror's vcas held quiet for AC as well, the bench reads 82.0, 81.1, 82.3 and 76.6 dB, the amplifier's own gain (74.5 dB at tt, A2) times the core's factor. The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
+The loop bench reads the DC loop gain two ways (R5). Broken at G only, it is 31.6 dB at tt, 35.4 dB at slow_cold, 23.4 dB at fast_hot and 37.8 dB at ff_wcs_cold. The amplifier makes the cascode bias vcas from its own bias branch, so vcas follows G, and that second loop through the cascodes stays closed when only G is broken and sets this reading. With the mirror's vcas held quiet for AC as well, the bench reads 69.7, 70.0, 69.0 and 67.4 dB, the amplifier's own gain times the core's factor. The loop gain divides the amplifier's offset and the mirror's error into VREF, and every row of the table above already contains its effect.
 
 Output noise
 ~~~~~~~~~~~~
 
-The output noise from 10 Hz to 100 kHz in the 0.80 V range is 306.3 uVrms at tt, from .noise (R1), against a goal of 300 uVrms. Flicker noise of M2, M3 and the amplifier load dominates. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
+The output noise from 10 Hz to 100 kHz in the 0.80 V range is 216.1 uVrms at tt, from .noise (R5), against a goal of 300 uVrms. The largest contributors are M2 (128.5 uVrms), M3 (81.7 uVrms) and the amplifier load XMl2 (76.8 uVrms), mostly the channel noise of the mirror, which a 3 pF capacitor on each tap filters above about 40 kHz. A load that needs less can filter VREF with a series resistor and a capacitor of its own.
 
 Simulated operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~
