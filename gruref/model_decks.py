@@ -282,17 +282,27 @@ echo "{temp} $&vref $&idd" >> {name}
     return preamble(title, header, netlist) + netlist_part + control(body)
 
 
-def model_ramp_deck(header, netlist, osdi, models, vdd, range_value, ramp, stop, name):
-    """Model instances, each with its own harness and parameters, on one supply ramp."""
+def model_instances(models, range_value, supply, pd=None):
+    """Netlist lines of model instances, each with its own supply, harness and parameters, and PD
+    tied low unless pd gives each its own driver."""
     lines = []
     for index, parameters in enumerate(models):
         lines.append(model_card(f"gm{index}", parameters))
-        lines.append(f"Vsup{index} vsrc{index} 0 PWL(0 0 {ramp} {vdd})")
+        lines.append(f"Vsup{index} vsrc{index} 0 {supply(index)}")
         lines.append(f"Erange{index} rin{index} 0 vsrc{index} 0 {range_value}")
         lines.append(f"Xh{index} vsrc{index} rin{index} vdd{index} range{index} vref{index} "
                      f"hi{index} lo{index} harness")
+        if pd is not None:
+            lines.append(pd(index).rstrip("\n"))
         code = " ".join(f"{word}{index}" for word in MIDDLE_CODE.split())
-        lines.append(f"N{index} vdd{index} 0 range{index} vref{index} {code} lo{index} gm{index}")
+        pin = f"pd{index}" if pd is not None else f"lo{index}"
+        lines.append(f"N{index} vdd{index} 0 range{index} vref{index} {code} {pin} gm{index}")
+    return lines
+
+
+def model_ramp_deck(header, netlist, osdi, models, vdd, range_value, ramp, stop, name):
+    """Model instances, each with its own harness and parameters, on one supply ramp."""
+    lines = model_instances(models, range_value, lambda index: f"PWL(0 0 {ramp} {vdd})")
     vectors = " ".join(f"v(vref{index})" for index in range(len(models)))
     body = f"""pre_osdi {osdi}
 tran {stop / 4000} {stop}
@@ -339,16 +349,8 @@ wrdata {name} v(vref) idd
 
 def model_pd_deck(header, netlist, osdi, models, vdd, range_value, name):
     """Model instances, each with its own harness and parameters, through the power-down cycle."""
-    lines = []
-    for index, parameters in enumerate(models):
-        lines.append(model_card(f"gm{index}", parameters))
-        lines.append(f"Vsup{index} vsrc{index} 0 PWL(0 0 1u {vdd})")
-        lines.append(f"Erange{index} rin{index} 0 vsrc{index} 0 {range_value}")
-        lines.append(f"Xh{index} vsrc{index} rin{index} vdd{index} range{index} vref{index} "
-                     f"hi{index} lo{index} harness")
-        lines.append(pd_source(f"pd{index}_", f"pd{index}", vdd, f"vdd{index}").rstrip("\n"))
-        code = " ".join(f"{word}{index}" for word in MIDDLE_CODE.split())
-        lines.append(f"N{index} vdd{index} 0 range{index} vref{index} {code} pd{index} gm{index}")
+    lines = model_instances(models, range_value, lambda index: f"PWL(0 0 1u {vdd})",
+                            lambda index: pd_source(f"pd{index}_", f"pd{index}", vdd, f"vdd{index}"))
     vectors = " ".join(f"v(vref{index})" for index in range(len(models)))
     body = f"""pre_osdi {osdi}
 tran 0.1u {PD_STOP}
