@@ -307,3 +307,12 @@ The first power-down cut drew 138 and 130 nA at fast_hot against 100 nA (run pd5
 The first pd bench held PD high from the supply ramp. A start-up that latched off after its first release still woke there, since it had never released (run fB_pd_tt), so the bench now powers up first and then pulses PD. Gating the injection from G was tried for that fault and also failed the supply ramp, since G follows VDD during the ramp (fA runs). With the latched start-up the loop still came up after PD at slow_cold and ff_wcs_cold in the 0.80 V range (run f7_latched_r1), so the wake row there does not test the start-up, while tt and fast_hot catch the fault.
 
 The model bench's wake trials went up to a time constant of 256 us, whose trial never woke inside the power-down cycle, so the fit failed (m10_model_tt). The trials now stop at 64 us.
+
+The first CI of these circuits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run R5, the clean-clone ``.ci/run`` of commit 39df0bb, found three things that the scratch runs had not:
+
+- The model bench failed its wake fit at tt and fast_hot: the circuit woke in 28.7 and 19.0 us, and the model with its smallest trial time constant took 31.1 and 19.7 us, because the wake only delayed the supply-ramp start-up, which is slower than a restart from power-down. The model now restarts after PD with its own fitted time constant (commit 5dd557d). Its first version integrated ``ddt(tau * V)`` with a time constant that changed over a millisecond, which moved the start-up state by percents and failed 12 checks of the logic bench, so the time constant now multiplies ``ddt(V)``.
+- The trim bench's seeded DC solve at code 0 no longer converges directly. Dynamic and true gmin stepping and source stepping failed, and ngspice fell back on a transient op, which the bench's working-state check refuses. The power-up before it reached the working state (VREF 0.4328 V at code 0, start-up released). The cause is not found yet.
+- The box TC rose from 2.64 / 4.27 to 11.39 / 9.81 ppm/C at tt and to 21.09 / 16.46 ppm/C at fast_hot, still inside 30 and 60 ppm/C. The noise branch alone gave 2.34 / 3.93 ppm/C at tt (its run N2), so one of the later changes (the floor bias switched off, the footer, the headers or the output filter) moved it. The cause is not found yet.
