@@ -41,7 +41,7 @@ The output is a voltage behind the tap resistance (about 512 k for 0.80 V at tt)
 
 Below the working supply VREF is scaled by a soft minimum of ``1 + psr (VDD - vdd0)`` and ``1 + k_head (VDD - v_head)``, fitted to a slow supply ramp. A start-up state, two first-order stages of time constant ``tau_start``, follows a tanh step at ``v_release``. VREF and the working supply current are gated by it, and before release the model draws only a small current that grows exponentially with VDD. Both go to zero at VDD = 0.
 
-PD high resets both start-up stages at once, pulls VREF to VSS through ``r_off`` and leaves the supply current ``idd_off``. The circuit restarts faster after PD than after a supply ramp, because its nodes start from the power-down state and not from 0 V, so the two stages then rise with their own time constant ``tau_wake``. A third state remembers a power-down for about ``tau_memory`` (1 ms) and switches between the two time constants. PD reads high above V(vdd, vss)/2 + 50 mV, so it reads low at zero supply.
+PD high resets both start-up stages at once, pulls VREF to VSS through ``r_off`` and leaves the supply current ``idd_off``. The circuit restarts faster after PD than after a supply ramp, because its nodes start from the power-down state and not from 0 V, so the two stages then rise with their own time constant ``tau_wake``. A third state remembers a power-down for about ``tau_memory`` (1 ms) and switches between the two time constants. PD counts only above the release supply, so a supply ramp from zero is never taken for a restart after PD.
 
 The model does not cover noise, mismatch, the loop's own dynamics or any leakage into the core from the start-up, and it gives one start-up delay whatever the ramp.
 

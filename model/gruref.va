@@ -149,10 +149,10 @@ analog begin
     r_switches = (r_sw6 * (1 - b6) + r_sw * (6 - b5 - b4 - b3 - b2 - b1 - b0)) * (1 + sw_tc1 * dt);
     r_tap = tap_units * r + r_switches;
 
-    // power-down resets everything at once; the threshold sits 50 mV above mid-supply, so PD
-    // reads low at zero supply
-    down = bit(V(pd, vss), supply / 2 + 0.05, w_logic);
+    // power-down resets everything at once; it counts only above the release supply, so a
+    // supply ramp from zero is never taken for a restart after PD
     released = bit(supply, v_release, w_release);
+    down = released * bit(V(pd, vss), supply / 2, w_logic);
 
     // a power-down is remembered for about tau_memory, so the restart after it takes tau_wake
     I(woke, vss) <+ ddt(tau_memory * V(woke, vss));
