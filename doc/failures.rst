@@ -313,6 +313,7 @@ The first CI of these circuits
 
 Run R5, the clean-clone ``.ci/run`` of commit 39df0bb, found three things that the scratch runs had not:
 
-- The model bench failed its wake fit at tt and fast_hot: the circuit woke in 28.7 and 19.0 us, and the model with its smallest trial time constant took 31.1 and 19.7 us, because the wake only delayed the supply-ramp start-up, which is slower than a restart from power-down. The model now restarts after PD with its own fitted time constant (commit 5dd557d). Its first version integrated ``ddt(tau * V)`` with a time constant that changed over a millisecond, which moved the start-up state by percents and failed 12 checks of the logic bench, so the time constant now multiplies ``ddt(V)``.
+- The model bench failed its wake fit at tt and fast_hot: the circuit woke in 28.7 and 19.0 us, and the model with its smallest trial time constant took 31.1 and 19.7 us, because the wake only delayed the supply-ramp start-up, which is slower than a restart from power-down. The model now restarts after PD with its own fitted time constant (commit 5dd557d). Its first version integrated ``ddt(tau * V)`` with a time constant that changed over a millisecond, which moved the start-up state by percents and failed 12 checks of the logic bench, so the time constant now multiplies ``ddt(V)``. The model bench on that commit (M5) then failed the start-up fit at fast_hot and ff_wcs_cold: at zero supply PD read as half set, so every supply ramp counted as a restart after PD and took ``tau_wake``, whatever the trial ``tau_start``. PD now counts only above the release supply (commit 708c5e3).
+- The pd bench raised PD at 50 us, but with the output filter the start-up from its 1 us supply step had not settled at slow_cold and ff_wcs_cold in the 0.80 V range (VREF 0.7955 V), so the measure reported the run length. The first pulse is now at 100 us, and the wake reads 41.7 and 37.5 us there (runs pdT_sc, pdT_fwc).
 - The trim bench's seeded DC solve at code 0 no longer converges directly. Dynamic and true gmin stepping and source stepping failed, and ngspice fell back on a transient op, which the bench's working-state check refuses. The power-up before it reached the working state (VREF 0.4328 V at code 0, start-up released). The cause is not found yet.
 - The box TC rose from 2.64 / 4.27 to 11.39 / 9.81 ppm/C at tt and to 21.09 / 16.46 ppm/C at fast_hot, still inside 30 and 60 ppm/C. The noise branch alone gave 2.34 / 3.93 ppm/C at tt (its run N2), on circuits without the supply branch's wider M3c, the reversed trim sections and the power-down devices, so one of those or a later change moved it. With M3c back at 8 fingers the TC at tt reads 3.68 / 5.23 ppm/C (run tcA), so the two extra fingers, which cancel M3c's extra VSG over the supply step at fast_hot, make the M3 to M1 ratio move with temperature. Without them the supply rejection at fast_hot falls to 53.2 / 49.2 dB (run psA_fh) against the 55 dB margin, so M3c stays at 10 fingers for now, and a mend that keeps both is open.
