@@ -437,8 +437,17 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
      - ``signoff run signoff/gruref_core.toml`` after the trim sections were reversed
      - commit 92c884f
    * - R5
-     - ``.ci/run`` on a clean clone with an empty HOME, read from its run folders before it finished (signoff/pending)
+     - ``.ci/run`` on a clean clone with an empty HOME, stopped in its faults stage after the spec stage had ended (signoff/pending)
      - commit 39df0bb, extracted core
+   * - tcA, psA
+     - ``signoff sim signoff/gruref.toml tc --corner tt`` (tcA) and ``psrr --corner fast_hot`` and ``--corner ff_wcs_cold`` (psA_fh, psA_fwc) with M3c back at 8 fingers
+     - commit 78056da with that one change, extracted core
+   * - pdT
+     - ``signoff sim signoff/gruref.toml pd --corner slow_cold`` and ``--corner ff_wcs_cold`` with the first PD pulse at 100 us (pdT_sc, pdT_fwc)
+     - commit 708c5e3's bench on the circuits of 39df0bb, extracted core
+   * - M5, M6
+     - ``signoff sim signoff/gruref.toml model --corner C``, M5 at the four corners on commit 5dd557d, M6 at tt and fast_hot on commit 708c5e3
+     - extracted core
 
 .. list-table::
    :header-rows: 1
