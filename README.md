@@ -63,7 +63,7 @@ In every row of the whole reference the core is the extracted layout, and the am
 | flow_setup, flow_hold (worst slack, ns), flow_route | 43.76, 0.133, 0 | | | | at least 0, 0 |
 | core_tc (extracted core alone, ppm/C, run CR1) | 5.25 / 5.40 | 2.29 / 2.12 | 1.43 / 1.54 | 1.85 / 1.84 | at most 60 |
 
-R5's spec stage passed 18 of 36 items in 4453 s and failed: model_agreement (the wake fit, mended in 5dd557d and 708c5e3; the model bench on 708c5e3 at fast_hot, run M6, reads 0.381 mV against 2 mV, and the model's wake 18.1 us against the transistors' 19.0 us), the nine trim rows (the trim bench's DC sweep reached its 30-minute time-out), the trim search's sample 2 (timestep too small), pd_wake and pd_pulse at slow_cold and ff_wcs_cold in the 0.80 V range (the bench raised PD before the filtered start-up had settled, mended in 708c5e3), and range_toggle_trimmed, line_step and line_settle were not measured. The core configuration ended in SIGNOFF PASS. Scratch runs of the same circuits with `signoff sim` (doc/failures.rst) gave the line step at 3.04 mV and 7.49 us at tt (m9_ls_tt), 2.40 mV and 8.87 us at slow_cold (m9_ls_sc) and 2.12 mV and 8.08 us at ff_wcs_cold (m12_ls_fwc), all in the 0.80 V range against 5 mV and 10 us; the power-down current at fast_hot at 8.1 nA (m6_pd_fast_hot); and the noise at slow_cold, fast_hot and ff_wcs_cold was not run on these circuits. The three largest noise contributors at tt (R5) are M2 (128.5 uVrms), M3 (81.7 uVrms) and the amplifier load XMl2 (76.8 uVrms). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB. The M3 to M1 ratio moves by at most 0.039 % over the supply step (fast_hot). The drawn core (CR1, `signoff run signoff/gruref_core.toml` on commit 92c884f, SIGNOFF PASS with DRC clean and LVS matched after the trim sections were reversed) has an area figure of 30,865 um2.
+R5's spec stage passed 18 of 36 items in 4453 s and failed: model_agreement (the wake fit, mended in 5dd557d and 708c5e3; the model bench on 708c5e3, run M6, reads 0.235 mV at tt and 0.381 mV at fast_hot against 2 mV, with the model's wake at 28.0 and 18.1 us against the transistors' 28.7 and 19.0 us), the nine trim rows (the trim bench's DC sweep reached its 30-minute time-out), the trim search's sample 2 (timestep too small), pd_wake and pd_pulse at slow_cold and ff_wcs_cold in the 0.80 V range (the bench raised PD before the filtered start-up had settled, mended in 708c5e3), and range_toggle_trimmed, line_step and line_settle were not measured. The core configuration ended in SIGNOFF PASS. Scratch runs of the same circuits with `signoff sim` (doc/failures.rst) gave the line step at 3.04 mV and 7.49 us at tt (m9_ls_tt), 2.40 mV and 8.87 us at slow_cold (m9_ls_sc) and 2.12 mV and 8.08 us at ff_wcs_cold (m12_ls_fwc), all in the 0.80 V range against 5 mV and 10 us; the power-down current at fast_hot at 8.1 nA (m6_pd_fast_hot); and the noise at slow_cold, fast_hot and ff_wcs_cold was not run on these circuits. The three largest noise contributors at tt (R5) are M2 (128.5 uVrms), M3 (81.7 uVrms) and the amplifier load XMl2 (76.8 uVrms). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB. The M3 to M1 ratio moves by at most 0.039 % over the supply step (fast_hot). The drawn core (CR1, `signoff run signoff/gruref_core.toml` on commit 92c884f, SIGNOFF PASS with DRC clean and LVS matched after the trim sections were reversed) has an area figure of 30,865 um2.
 
 The register stays powered in power-down. Its leakage (run RL1, `make register-leakage` on the routed netlist of the flow) is 40.5 nA from the kit's fast Liberty (1.32 V, -40 C), 108 nA from the slow Liberty (125 C), and from its transistor netlists 21.7 nA at tt and 1176 nA at fast_hot, where it is most of the whole IP's power-down current (datasheet, Power-down).
 
