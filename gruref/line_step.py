@@ -6,12 +6,11 @@ steady, and VDD must have reached the step's end value. The worse edge is report
 """
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from gruref.measure import resolve
 from gruref.data import as_trace, read_wrdata
 
 BAND = 1e-3
@@ -112,10 +111,7 @@ def main(argv=None):
     parser.add_argument("--rise", type=float, default=100e-9, help="edge duration in s")
     args = parser.parse_args(argv)
 
-    path = Path(args.file)
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if run_dir and not path.is_absolute():
-        path = Path(run_dir) / path
+    path = resolve(args.file)
     try:
         time, vref, vdd = read_wrdata(path, 3)
         results = edge_figures(time, vref, vdd, args.edges, args.levels, args.rise)

@@ -14,6 +14,7 @@ import numpy as np
 from gruref import model_decks as decks
 from gruref import model_fit as fit
 from gruref.data import read_wrdata
+from gruref.pd import window_mean
 from gruref.workstate import check_log, check_seeded
 
 FIT_TEMPS = [-20, -5, 10, 25, 40, 55, 70, 85]
@@ -155,7 +156,7 @@ def fit_model(run_dir, setting, osdi):
     # power-down current, and the restart after PD against trial time constants
     pd_time, pd_vref, pd_idd = read_wrdata(run_dir / "pd_cycle.dat", 3)
     wake = fit.wake_time(pd_time, pd_vref, decks.PD_UP)
-    params["idd_off"] = fit.mean_between(pd_time, pd_idd, decks.PD_UP - PD_AVERAGE, decks.PD_UP)
+    params["idd_off"] = window_mean(pd_time, pd_idd, decks.PD_UP - PD_AVERAGE, decks.PD_UP)
     trials = [dict(params, tau_wake=tau) for tau in TRIAL_WAKE_TAUS]
     run_deck(run_dir, "model_wake", decks.model_pd_deck(
         setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"], osdi, trials, setting["vdd"], 1,

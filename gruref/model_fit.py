@@ -336,13 +336,3 @@ def settle_from(time, vref, start, band=0.01):
     from gruref.settling import settling_time
     return settling_time(time, vref, start, band=band)
 
-
-def mean_between(time, value, start, stop):
-    """Time average of value from start to stop, by the trapezoid rule on the samples."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"averaging window {start:g} to {stop:g} s lies outside the data")
-    grid = np.linspace(start, stop, 401)
-    samples = np.interp(grid, time, value)
-    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))

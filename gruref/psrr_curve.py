@@ -1,12 +1,11 @@
 """Check of the AC supply-rejection curve that the psrr_ac bench writes for the datasheet."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from gruref.measure import resolve
 from gruref.data import as_trace, read_wrdata
 
 SPAN_HZ = (10.0, 10e6)
@@ -30,10 +29,7 @@ def main(argv=None):
                         "relative to SIGNOFF_DIR when set")
     args = parser.parse_args(argv)
 
-    path = Path(args.file)
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if run_dir and not path.is_absolute():
-        path = Path(run_dir) / path
+    path = resolve(args.file)
     try:
         frequency, rejection_db = read_wrdata(path, 2)
         worst_db, worst_hz = check_curve(frequency, rejection_db)

@@ -255,8 +255,9 @@ def test_wake_time_rejects_a_part_that_never_went_down():
         fit.wake_time(time, np.full_like(time, 0.8), 80e-6)
 
 
-def test_mean_between_known_answer():
+def test_power_down_mean_known_answer():
+    from gruref.pd import window_mean
     time = np.array([0.0, 1.0, 2.0])
-    assert fit.mean_between(time, np.array([0.0, 2.0, 2.0]), 0.0, 2.0) == pytest.approx(1.5)
+    assert window_mean(time, np.array([0.0, 2.0, 2.0]), 0.0, 2.0) == pytest.approx(1.5)
     with pytest.raises(ValueError, match="outside"):
-        fit.mean_between(time, time, 1.0, 3.0)
+        window_mean(time, time, 1.0, 3.0)
