@@ -1,13 +1,17 @@
 * gruref core: string top and tap over temperature, at the current where na and nb carry equal currents
 .include ../ip/gruref_core.sp
 
-* na and nb held at one voltage, each through its own ammeter
-Vab ab 0 0.6
+* na and nb held at one voltage, each through its own ammeter, and that voltage servoed until
+* both carry one current, as the amplifier holds them in the reference. Above the balance the
+* one-transistor branch na carries more, its current growing with VBE alone against the eight
+* transistors and resistor of nb, so lowering the voltage as i(na) - i(nb) grows is negative
+* feedback. The gain of 1e11 V/A leaves under 1 pA of unbalance, 1e-6 of the branch current.
+Bab ab 0 V = 0.6 - 1e11 * (i(vna) - i(vnb))
 Vna ab na 0
 Vnb ab nb 0
 
-* the equal current, forced into the string top
-Iforce 0 top 1u
+* the string top carries the branch current, as M3 copies M1 in the reference
+Fforce 0 top vna 1
 
 * trim switches at the middle code
 Xcore na nb top t050 vss sw_on sw_on sw_on sw_on sw_on sw_on vss gruref_core
@@ -17,35 +21,30 @@ Von sw_on 0 {vdd}
 * the tap for range 0, the top for range 1
 Bpick pick 0 V = {range} * v(top) + (1 - {range}) * v(t050)
 
+* one DC sweep of temperature, each point solved from the one before. The servo also balances
+* near 0 V, where both branches carry a few nA of leakage, and the first solve from ab alone
+* landed there at -12 mV (run core1); seeding na, nb and the Q2 array's node as well holds it on
+* the working branch.
+.nodeset v(ab)=0.7 v(na)=0.7 v(nb)=0.7 v(xcore.nq2)=0.64
 .control
 set num_threads=1
 option reltol=1e-6
-shell rm -f core.dat
-foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
-  option temp=$celsius
-
-  * coarse sweep, then a fine one around the crossing
-  dc vab 0.45 0.75 10m
-  let unbalance = i(vna) - i(vnb)
-  meas dc m_coarse find v(ab) when unbalance=0 cross=last
-  let low = m_coarse - 3m
-  let high = m_coarse + 3m
-  set low = $&low
-  set high = $&high
-  destroy all
-  dc vab $low $high 0.25m
-  let unbalance = i(vna) - i(vnb)
-  let branch = i(vna)
-  meas dc m_equal find branch when unbalance=0 cross=last
-  if m_equal < 0.2e-6 or m_equal > 5e-6
-    echo "core: no equal-current point at $celsius C"
-    quit 1
-  end
-  alter iforce dc = $&m_equal
-  op
-  let vout = v(pick)
-  echo "$celsius $&vout" >> core.dat
-  destroy all
+save v(pick) v(ab) i(vna) i(vnb)
+dc temp -20 85 5
+let branch = i(vna)
+let unbalance = abs(i(vna) - i(vnb)) / branch
+let branch_min = vecmin(branch)
+let branch_max = vecmax(branch)
+let unbalance_max = vecmax(unbalance)
+let branch_min_ua = 1e6 * branch_min
+echo "branch_min_ua = $&branch_min_ua"
+echo "unbalance_max = $&unbalance_max"
+if branch_min < 0.2e-6 or branch_max > 5e-6 or unbalance_max > 1e-5
+  echo "core: no equal-current point at every temperature"
+  quit 1
 end
+shell rm -f core.dat
+set wr_singlescale
+wrdata core.dat v(pick)
 .endc
 .end

@@ -17,7 +17,7 @@ Iinj 0 gamp DC 0 AC 0
 set num_threads=1
 
 * power-up transient, since the loop also has a zero-current state
-tran 0.1u 120u 119.5u 0.1u
+tran 0.1u 120u 115u 1u
 set filetype=ascii
 write powerup.raw
 let last = length(time) - 1
@@ -31,7 +31,7 @@ echo "$&supply_v $&vout $&sense $&headroom $&pull" > state.dat
 * AC from a DC solve seeded with that state, in a fresh copy of the circuit, since every npn13G2
 * keeps its last transient step's capacitor conductances (gruref/nodeset.py)
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp --free xdut.xcore.net_ --free xdut.xcore.x
 source dc.sp
 option reltol=1e-6
 op

@@ -14,7 +14,7 @@ Vclosed g gamp 0
 set num_threads=1
 
 * power-up transient, since the loop also has a zero-current state
-tran 0.1u 120u 119.5u 0.1u
+tran 0.1u 120u 115u 1u
 set filetype=ascii
 write powerup.raw
 let last = length(time) - 1
@@ -28,7 +28,7 @@ set nominal = "$&supply_v"
 
 * DC solves seeded with that state, at its own supply and then at both ends of the range
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp --free xdut.xcore.net_ --free xdut.xcore.x
 source dc.sp
 option reltol=1e-6
 foreach supply $nominal 1.14 1.32

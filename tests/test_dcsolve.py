@@ -109,6 +109,27 @@ def test_copy_has_nodesets_and_bipolar_devices_off(tmp_path):
     assert lines[-1] == ".end" and lines.count(".end") == 1
 
 
+def test_free_prefix_leaves_those_nodes_unseeded(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "powerup.raw").write_text(SOLUTION)
+    count = write_copy(tmp_path / "run.sp", tmp_path / "powerup.raw", tmp_path / "dc.sp",
+                       free=["xdut."])
+    lines = (tmp_path / "dc.sp").read_text().splitlines()
+    assert count == 2
+    assert ".nodeset v(vdd)=1.199925814" in lines
+    assert not any(line.startswith(".nodeset v(xdut.") for line in lines)
+    # the bipolar devices stay off whatever is seeded
+    assert "alter @q.xdut.xcore.x767.qnpn13g2[off]=1" in lines
+
+
+def test_free_prefix_that_takes_every_node_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "powerup.raw").write_text(SOLUTION)
+    with pytest.raises(ValueError, match="every node"):
+        write_copy(tmp_path / "run.sp", tmp_path / "powerup.raw", tmp_path / "dc.sp",
+                   free=[""])
+
+
 def test_copy_without_bipolar_devices_has_no_control(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     (tmp_path / "powerup.raw").write_text(raw([[1e-4, 1.2, 0.6]], names=["time", "v(vdd)", "v(xdut.na)"]))
