@@ -12,7 +12,8 @@ Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gruref
 set num_threads=1
 set wr_singlescale
 save v(vref) v(vdd)
-tran 0.1u 160u
+* steps free up to 0.5 us; the supply edges are breakpoints of the source
+tran 0.1u 160u 0 0.5u
 wrdata line_step.dat v(vref) v(vdd)
 .endc
 .end

@@ -16,7 +16,8 @@ save v(vref) v(xdut.xstart.inj) v(xdut.xstart.y)
 * nominal pair, then 2.4 mV on the na side each way, 4 sigma of the input offset
 foreach skew 0 2.4e-3 -2.4e-3
   alter @n.xdut.xamp.xmin1.nsg13_lv_nmos[delvto] = $skew
-  tran 0.1u 200u
+  * steps free up to 0.5 us once VREF has settled; the measure reads a 0.1 us grid
+  tran 0.1u 200u 0 0.5u
 
   * VSG of the injection switch, which conducts above about 0.2 V
   let injecting = v(xdut.xstart.inj) - v(xdut.xstart.y)

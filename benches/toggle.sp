@@ -13,7 +13,8 @@ Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gruref
 set num_threads=1
 set wr_singlescale
 save v(vref) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y)
-tran 0.1u 450u
+* steps free up to 0.5 us between the edges; the measure reads a 0.1 us grid
+tran 0.1u 450u 0 0.5u
 meas tran m_g_rise_max max v(xdut.g) from=150u to=300u
 meas tran m_g_rise_min min v(xdut.g) from=150u to=300u
 meas tran m_g_fall_max max v(xdut.g) from=300u to=450u

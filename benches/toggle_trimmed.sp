@@ -40,7 +40,8 @@ R080_0 hi c080_0 2k
 set num_threads=1
 set wr_singlescale
 save v(vref) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y)
-tran 0.1u 400u
+* steps free up to 0.5 us between the edges; the measure reads a 0.1 us grid
+tran 0.1u 400u 0 0.5u
 
 * G excursion and start-up drive over every edge
 meas tran m_g_rest find v(xdut.g) at=99u

@@ -28,7 +28,8 @@ TRIAL_TAUS = [0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6]
 TRIAL_WAKE_TAUS = [0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6]
 # power-down current over the last part of PD
 PD_AVERAGE = 10e-6
-WORKERS = 2
+# ngspice runs at once in one corner's bench, for its six transistor jobs
+WORKERS = 4
 
 
 class BenchError(Exception):

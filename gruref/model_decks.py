@@ -144,8 +144,11 @@ alter vtop dc = {row['top64']}
 alter vt050 dc = {row['tap64']}
 alter vg dc = 0.6
 
-* gate voltage at the branch current
-dc vg 0 {vdd} 2m
+* gate voltage at the branch current, within 0.25 to 0.75 V of VSG, where every corner's working
+* point lies (0.40 to 0.50 V); above G = 0.886 V at slow_cold, with M1 to M3 off, each point of a
+* sweep from 0 V to VDD fell back on gmin and source stepping and took 6 of the bench's 9 minutes
+* there (run md1)
+dc vg {vdd - 0.75:.4f} {vdd - 0.25:.4f} 2m
 meas dc m_coarse when i(vna)={row['ibal']} cross=last
 let low = m_coarse - 4m
 let high = m_coarse + 4m
@@ -251,7 +254,7 @@ def startup_deck(header, netlist, range_value, vdd, ramp, name):
     netlist_part = whole_netlist(f"PWL(0 0 {ramp} {vdd})", range_value)
     body = f"""
 save v(vref)
-tran 0.1u 200u
+tran 0.1u 200u 0 0.5u
 wrdata {name} v(vref)
 """
     title = f"gruref model bench: whole circuit start-up from a {ramp * 1e6:g} us ramp"
@@ -338,7 +341,7 @@ Xdut vdd_block 0 range vref {MIDDLE_CODE} pd gruref
 """
     body = f"""
 save v(vref) i(vblock)
-tran 0.1u {PD_STOP}
+tran 0.1u {PD_STOP} 0 0.5u
 let idd = i(vblock)
 wrdata {name} v(vref) idd
 """
