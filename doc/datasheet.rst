@@ -200,7 +200,7 @@ Integration notes
 -----------------
 
 - Load. VREF comes from the string through a transmission gate, with an output resistance of about 320 k (0.50 V) and 510 k (0.80 V). Drive only high-impedance gates. A DC load of 1 nA moves VREF by about 0.3 to 0.5 mV. The 5 pF load sets the output pole and the settling after a RANGE change. More capacitance slows both start-up and RANGE settling in proportion.
-- Supply. The rows hold with 10 ohm and 1 nH in series with VDD. The supply rejection in the table is a DC figure. The psrr_ac bench gives the rejection from 10 Hz to 10 MHz at every corner (``make plots`` draws it as psrr_ac.png), and a supply step of 0.18 V in 100 ns moves VREF by 2.1 to 3.0 mV, back within 0.1 % in 7.5 to 8.9 us (0.80 V range, runs LS9 of the design review).
+- Supply. The rows hold with 10 ohm and 1 nH in series with VDD. The supply rejection in the table is a DC figure. The psrr_ac bench gives the rejection from 10 Hz to 10 MHz at every corner (psrr_ac.png, run pac1, `signoff sim signoff/gruref.toml psrr_ac` at the four corners): in the 0.80 V range 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at tt, slow_cold, fast_hot and ff_wcs_cold, with its least, 32.3 dB, near 220 kHz at fast_hot. A supply step of 0.18 V in 100 ns moves VREF by 1.1 to 2.4 mV in the 0.50 V range and 2.1 to 3.9 mV in the 0.80 V range, back within 0.1 % in 5.1 to 8.9 us (run R8).
 - Reset. RESET_N must be low until VDD is valid. The codes then hold through any RANGE change.
 - RANGE may change at any time, also between unequal codes. The trim cell takes RANGE through a low-pass of about 50 ns before its muxes, so the sections switch on a slow edge, and G moves by at most 27 mV (fast_hot) on a RANGE edge with the codes far apart (X4). The start-up does not fire on a RANGE edge.
 - Every analog row was simulated with static trim inputs. Keep TRIM_CLK idle after the load.
@@ -208,7 +208,7 @@ Integration notes
 Typical curves
 --------------
 
-Every plot comes from the run folders of R1. The plot of VREF against temperature has the tc bench's transistor points beside the model fitted in the model bench of the same run, drawn through that bench's comparison temperatures. The two lie within the model_agreement figure of each other, at most 0.61 mV (ff_wcs_cold, 0.50 V range, 85 C). The model's dense sweeps are tabulated in doc/sweeps.rst.
+The plots of VREF against temperature, the start-up and RANGE waveforms and the loop gain come from the run folders of R8, the trim curve from R1 (on the circuits before issue 13; R8's trim bench gave no curve, signoff/pending) and the supply-rejection curve from pac1. The plot of VREF against temperature has the tc bench's transistor points beside the model fitted in the model bench of the same run, drawn through that bench's comparison temperatures. The two lie within the model_agreement figure of each other, at most 0.381 mV (fast_hot) in R8. The model's dense sweeps are tabulated in doc/sweeps.rst.
 
 .. image:: vref_temperature.png
 
@@ -217,6 +217,8 @@ Every plot comes from the run folders of R1. The plot of VREF against temperatur
 .. image:: loop_gain.png
 
 .. image:: vref_trim.png
+
+.. image:: psrr_ac.png
 
 The drawn core (158 by 202 um):
 

@@ -317,3 +317,18 @@ Run R5, the clean-clone ``.ci/run`` of commit 39df0bb, found three things that t
 - The pd bench raised PD at 50 us, but with the output filter the start-up from its 1 us supply step had not settled at slow_cold and ff_wcs_cold in the 0.80 V range (VREF 0.7955 V), so the measure reported the run length. The first pulse is now at 100 us, and the wake reads 41.7 and 37.5 us there (runs pdT_sc, pdT_fwc).
 - The trim bench's seeded DC solve at code 0 no longer converges directly. Dynamic and true gmin stepping and source stepping failed, and ngspice fell back on a transient op, which the bench's working-state check refuses. The power-up before it reached the working state (VREF 0.4328 V at code 0, start-up released). The cause is not found yet.
 - The box TC rose from 2.64 / 4.27 to 11.39 / 9.81 ppm/C at tt and to 21.09 / 16.46 ppm/C at fast_hot, still inside 30 and 60 ppm/C. The noise branch alone gave 2.34 / 3.93 ppm/C at tt (its run N2), on circuits without the supply branch's wider M3c, the reversed trim sections and the power-down devices, so one of those or a later change moved it. With M3c back at 8 fingers the TC at tt reads 3.68 / 5.23 ppm/C (run tcA), so the two extra fingers, which cancel M3c's extra VSG over the supply step at fast_hot, make the M3 to M1 ratio move with temperature. Without them the supply rejection at fast_hot falls to 53.2 / 49.2 dB (run psA_fh) against the 55 dB margin, so M3c stays at 10 fingers for now, and a mend that keeps both is open.
+
+CI time and the trim sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The last CI on record, on commit 3f5c177, failed after 6955 s, close to CI's 120-minute limit. The run folders of R5 (their files' times) showed where the time went: the dc bench's 32 runs, each a 200 us transient at a 0.2 us step, took 7,849 s of run time; the core configuration's core bench took 1,300 s a run, with two DC sweeps and one operating point from scratch at each of 22 temperatures; every seeded DC solve took about 10 s; the model bench took 1,000 to 1,200 s a corner; and the trim bench ran out its 30-minute time-out. The mends, each checked against R5's figures:
+
+- A seeded DC solve of psrr at tt took 10 Newton iterations but 9.4 s of matrix loads, against 11 ms a load in a transient step (run sp1): the loads of ngspice's nodeset phase grow with the seeded nodes, and the drawn core alone has 1,745. Leaving every core node unseeded sent the solve at 1.14 V at tt and the first solve at slow_cold, 0.80 V range, to gmin stepping (run sp2). Leaving only the core's unnamed extracted nets and its resistor units' inner nodes unseeded, with nq2 and the switch nodes kept, every solve converged in 10 to 14 iterations with 1.2 to 2.9 s of loads (run sp3).
+- The power-up transients let the step grow to 1 us and keep their last 5 us; at the first try they kept 0.5 us, which held one or two points, and in some runs the control blocks' indexing failed (sp2). The dc bench now reads the seeded operating point instead of the end of a 200 us transient. sp3 gave R5's figures to the printed digits for dc, tc and psrr at all four corners, in 6 min 27 s for their 24 runs.
+- The core bench servoes na and nb to one current with a behavioural source and feeds the branch current into the string top, one temperature sweep a run. Seeded at ab alone it balanced at -12 mV on 17 nA of leakage in both branches (core1); seeding na, nb and nq2 holds the working branch. Its eight runs took 51 s, and core_tc reads 5.23 / 5.37, 2.25 / 2.09, 1.41 / 1.51 and 1.81 / 1.81 ppm/C against CR1's 5.25 / 5.40, 2.29 / 2.12, 1.43 / 1.54 and 1.85 / 1.84 (core2): the old bench found the balance by linear interpolation on a 0.25 mV grid.
+- The startup, toggle, toggle_trimmed and line_step transients let the step grow to 0.5 us. Their figures moved by at most 0.1 us and 0.01 mV (tm1), and toggle_trimmed at ff_wcs_cold, which stalled ("timestep too small") at 5.48 us of its supply ramp in R7, ran through at 29.13 us.
+- The model bench's amplifier fit swept G from 0 V to VDD, and above 0.886 V at slow_cold, with M1 to M3 off, each point fell back on gmin and source stepping, more than 8 of the bench's 12 minutes there (md1). It now sweeps VSG from 0.25 to 0.75 V, around the working points' 0.40 to 0.50 V, which gave the same fit within 1 uV of offset in 63 s (run amp1). The bench runs four ngspice jobs at once instead of two, and its start-up and power-down transistor runs let the step grow to 0.5 us; on md1 model_agreement read 0.235 mV at tt and 0.183 mV at slow_cold.
+
+Run R7, the clean-clone ``.ci/run`` of commit 2a38341, which had the first three mends, took 50 minutes for its spec stage and passed 21 of 36 items; it was stopped in its fault stage, where each fault's bench ran its corners one after another (the startup_leak fault's model bench spent 17 minutes at slow_cold before moving to tt). line_step and line_settle did not run, because the line-step deck sets its own supply and the rows did not say so.
+
+The trim bench's DC sweep over the codes still leaves Newton iteration. Swept in pieces from its code-0 seed it fails between codes 3 and 8, and an operating point seeded at code 4 converges in 50 iterations while those at codes 3 and 5 fall back on gmin stepping (run tb1). A reltol of 1e-5 (tb2) and a sweep in eighths of a code, the bits moving one at a time (tb3), fell back as well. The cause is not found, and the nine trim rows stay in signoff/pending.

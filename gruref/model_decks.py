@@ -146,8 +146,8 @@ alter vg dc = 0.6
 
 * gate voltage at the branch current, within 0.25 to 0.75 V of VSG, where every corner's working
 * point lies (0.40 to 0.50 V); above G = 0.886 V at slow_cold, with M1 to M3 off, each point of a
-* sweep from 0 V to VDD fell back on gmin and source stepping and took 6 of the bench's 9 minutes
-* there (run md1)
+* sweep from 0 V to VDD fell back on gmin and source stepping, more than 8 of the bench's 12
+* minutes there (run md1)
 dc vg {vdd - 0.75:.4f} {vdd - 0.25:.4f} 2m
 meas dc m_coarse when i(vna)={row['ibal']} cross=last
 let low = m_coarse - 4m

@@ -13,9 +13,9 @@ Off starts its junctions at zero bias instead and changes nothing else, while th
 the working devices at the power-up state.
 
 --free leaves the nodes whose names start with a prefix without a nodeset. While nodesets hold,
-ngspice's matrix load (CKTload) also rewrites the row of each nodeset node (ZeroNoncurRow), and
-with all 1,745 nodes of the drawn core seeded one load took about 1 s, against 11 ms in a
-transient step (run sp1, psrr at tt). The benches free the core's unnamed extracted nets (net_), which join resistor units only,
+ngspice's matrix load (CKTload) also treats the row of each nodeset node, and with all 1,745
+nodes of the drawn core seeded one load took about 1 s, against 11 ms in a transient step (run
+sp1, psrr at tt). The benches free the core's unnamed extracted nets (net_), which join resistor units only,
 and the resistor units' own inner nodes (x), and keep the named ones seeded: nq2 of the bipolar
 array, the switch nodes sbot and tb0 to tb5, and the core's ports as nets of the top level.
 Seeding the core's ports alone and freeing nq2 and the switch nodes sent the solve at 1.14 V to
