@@ -331,4 +331,6 @@ The last CI on record, on commit 3f5c177, failed after 6955 s, close to CI's 120
 
 Run R7, the clean-clone ``.ci/run`` of commit 2a38341, which had the first three mends, took 50 minutes for its spec stage and passed 21 of 36 items; it was stopped in its fault stage, where each fault's bench ran its corners one after another (the startup_leak fault's model bench spent 17 minutes at slow_cold before moving to tt). line_step and line_settle did not run, because the line-step deck sets its own supply and the rows did not say so.
 
+The power-up step of 1 us costs robustness in mismatch: over 30 samples at slow_cold in the 0.80 V range, psrr's power-up stalled ("timestep too small") at 5.1 to 6.7 us of the ramp in 6 samples (mm_psrr_sc), and with the step held to 0.1 us in 1 (mm_psrr_sc01). CI's only mismatch row, dc at tt, runs through; the step of the seeded benches' power-up is open in signoff/pending (mismatch_13).
+
 The trim bench's DC sweep over the codes still leaves Newton iteration. Swept in pieces from its code-0 seed it fails between codes 3 and 8, and an operating point seeded at code 4 converges in 50 iterations while those at codes 3 and 5 fall back on gmin stepping (run tb1). A reltol of 1e-5 (tb2) and a sweep in eighths of a code, the bits moving one at a time (tb3), fell back as well. The cause is not found, and the nine trim rows stay in signoff/pending.

@@ -67,7 +67,7 @@ In every row of the whole reference the core is the extracted layout, and the am
 | core_tc (extracted core alone, ppm/C) | 5.23 / 5.37 | 2.25 / 2.09 | 1.41 / 1.51 | 1.81 / 1.81 | at most 60 |
 | trim rows, trim search | not measured (signoff/pending) | | | | |
 
-R8's stages took (report.json and the log): gruref's spec 2556 s and its faults 1206 s (all five planted faults caught), and gruref_core's DRC 48 s, LVS 10 s, extraction 10 s, spec 62 s and fault 22 s, beside the pytest suite and the rule checks before them. gruref's spec passed 24 of 36 items; the twelve open ones are the trim rows named above. The three largest noise contributors at tt are M2 (128.5 uVrms, 35.4 % of the noise power), M3 (81.7 uVrms) and the amplifier load XMl2 (12.6 %). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB. The M3 to M1 ratio moves by at most 0.039 % over the supply step (fast_hot). The drawn core has an area figure of 30,865 um2. Over 30 mismatch samples at fast_hot in the 0.80 V range (run mm_psrr_fh, `signoff sim signoff/gruref.toml psrr --corner fast_hot --samples 30 --at range=1`) the supply rejection reads 53.1 to 75.9 dB, three samples under the 55 dB margin (53.07, 53.60, 54.87 dB) and all over the specification's 45 dB (signoff/pending, mismatch_13). At slow_cold 24 of 30 samples read 65.30 to 77.24 dB and 6 stalled in the power-up ramp (mm_psrr_sc). The line step over 30 samples at fast_hot in the 0.80 V range reads 3.61 to 4.44 mV, back within 0.1 % in 5.39 to 6.10 us (mm_ls_fh). The AC supply rejection in the 0.80 V range (run pac1, doc/psrr_ac.png) is 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at the four corners.
+R8's stages took (report.json and the log): gruref's spec 2556 s and its faults 1206 s (all five planted faults caught), and gruref_core's DRC 48 s, LVS 10 s, extraction 10 s, spec 62 s and fault 22 s, beside the pytest suite and the rule checks before them. gruref's spec passed 24 of 36 items; the twelve open ones are the trim rows named above. The three largest noise contributors at tt are M2 (128.5 uVrms, 35.4 % of the noise power), M3 (81.7 uVrms) and the amplifier load XMl2 (12.6 %). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB. The M3 to M1 ratio moves by at most 0.039 % over the supply step (fast_hot). The drawn core has an area figure of 30,865 um2. Over 30 mismatch samples at fast_hot in the 0.80 V range (run mm_psrr_fh, `signoff sim signoff/gruref.toml psrr --corner fast_hot --samples 30 --at range=1`) the supply rejection reads 53.1 to 75.9 dB, three samples under the 55 dB margin (53.07, 53.60, 54.87 dB) and all over the specification's 45 dB (signoff/pending, mismatch_13). At slow_cold 24 of 30 samples read 65.30 to 77.24 dB and 6 stalled in the power-up ramp (mm_psrr_sc); with the power-up step held to 0.1 us as before, 29 ran (62.90 to 81.85 dB) and one stalled (mm_psrr_sc01). The line step over 30 samples at fast_hot in the 0.80 V range reads 3.61 to 4.44 mV, back within 0.1 % in 5.39 to 6.10 us (mm_ls_fh). The AC supply rejection in the 0.80 V range (run pac1, doc/psrr_ac.png) is 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at the four corners.
 
 The register stays powered in power-down. Its leakage (run RL1, `make register-leakage` on the routed netlist of the flow) is 40.5 nA from the kit's fast Liberty (1.32 V, -40 C), 108 nA from the slow Liberty (125 C), and from its transistor netlists 21.7 nA at tt and 1176 nA at fast_hot, where it is most of the whole IP's power-down current (datasheet, Power-down).
 
