@@ -27,7 +27,7 @@ echo "$&supply_v $&vout $&sense $&headroom $&pull" > state.dat
 
 * the operating point, a DC solve seeded with that state (gruref/nodeset.py)
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp --free xdut.xcore.net_ --free xdut.xcore.x
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
 option reltol=1e-6
 op

@@ -31,7 +31,7 @@ echo "$&supply_v $&vout $&sense $&headroom $&pull" > state.dat
 * AC from a DC solve seeded with that state, in a fresh copy of the circuit, since every npn13G2
 * keeps its last transient step's capacitor conductances (gruref/nodeset.py)
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp --free xdut.xcore.net_ --free xdut.xcore.x
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
 option reltol=1e-6
 op

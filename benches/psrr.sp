@@ -28,7 +28,7 @@ set nominal = "$&supply_v"
 
 * DC solves seeded with that state, at its own supply and then at both ends of the range
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp --free xdut.xcore.net_ --free xdut.xcore.x
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
 option reltol=1e-6
 foreach supply $nominal 1.14 1.32

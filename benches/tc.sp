@@ -11,7 +11,8 @@ Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gruref
 .control
 set num_threads=1
 
-* power-up at the cold end, where VREF settles slowest, keeping its last 5 us only; the time step is free up to 1 us
+* power-up at the cold end, where VREF settles slowest, keeping its last 5 us only; the time
+* step is free up to 1 us
 option temp=-20
 tran 0.1u 120u 115u 1u
 set filetype=ascii
@@ -27,7 +28,7 @@ echo "-20 $&vout $&vbe1 $&sense $&headroom $&pull" > tc_powerup.dat
 * DC sweep seeded with that state, each temperature from the one before
 * At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp --free xdut.xcore.net_ --free xdut.xcore.x
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
 option reltol=1e-6
 save v(vref) v(xdut.na) v(vdd) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y) v(xdut.xstart.vs)

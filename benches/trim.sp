@@ -69,7 +69,7 @@ echo "0 $&vout $&sense $&headroom $&pull" > state.dat
 * every code from 0 to 127, each DC solve seeded with the code before
 * The steps are 0.13 % of VREF, so the solves run at a reltol of 1e-6.
 shell rm -f dc.sp
-shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp --free xdut.xcore.net_ --free xdut.xcore.x
+shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
 option reltol=1e-6
 save v(vref) v(xdut.top) v(xdut.t050) v(select) v(n_out) v(n_t050) i(vsup) v(vdd) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y) v(xdut.xstart.vs)

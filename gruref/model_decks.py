@@ -233,7 +233,7 @@ let pull = v(xdut.xstart.inj)[last] - v(xdut.xstart.y)[last]
 let idd = -i(vsup)[last]
 echo "{keep_temp} $&vout $&sense $&headroom $&pull $&idd" > compare_{range_value}_powerup.dat
 shell rm -f compare_{range_value}_dc.sp
-shell python3 {ROOT / 'gruref/nodeset.py'} compare_{range_value}.sp compare_{range_value}_powerup.raw compare_{range_value}_dc.sp --free xdut.xcore.net_ --free xdut.xcore.x""")
+shell python3 {ROOT / 'gruref/nodeset.py'} compare_{range_value}.sp compare_{range_value}_powerup.raw compare_{range_value}_dc.sp""")
 
     # each sweep in a fresh copy, from the power-up temperature outwards
     for end, step, name in ((min(temps), -1, "down"), (max(temps), 1, "up")):

@@ -12,16 +12,16 @@ on one net (the core's dummies) then never converges at 25 to 35 C and 50 to 85 
 Off starts its junctions at zero bias instead and changes nothing else, while the nodesets hold
 the working devices at the power-up state.
 
---free leaves the nodes whose names start with a prefix without a nodeset. While nodesets hold,
-ngspice's matrix load (CKTload) also treats the row of each nodeset node, and with all 1,745
-nodes of the drawn core seeded one load took about 1 s, against 11 ms in a transient step (run
-sp1, psrr at tt). The benches free the core's unnamed extracted nets (net_), which join resistor units only,
-and the resistor units' own inner nodes (x), and keep the named ones seeded: nq2 of the bipolar
-array, the switch nodes sbot and tb0 to tb5, and the core's ports as nets of the top level.
-Seeding the core's ports alone and freeing nq2 and the switch nodes sent the solve at 1.14 V to
-gmin stepping at tt, 0.50 V range, and the first solve at slow_cold, 0.80 V range (run sp2).
-The three solves of the psrr bench then took 10 to 14 Newton iterations each, with 1.2 to 2.9 s
-of matrix loads against 10.2 s, on the same VREF within 0.1 uV (run sp3).
+The copy leaves some nodes without a nodeset: by default the drawn core's unnamed extracted nets
+(net_), which join resistor units only, and the resistor units' own inner nodes (x); --free
+names other prefixes instead. While nodesets hold, ngspice's matrix load (CKTload) also treats
+the row of each nodeset node, and with all 1,745 nodes of the drawn core seeded one load took
+about 1 s, against 11 ms in a transient step (run sp1, psrr at tt). The core's named nets stay
+seeded: nq2 of the bipolar array, the switch nodes sbot and tb0 to tb5, and the core's ports as
+nets of the top level. Seeding the core's ports alone and freeing nq2 and the switch nodes sent
+the solve at 1.14 V to gmin stepping at tt, 0.50 V range, and the first solve at slow_cold,
+0.80 V range (run sp2). The three solves of the psrr bench then took 10 to 14 Newton iterations
+each, with 1.2 to 2.9 s of matrix loads against 10.2 s, on the same VREF within 0.1 uV (run sp3).
 """
 
 import argparse
@@ -31,6 +31,8 @@ from pathlib import Path
 
 NODE = re.compile(r"^v\((.+)\)$")
 BIPOLAR = re.compile(r"^v\((q\.[^#]+)#.+\)$")
+# nodes left unseeded unless --free names others (see above)
+FREE = ("xdut.xcore.net_", "xdut.xcore.x")
 
 
 def read_raw(path):
@@ -146,11 +148,12 @@ def main(argv=None):
     parser.add_argument("deck", help="the run's deck")
     parser.add_argument("solution", help="ASCII raw file whose last point is the working state")
     parser.add_argument("out", help="deck copy to write")
-    parser.add_argument("--free", action="append", default=[], metavar="PREFIX",
-                        help="leave the nodes whose names start with PREFIX unseeded (repeatable)")
+    parser.add_argument("--free", action="append", metavar="PREFIX",
+                        help="leave the nodes whose names start with PREFIX unseeded (repeatable; "
+                             f"default {' and '.join(FREE)})")
     args = parser.parse_args(argv)
     try:
-        count = write_copy(args.deck, args.solution, args.out, args.free)
+        count = write_copy(args.deck, args.solution, args.out, args.free or FREE)
     except (OSError, ValueError) as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1

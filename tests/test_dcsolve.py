@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from gruref.nodeset import bipolar_devices, netlist_only, read_solution, write_copy
+from gruref.nodeset import bipolar_devices, main, netlist_only, read_solution, write_copy
 from gruref.workstate import check_anchor, check_log, check_points
 
 from cli import figure, run_measure
@@ -128,6 +128,15 @@ def test_free_prefix_that_takes_every_node_fails(tmp_path):
     with pytest.raises(ValueError, match="every node"):
         write_copy(tmp_path / "run.sp", tmp_path / "powerup.raw", tmp_path / "dc.sp",
                    free=[""])
+
+
+def test_command_leaves_the_core_resistor_nets_unseeded_by_default(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    names = ["time", "v(vdd)", "v(xdut.xcore.nq2)", "v(xdut.xcore.net_1_2)", "v(xdut.xcore.x7.dt)"]
+    (tmp_path / "powerup.raw").write_text(raw([[1e-4, 1.2, 0.6, 0.61, 0.0]], names=names))
+    assert main([str(tmp_path / "run.sp"), str(tmp_path / "powerup.raw"), str(tmp_path / "dc.sp")]) == 0
+    seeded = [line for line in (tmp_path / "dc.sp").read_text().splitlines() if line.startswith(".nodeset")]
+    assert seeded == [".nodeset v(vdd)=1.2", ".nodeset v(xdut.xcore.nq2)=0.6"]
 
 
 def test_copy_without_bipolar_devices_has_no_control(tmp_path):
