@@ -333,4 +333,4 @@ Run R7, the clean-clone ``.ci/run`` of commit 2a38341, which had the first three
 
 The power-up step of 1 us costs robustness in mismatch: over 30 samples at slow_cold in the 0.80 V range, psrr's power-up stalled ("timestep too small") at 5.1 to 6.7 us of the ramp in 6 samples (mm_psrr_sc), and with the step held to 0.1 us in 1 (mm_psrr_sc01). CI's only mismatch row, dc at tt, runs through; the step of the seeded benches' power-up is open in signoff/pending (mismatch_13).
 
-The trim bench's DC sweep over the codes still leaves Newton iteration. Swept in pieces from its code-0 seed it fails between codes 3 and 8, and an operating point seeded at code 4 converges in 50 iterations while those at codes 3 and 5 fall back on gmin stepping (run tb1). A reltol of 1e-5 (tb2) and a sweep in eighths of a code, the bits moving one at a time (tb3), fell back as well. The cause is not found, and the nine trim rows stay in signoff/pending.
+The trim bench's DC sweep over the codes still leaves Newton iteration. Swept in pieces from its code-0 seed it fails between codes 3 and 8, and an operating point seeded at code 4 converges in 50 iterations while those at codes 3 and 5 fall back on gmin stepping (run tb1). A reltol of 1e-5 (tb2) and a sweep in eighths of a code, the bits moving one at a time (tb3), fell back as well. The cause is not found, and the nine trim rows stay in signoff/pending. Commit afb934d moved the trim bench's block to the top of signoff/gruref.toml to start it first, but signoff runs the benches in the order of the rows, so R8 still ended on the trim bench's time-out; the block is back beside its rows (2503ed7).

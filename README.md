@@ -40,7 +40,7 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
 
 ## Results
 
-The figures below come from run R8, the `.ci/run` on a clean clone of commit afb934d with an empty HOME on 2026-12-26 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders and reports. R8 is green: it took 65 min 11 s on 8 cores, gruref_core ended in SIGNOFF PASS, and gruref in SIGNOFF OPEN, with every item that failed on the pending list (signoff/pending): the nine trim rows, since the trim bench's DC sweep leaves Newton iteration, and the trim search's three rows, since its mismatch sample 2 stalls. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures and those of R5 are in the git history of this file.
+The figures below come from run R8, the `.ci/run` on a clean clone of commit afb934d with an empty HOME on 2026-12-26 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders and reports. R8 is green: it took 65 min 11 s on 8 cores, gruref_core ended in SIGNOFF PASS, and gruref in SIGNOFF OPEN, with every item that failed on the pending list (signoff/pending): the nine trim rows, since the trim bench's DC sweep leaves Newton iteration, and the trim search's three rows, since its mismatch sample 2 stalls. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures and those of R5 are in the git history of this file. R9, the `.ci/run` of 2503ed7 (the same decks, with the seeding default moved into gruref/nodeset.py; psrr and dc at tt gave R8's figures and node counts in run rf1), was started and has no result here.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
