@@ -73,10 +73,12 @@ layout: core
 	$(KLAYOUT) -r layout/gruref_core.py
 	@test -s build/gds/gruref_core.gds
 
-# extracted core for simulation, with the npn13G2 self-heating off as in the schematic
+# extracted core for simulation: parallel MOS fingers merged, one-net dummies dropped (exact, and
+# four times faster per iteration with KLU), and the npn13G2 self-heating off as in the schematic
 extracted: layout
 	signoff extract layout/extract.toml gruref_core
-	$(PYTHON) layout/no_self_heating.py build/extracted/gruref_core.spice build/extracted/gruref_core.sim.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/gruref_core.spice build/extracted/gruref_core.merged.spice
+	$(PYTHON) layout/no_self_heating.py build/extracted/gruref_core.merged.spice build/extracted/gruref_core.sim.spice
 
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py

@@ -36,6 +36,8 @@ let sense = v(xdut.xstart.vs)
 let headroom = v(vdd) - v(xdut.g)
 let pull = v(xdut.xstart.inj) - v(xdut.xstart.y)
 echo "$&supply_v $&vout $&sense $&headroom $&pull" >> state.dat
+* ngspice runs no noise analysis with KLU, the solver of the other analyses, so Sparse 1.3 here
+option sparse
 noise v(vref) vsup dec 20 10 100k 1
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
