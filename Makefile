@@ -52,8 +52,8 @@ review: core extracted
 
 # each bench once at the crossings of process, passives, supply and temperature, outside CI
 CROSSINGS := ss_bcs_hot ss_bcs_cold ss_bcs_hot_high ss_bcs_cold_high ff_wcs_hot ff_wcs_hot_low ff_wcs_cold_low slow_cold_high fast_hot_low
-CROSSING_BENCHES := dc loop psrr startup toggle core switches
-RANGED := dc loop psrr startup core
+CROSSING_BENCHES := dc loop psrr startup toggle core switches line_step pd
+RANGED := dc loop psrr startup core line_step pd
 
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 
