@@ -334,3 +334,21 @@ Run R7, the clean-clone ``.ci/run`` of commit 2a38341, which had the first three
 The power-up step of 1 us costs robustness in mismatch: over 30 samples at slow_cold in the 0.80 V range, psrr's power-up stalled ("timestep too small") at 5.1 to 6.7 us of the ramp in 6 samples (mm_psrr_sc), and with the step held to 0.1 us in 1 (mm_psrr_sc01). CI's only mismatch row, dc at tt, runs through; the step of the seeded benches' power-up is open in signoff/pending (mismatch_13).
 
 The trim bench's DC sweep over the codes still leaves Newton iteration. Swept in pieces from its code-0 seed it fails between codes 3 and 8, and an operating point seeded at code 4 converges in 50 iterations while those at codes 3 and 5 fall back on gmin stepping (run tb1). A reltol of 1e-5 (tb2) and a sweep in eighths of a code, the bits moving one at a time (tb3), fell back as well. The cause is not found, and the nine trim rows stay in signoff/pending. Commit afb934d moved the trim bench's block to the top of signoff/gruref.toml to start it first, but signoff runs the benches in the order of the rows, so R8 still ended on the trim bench's time-out; the block is back beside its rows (2503ed7).
+
+A faster solve, and the stalls it showed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+R8 took 65 minutes against 20. A power-up transient of the dc bench at tt spent 33.6 s in 1,566 Newton iterations, 21 ms an iteration (run s1). The extraction writes each finger of a MOS as its own instance: the seven trim switches of the drawn core are 430 PSP instances of 20 um on 14 distinct sets of nets, and 80 rhigh and 38 npn13G2 dummies have all their terminals on one net. ``layout/merge_fingers.py`` now merges fingers with the same nets and parameters into one instance with m = their count and drops the one-net dummies; that is exact at every corner, and in mismatch the kit scales a MOS instance's threshold and mobility spread by 1/sqrt(m), the spread of the mean of m fingers, so the statistics hold. Every draw after the first merged device moves, though, so a mismatch sample of a given number is another part than before (the mismatch row read 1.35 % in R8 and 1.30 % in R10). The npn13G2 arrays stay one instance per emitter, because the kit draws one area factor per instance and does not scale it by m. With the merge the transient took 16.6 s, and with KLU in place of Sparse 1.3 8.7 s, VREF to the printed digits (runs s1 and mg1). ngspice runs no noise analysis with KLU, so the noise bench switches back to Sparse 1.3 for it (216.05 uVrms at tt, as before). Run mg2 gave R8's figures for every bench at tt.
+
+R10, the clean-clone ``.ci/run`` of commit f7a8bb5, took 18 min 10 s, with gruref's spec stage at 585 s and its faults at 394 s, but failed: transients that had run through with Sparse 1.3 stalled with KLU ("timestep too small", trouble reported in the first unit of the Q2 array): startup at slow_cold in the 0.80 V range 6.6 us into the supply ramp, toggle_trimmed at slow_cold, fast_hot and ff_wcs_cold at a RANGE edge, and the trim search in samples 1 and 3, and with the startup bench's fault no longer caught the faults stage failed. The same startup run stalled at the same time on the unmerged netlist with KLU, ran through with Sparse 1.3 (86 s), and ran through with KLU when the 64 Q2 units were one instance (a test of the cause only, since it would spoil their mismatch) or when a pivot had to be at least a hundredth of the largest entry of its column instead of a thousandth (``pivrel=0.01``, 28.6 s; 0.5 also ran through, an absolute pivot tolerance of 1e-10 did not; runs su). With ``pivrel=0.01`` every run that had stalled in R10 ran through: toggle_trimmed at the three corners in 53 to 70 s, the trim search's sample 1 in the 0.80 V range, and a transient over the trim codes that had stalled at 200 us (runs pv). The 64 identical, parallel units of Q2 give the matrix 64 equal blocks, and with the loose pivot threshold KLU's factors lost the accuracy that Newton needs at the small steps of an edge. Run mg3 gave R8's figures at tt again with it.
+
+The trim sweep, again
+~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench's DC sweep still leaves Newton iteration, now at code 1 to 3, with KLU and with Sparse 1.3 alike (tr1). What was tried:
+
+- The same sweep with the trim cell replaced by sources on the seven switch gates ran from code 0 to 12 in Newton iteration (nodig), so the failure is in the trim cell's kit logic cells and not in the string, the switches or the loop. In the kit's mux2, the stack node of the input that is not selected sits between two transistors that are both off, and at DC only leakage and rshunt hold it. With 1 G resistors from those stack nodes to their rail in a scratch copy of the cell the sweep held Newton iteration up to code 6 (stk), and with rshunt at 100 M on every node up to code 12 (r8), while 10 G did not help (r10); neither can stand in a bench of the product, since the first changes a kit cell and the second moved VREF at code 0 from 0.433 to 0.546 V.
+- Bits moving linearly between codes in steps of 1/50 code still fell back at 3.36 and 7.52 codes, where bits cross mid-rail in opposite directions (smooth); with gmin and source stepping off, ngspice's transient op at code 3 stalled (og); a gmin of 1e-10 fell back at code 1 (gm); pivrel 0.01 fell back at code 1 (pv).
+- A transient over the codes, one code each 10 us with the bits as pulse sources, stalled at code edges with the default pivots, 200 to 470 us into the run, as it was and with trtol 20, tmax 0.25 us, itl4 100 or the trapezoidal method; chgtol 1e-16 ran the 0.50 V range through but stalled the 0.80 V range (runs e1 to e5, v1 to v3, s_a to s_e), and with pivrel 0.01 the edge at 200 us ran through (e1p). But the 3 pF tap filters settle with a time constant of about 4.5 us, so after 10 us VREF still moved by up to 0.38 steps and neighbouring steps read 0.69 and 1.30 mean steps (v2_0, 738 s for the 0.50 V range); a hold long enough for 1 % of a step would take about half an hour a range.
+
+The nine trim rows stay pending, and the bench ends after 4 minutes (times the CI's patience of 3) instead of spending 30 in gmin and source stepping.
