@@ -11,6 +11,9 @@ Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gruref
 
 .control
 set num_threads=1
+* KLU for the power-up and the DC solves, in half the time of Sparse 1.3; pivots of at least half
+* their column, with which every operating-point run went through (doc/failures.rst)
+option klu pivrel=0.5
 
 * power-up transient, since the loop also has a zero-current state; the time step is free
 * up to 1 us, and VREF settles within 53 us at the slowest corner (startup bench)
@@ -29,7 +32,7 @@ echo "$&supply_v $&vout $&sense $&headroom $&pull" > state.dat
 shell rm -f dc.sp
 shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
-option reltol=1e-6
+option klu pivrel=0.5 reltol=1e-6
 op
 let supply_v = v(vsrc)
 let vout = v(vref)

@@ -12,6 +12,9 @@ Vclosed g gamp 0
 
 .control
 set num_threads=1
+* KLU for the power-up and the DC solves, in half the time of Sparse 1.3; pivots of at least half
+* their column, with which every operating-point run went through (doc/failures.rst)
+option klu pivrel=0.5
 
 * power-up transient, since the loop also has a zero-current state
 tran 0.1u 120u 115u 1u
@@ -30,7 +33,7 @@ set nominal = "$&supply_v"
 shell rm -f dc.sp
 shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
-option reltol=1e-6
+option klu pivrel=0.5 reltol=1e-6
 foreach supply $nominal 1.14 1.32
   alter vsup dc=$supply
   op

@@ -10,6 +10,9 @@ Xdut vdd 0 range vref hi lo lo lo lo lo lo hi lo lo lo lo lo lo lo gruref
 
 .control
 set num_threads=1
+* KLU for the power-up and the DC solves, in half the time of Sparse 1.3; pivots of at least half
+* their column, with which every operating-point run went through (doc/failures.rst)
+option klu pivrel=0.5
 
 * power-up at the cold end, where VREF settles slowest, keeping its last 5 us only; the time
 * step is free up to 1 us
@@ -30,7 +33,7 @@ echo "-20 $&vout $&vbe1 $&sense $&headroom $&pull" > tc_powerup.dat
 shell rm -f dc.sp
 shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
-option reltol=1e-6
+option klu pivrel=0.5 reltol=1e-6
 save v(vref) v(xdut.na) v(vdd) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y) v(xdut.xstart.vs)
 dc temp -20 85 5
 let sense = v(xdut.xstart.vs)

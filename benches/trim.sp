@@ -54,6 +54,9 @@ Vn_t050 n_t050 0 {n_t050}
 .option method=gear
 .control
 set num_threads=1
+* KLU for the power-up and the DC solves, in half the time of Sparse 1.3; pivots of at least half
+* their column, with which every operating-point run went through (doc/failures.rst)
+option klu pivrel=0.5
 
 * power-up transient at code 0, since the loop also has a zero-current state
 tran 0.1u 120u 115u 1u
@@ -71,7 +74,7 @@ echo "0 $&vout $&sense $&headroom $&pull" > state.dat
 shell rm -f dc.sp
 shell python3 $ROOT/gruref/nodeset.py run.sp powerup.raw dc.sp
 source dc.sp
-option reltol=1e-6
+option klu pivrel=0.5 reltol=1e-6
 save v(vref) v(xdut.top) v(xdut.t050) v(select) v(n_out) v(n_t050) i(vsup) v(vdd) v(xdut.g) v(xdut.xstart.inj) v(xdut.xstart.y) v(xdut.xstart.vs)
 dc vcode 0 127 1
 let sense = v(xdut.xstart.vs)

@@ -115,7 +115,7 @@ echo "{temp} $vbal $ibal $ioff $&r64 $&t64 $&r0 $&r63 $&r127" >> fit_core.dat
 destroy all
 """)
     title = "gruref model fit: core alone over temperature, na and nb held apart by a source"
-    body = "option reltol=1e-6\nshell rm -f fit_core.dat\n" + "".join(blocks)
+    body = "option klu pivrel=0.5 reltol=1e-6\nshell rm -f fit_core.dat\n" + "".join(blocks)
     return preamble(title, header, netlist, top=False) + netlist_part + control(body)
 
 
@@ -181,7 +181,7 @@ destroy all
 echo "{row['temp']} $gate $ratio $offset" >> fit_amp.dat
 """)
     title = "gruref model fit: amplifier offset and M3/M1 ratio, core replaced by sources"
-    body = "option reltol=1e-6\nshell rm -f fit_amp.dat\n" + "".join(blocks)
+    body = "option klu pivrel=0.5 reltol=1e-6\nshell rm -f fit_amp.dat\n" + "".join(blocks)
     return preamble(title, header, netlist, top=False) + netlist_part + control(body)
 
 
