@@ -339,9 +339,10 @@ Xh vsrc rin vdd range vref hi lo harness
 {pd_source("pd", "pd", vdd, "vdd")}Vblock vdd vdd_block 0
 Xdut vdd_block 0 range vref {MIDDLE_CODE} pd gruref
 """
+    # With a 0.5 us step the wake after PD stalled at 86 us at fast_hot on the merged netlist (R11).
     body = f"""
 save v(vref) i(vblock)
-tran 0.1u {PD_STOP} 0 0.5u
+tran 0.1u {PD_STOP} 0 0.2u
 let idd = i(vblock)
 wrdata {name} v(vref) idd
 """
