@@ -7,9 +7,9 @@ XM2 s2 g vdd vdd sg13_lv_pmos w=24u l=12u ng=16 $ as M1
 XM3 s3 g vdd vdd sg13_lv_pmos w=24u l=12u ng=16 $ as M1
 
 * cascodes on vcas
-XM1c na vcas s1 vdd sg13_lv_pmos w=20u l=1u ng=10 $ deep weak inversion: 10 fingers, not 8, raised the least psrr over 30 samples at fast_hot from 54.4 to 56.7 dB
-XM2c nb vcas s2 vdd sg13_lv_pmos w=20u l=1u ng=10 $ as M1c
-XM3c top vcas s3 vdd sg13_lv_pmos w=24u l=1u ng=12 $ two fingers more than M1c, offsets its extra VSG at 0.1 V VDS so s3 holds s1 over VDD
+XM1c na vcas s1 vdd sg13_lv_pmos w=16u l=1u ng=8 $ weak inversion, about 4 VT is enough
+XM2c nb vcas s2 vdd sg13_lv_pmos w=16u l=1u ng=8 $ as M1c
+XM3c top vcas s3 vdd sg13_lv_pmos w=20u l=1u ng=10 $ two fingers more than M1c, offsets its extra VSG at 0.1 V VDS so s3 holds s1 over VDD
 
 * RANGE inverter
 XMip rangeb range vri vdd sg13_lv_pmos w=1u l=0.5u $ drives only four gates

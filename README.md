@@ -80,7 +80,7 @@ signoff/pending lists what is open: the trim bench's DC sweep, the trim search's
 | `make` | regenerates the core netlist, draws and extracts the core, and runs every bench at tt with `signoff sim`, printing its figures |
 | `make test` | runs the pytest suite and our own rule checks on the drawn core, then `signoff run` on every configuration in signoff/, all at once, printing each one's log when all have ended, then prints signoff/pending |
 | `make layout` | draws the core into build/gds/gruref_core.gds (KLayout with the kit's PCells) |
-| `make extracted` | extracts the drawn core with `signoff extract`, merges its parallel MOS fingers, drops its one-net dummies and sets `selft=0` on its npn13G2 instances for simulation |
+| `make extracted` | extracts the drawn core with `signoff extract` and sets `selft=0` on its npn13G2 instances for simulation |
 | `make rules` | our own LU.b and wide-metal spacing checks on the drawn core |
 | `make layout-png` | renders doc/gruref_core.png |
 | `make review` | the design-review runs with no row (release threshold, offset gain) at the three corners, and the amplifier's own DC gain at tt |
@@ -101,14 +101,12 @@ The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every
 
 ## Simulation notes
 
-- The loop also has a zero-current state, and an unseeded DC solve either fails at -20 C or lands in a wrong state. So dc, tc, psrr, loop, noise, psrr_ac, trim and the model bench's whole-circuit runs power the reference up once, in a 120 us transient with a 10 us supply ramp as in the startup bench (the model bench keeps its 1 us supply step), with the time step free up to 1 us (the model bench: 0.1 us), and write its last 5 us to an ASCII raw file. gruref/nodeset.py loads a copy of the deck with a `.nodeset` at every node of the last point except the drawn core's unnamed extracted nets and its resistor units' inner nodes, and every operating point is a DC solve in that copy at a reltol of 1e-6. With all of the core's 1,745 nodes seeded, each matrix load in a seeded solve took about 1 s (run sp1), against 11 ms in a transient step; the core's named nets (its ports, nq2 and the switch nodes sbot and tb0 to tb5) stay seeded, and without them two solves left Newton iteration (run sp2). dc reads VREF and the supply current at the seeded operating point, tc sweeps temperature from -20 to 85 C in 5 C steps from the power-up at -20 C, each point seeded with the one before, psrr solves at the supply of the power-up and then at 1.14 and 1.32 V, trim powers up at code 0 and sweeps the code to 127 (in the 0.50 V range that sweep leaves Newton iteration at code 1 or 2, signoff/pending), and the model bench sweeps temperature in 1 C steps from the corner temperature to each end. At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
+- The loop also has a zero-current state, and an unseeded DC solve either fails at -20 C or lands in a wrong state. So dc, tc, psrr, loop, noise, psrr_ac, trim and the model bench's whole-circuit runs power the reference up once, in a 120 us transient with a 10 us supply ramp as in the startup bench (the model bench keeps its 1 us supply step), with the time step free up to 1 us (the model bench: 0.1 us), and write its last 5 us to an ASCII raw file. gruref/nodeset.py loads a copy of the deck with a `.nodeset` at every node of the last point except the drawn core's unnamed extracted nets and its resistor units' inner nodes, and every operating point is a DC solve in that copy at a reltol of 1e-6. With all of the core's 1,745 nodes seeded, each matrix load in a seeded solve took about 1 s (run sp1), against 11 ms in a transient step; the core's named nets (its ports, nq2 and the switch nodes sbot and tb0 to tb5) stay seeded, and without them two solves left Newton iteration (run sp2). dc reads VREF and the supply current at the seeded operating point, tc sweeps temperature from -20 to 85 C in 5 C steps from the power-up at -20 C, each point seeded with the one before, psrr solves at the supply of the power-up and then at 1.14 and 1.32 V, trim powers up at code 0 and sweeps the code to 127, and the model bench sweeps temperature in 1 C steps from the corner temperature to each end. At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
 - The drawn core's own bench (core) holds na and nb at one voltage, servoed by a behavioural source until both carry one current, and feeds the branch current into the string top, so one temperature sweep gives the string at the balance at every temperature. The servo also balances near 0 V on a few nA of leakage, so na, nb and nq2 are seeded.
-- The transient benches (startup, toggle, toggle_trimmed, line_step, pd) let the time step grow to 0.5 us where the waveform allows (the model bench's power-down cycle 0.2 us, since 0.5 us stalled its wake at fast_hot in R11); the settling measures read a 0.1 us grid, and the supply and RANGE edges are breakpoints of their sources.
+- The transient benches (startup, toggle, toggle_trimmed, line_step, pd) let the time step grow to 0.5 us where the waveform allows; the settling measures read a 0.1 us grid, and the supply and RANGE edges are breakpoints of their sources.
 - After each run, `python3 -m gruref.measure` checks every DC point for the working state and fails the run otherwise: the start-up released (at most 0.2 V of VSG on its switch), G at least 0.2 V below VDD, the supply current within 10 % of the point before, and the first solve within 5 uV and 0.1 % of the transient. It also fails the run if any solve after the copy was loaded left Newton iteration for gmin stepping, source stepping or a transient, since those can end in a wrong state.
 - ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of the last transient step in its small-signal state, which is why `ac` and `noise` also run in the copy. VBIC also starts every junction at its critical voltage in the first iteration of a DC solve, and the core's 38 dummy npn13G2 (all terminals on VSS) then never converge at some temperatures (25 to 35 C and 50 to 85 C at typical). The copy marks every npn13G2 `off`, which only starts its junctions at zero bias, while the nodesets hold the working devices at the power-up state.
 - `rshunt=1e12` is set for all runs, which gives the cold operating points a pivot at 1 pA per volt.
-- The transients solve with ngspice's default Sparse 1.3. The benches of the operating point (dc, psrr, loop, tc, psrr_ac, noise, trim) and the model bench's two DC fits switch to KLU with `pivrel=0.5` in their control blocks, which solves the drawn core in half the time; noise goes back to Sparse 1.3 for its noise analysis, which ngspice does not run with KLU. With KLU the transients stalled ("timestep too small", reported in the first Q2 unit) at supply ramps and edges, in a different run for every pivot threshold tried, and Sparse 1.3 ran all nine of those runs through (runs rb, doc/failures.rst).
-- `make extracted` merges the extraction's parallel MOS fingers into one instance with m = their count and drops dummies whose terminals are all on one net (layout/merge_fingers.py): 430 PSP instances of the trim switches become 28, and 118 rhigh and npn13G2 dummies go. This is exact at every corner, and in mismatch the kit scales a MOS instance's spread by 1/sqrt(m); the npn13G2 arrays stay one instance per emitter, since the kit draws their area factor per instance. Every draw after the first merged device moved, so mismatch samples are other parts than before R10.
 - npn13G2 runs with `selft=0`. At microamperes its self-heating is far below a millikelvin, and the thermal node stalls the solver at zero current. The extraction carries only nx, so `make extracted` puts `selft=0` back on every extracted instance (layout/no_self_heating.py), and the configurations simulate that netlist through their `extracted` key. Without it the dummy transistors at zero power gave NaN in the thermal limiting and the loop bench lost its operating point at the hot crossings.
 - The extraction leaves 407 floating metal pieces, so the core configuration sets `rshunt=1e12` as well. These shunts move the string by about 30 ppm and its box TC by 0.4 ppm/C.
 - The loop bench prints the DC loop gain two ways. dc_gain_db breaks the loop at g only, and vcas follows the amplifier output through the amplifier's own bias branch, so a second loop through the cascodes stays closed and sets the reading (34 to 43 dB at the corners). dc_gain_quiet_db holds the mirror's vcas quiet for AC through 1 GH and 1 F in the bench's open copy, which opens that path, and reads the amplifier's own gain times the core's factor (82.0 dB at tt, run F1R in doc/design_review.rst). The amplifier alone gives 74.5 dB at tt (`make review`, amp_gain bench).
