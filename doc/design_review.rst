@@ -508,3 +508,38 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
      - serious
      - Two paths (doc/failures.rst). The closed trim switches' gates follow VDD and their channel charge reached the string foot through b6, so the sections now run from b6 at sbot to b0 at VSS (LSR, 34.1 to 7.4 mV at tt). The floor bias moved the amplifier's bias with VDD, so it now sits in the start-up and stops at release (LSF), and vcas has 2 pF to VDD (LSC). The output filter added for noise, 3 pF on each tap, filters the rest.
      - line_step at every corner in both ranges, at most 5 mV and back within 0.1 % in 10 us: at most 3.92 mV (fast_hot) and 8.87 us (slow_cold), both in the 0.80 V range (R8). psrr_ac at every corner (pac1). Over 30 mismatch samples at fast_hot, 0.80 V range, psrr reads 53.07 to 75.87 dB, three samples under the 55 dB margin (mm_psrr_fh, `signoff sim signoff/gruref.toml psrr --corner fast_hot --samples 30 --at range=1`). The crossings and the other 30-sample runs were not run (signoff/pending).
+
+Records of issue 13: crossings, mismatch and CI time
+----------------------------------------------------
+
+What was rerun on the circuits of issue 13 after the extracted core's MOS fingers were merged (commit f7a8bb5 onwards), with its command; every figure names its run, and the runs' folders are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Result
+   * - mm13_psrr (commit 48f0e3e; the psrr deck is the same in 11edf50)
+     - ``signoff sim signoff/gruref.toml psrr --corner slow_cold,fast_hot --samples 30 --at range=0,1 --out build/mm13_psrr``
+     - fast_hot: 58.44 to 111.2 dB (0.50 V) and 54.41 to 104.3 dB (0.80 V), two samples under the 55 dB margin (54.41, 54.87 dB). slow_cold: 22 of 30 samples ran, 68.25 to 92.71 dB (0.50 V), and 26 of 30, 63.80 to 73.66 dB (0.80 V); the others stalled ("timestep too small") 5 to 7 us into the power-up ramp or fell back on gmin stepping in the seeded DC solve.
+   * - psA a1, a2, a3 (attempts on the margin, doc/failures.rst)
+     - ``signoff sim signoff/gruref.toml psrr --corner fast_hot --samples 30 --at range=1`` in a scratch copy with the cascode sizes changed
+     - M3c at 12 fingers: 46.84 to 56.17 dB. M3c at 11: 49.88 dB at least. M1c and M2c at 10 with M3c at 12 (A3): 56.70 to 89.17 dB, every sample over 55 dB.
+   * - a3c (A3 at the four corners)
+     - ``signoff sim signoff/gruref.toml dc psrr loop tc noise startup line_step pd toggle --corner tt,slow_cold,fast_hot,ff_wcs_cold``
+     - every row met: psrr at least 62.73 dB, phase margin at least 64.32 deg, box TC 6.11 / 4.90 ppm/C at tt. Its CI run R13 stalled toggle_trimmed at slow_cold and the 0.80 V trim sweep, and A3 was reverted (11edf50).
+   * - x13 (A3 at the crossings, stopped with the revert)
+     - ``signoff sim review/crossings.toml psrr loop line_step pd --corner C --samples 0 --at range=0,1``
+     - ss_bcs_hot: psrr 65.87 / 62.52 dB, phase margin 63.46 / 63.34 deg; ss_bcs_cold: 81.00 / 74.32 dB, 71.69 / 71.55 deg. The other seven crossings were not run.
+   * - x14 (the circuits of 11edf50 at the nine crossings)
+     - ``signoff sim review/crossings.toml psrr loop --corner C --samples 0 --at range=0,1`` for each crossing C
+     - psrr (0.50 / 0.80 V): ss_bcs_hot and ss_bcs_hot_high 56.07 / 52.22 dB, under the 55 dB margin in the 0.80 V range; ss_bcs_cold and ss_bcs_cold_high 73.90 / 71.27; ff_wcs_hot and ff_wcs_hot_low 66.19 / 62.79; ff_wcs_cold_low 67.57 / 63.66; slow_cold_high 72.79 / 68.04; fast_hot_low 67.51 / 63.21 dB. Phase margin: 71.52 deg or more at ss_bcs_cold and ss_bcs_cold_high, 69.27 and 67.77 at ff_wcs_hot and ff_wcs_hot_low, 78.41 at ff_wcs_cold_low, 80.95 at slow_cold_high and 62.74 at fast_hot_low; none at ss_bcs_hot and ss_bcs_hot_high, where the G-only DC loop gain reads 17.5 dB, under the bench's 20 dB floor for a valid bias point.
+   * - mmA, mmA3 (power-up stalls in mismatch)
+     - ``signoff sim signoff/gruref.toml psrr --corner slow_cold --samples 30 --at range=1`` with each solver setting
+     - power-up stalls out of 30: 7 with KLU at pivrel 0.01, 3 at 0.5, 4 with 1 fF on every node, 4 with a 0.2 us step, none with a 0.1 us step.
+   * - R10, R11, R13, R14, R15 (clean-clone ``.ci/run``)
+     - ``d=$(mktemp -d) && cp -r ../shared $d/shared && git clone -q . $d/gruref && cd $d/gruref && env HOME=$(mktemp -d) CI=true bash .ci/run``
+     - R10 18 min 10 s, R11 31 min 53 s, R13 and R14 stopped in their fault stages, R15 in the README.
+
+Not run on these circuits, and open in signoff/pending (crossings_13, mismatch_13): startup, toggle, core, switches, line_step and pd at the crossings, and the 30-sample runs of startup, pd (wake) and line_step at slow_cold and fast_hot. The commands are ``make -k crossings`` and ``signoff sim signoff/gruref.toml startup pd line_step --corner slow_cold,fast_hot --samples 30 --at range=0,1``.

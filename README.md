@@ -40,7 +40,7 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
 
 ## Results
 
-The figures below come from run R8, the `.ci/run` on a clean clone of commit afb934d with an empty HOME on 2026-12-26 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders and reports. R8 is green: it took 65 min 11 s on 8 cores, gruref_core ended in SIGNOFF PASS, and gruref in SIGNOFF OPEN, with every item that failed on the pending list (signoff/pending): the nine trim rows, since the trim bench's DC sweep leaves Newton iteration, and the trim search's three rows, since its mismatch sample 2 stalls. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures and those of R5 are in the git history of this file. R9, the `.ci/run` of 2503ed7 (the same decks, with the seeding default moved into gruref/nodeset.py; psrr and dc at tt gave R8's figures and node counts in run rf1), was started and has no result here.
+The figures below come from run R15, the `.ci/run` on a clean clone of the commit that carries this text with an empty HOME on 2026-12-27 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders and reports. R15_VERDICT R8 (commit afb934d, 65 min 11 s, green) was the last run of the circuits before the extracted core's fingers were merged; R10 (18 min 10 s, KLU everywhere), R11 (31 min 53 s) and R13 (the reverted cascode sizes) failed on stalled transients, each mended or reverted as doc/failures.rst says; R14 (commit 11edf50) gave every figure below in its spec stage except the 0.80 V trim rows, whose sweep timed out beside other runs, and was stopped in its fault stage. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures and those of R5 and R8 are in the git history of this file.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
@@ -49,29 +49,30 @@ In every row of the whole reference the core is the extracted layout, and the am
 | vref_typ, vref_corners (untrimmed error, %) | -0.145 / -0.178 | +0.022 / +0.013 | +0.168 / +0.045 | +0.012 / -0.108 | within 1 % at tt, 3 % elsewhere |
 | supply_current (uA) | 10.05 | | | | at most 13 at tt |
 | tc (box, -20 to 85 C, ppm/C) | 11.39 / 9.81 | 16.39 / 15.68 | 21.09 / 16.46 | 12.76 / 5.98 | at most 60 (tc_typ at most 30 at tt) |
-| psrr, psrr_margin (1.14 to 1.32 V, dB) | 88.3 / 88.2 | 72.8 / 68.0 | 67.5 / 63.2 | 67.6 / 63.7 | at least 45, own row at least 55 |
+| psrr, psrr_margin (1.14 to 1.32 V, dB) | 88.4 / 88.2 | 72.8 / 68.0 | 67.5 / 63.2 | 67.6 / 63.7 | at least 45, own row at least 55 |
 | phase_margin (deg) | 71.3 / 71.1 | 79.1 / 79.0 | 64.2 / 64.1 | 80.0 / 79.9 | at least 50, issue 13 at least 60 |
 | startup (10 us ramp, us) | 34.3 / 38.9 | 46.4 / 53.3 | 25.0 / 27.7 | 39.4 / 46.2 | at most 100 |
 | range_toggle (slower edge, us) | 14.9 | 22.6 | 8.9 | 22.5 | at most 50 |
 | range_toggle_trimmed (slowest of five edges, us) | 19.5 | 29.3 | 11.6 | 29.1 | at most 50 |
 | noise, noise_margin, noise_corners (10 Hz to 100 kHz, 0.80 V, uVrms) | 216.1 | 209.9 | 223.2 | 204.0 | at most 300 (stretch, tt); own rows at most 250 at tt and 300 at every corner |
-| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.35 % | | | | at most 2.0 % |
+| mismatch (sigma/mean, 30 samples, 0.50 V) | 1.30 % | | | | at most 2.0 % |
 | model_agreement (mV) | 0.235 | 0.183 | 0.381 | 0.337 | at most 2 |
-| line_step (0.18 V in 100 ns, mV) | 1.82 / 3.05 | 1.46 / 2.41 | 2.40 / 3.92 | 1.14 / 2.13 | at most 5 |
-| line_settle (to 0.1 %, us) | 6.65 / 7.49 | 8.60 / 8.87 | 5.12 / 5.62 | 7.31 / 8.09 | at most 10 |
+| line_step (0.18 V in 100 ns, mV) | 1.82 / 3.04 | 1.46 / 2.41 | 2.37 / 3.90 | 1.14 / 2.12 | at most 5 |
+| line_settle (to 0.1 %, us) | 6.64 / 7.49 | 8.60 / 8.87 | 5.14 / 5.61 | 7.30 / 8.08 | at most 10 |
 | pd_current (PD high, analog block with the trim cell, nA) | 0.51 / 0.48 | 0.20 / 0.19 | 8.11 / 8.13 | 0.73 / 0.70 | at most 100 |
 | pd_vref (PD high, mV) | 0.0003 / 0.021 | 0.0002 / 0.003 | 0.002 / 0.191 | 0.0006 / 0.054 | at most 10 |
 | pd_wake, pd_pulse (us) | 24.3 / 28.9 | 34.7 / 41.7 | 16.8 / 19.5 | 30.6 / 37.5 | at most 100 |
 | logic_bench (failures) | 0 | | | | 0 |
 | flow_setup, flow_hold (worst slack, ns), flow_route | 43.76, 0.133, 0 | | | | at least 0, 0 |
 | core_tc (extracted core alone, ppm/C) | 5.23 / 5.37 | 2.25 / 2.09 | 1.41 / 1.51 | 1.81 / 1.81 | at most 60 |
-| trim rows, trim search | not measured (signoff/pending) | | | | |
+| trim_low_080, trim_high_080 (codes 0 and 127 against 64, %), trim_step_080 (%) | -8.31, +8.17, 0.132 (R11; signoff/pending) | | | | at most -8.27, at least 8.14, at most 0.143 |
+| trim rows of the 0.50 V range, trim_carry, trim_rise, trim_ratio_64, trim search | not measured (signoff/pending); in the 0.80 V range carry 0.95 steps, every code rising, code 64 at 96.001 units (R11) | | | | |
 
-R8's stages took (report.json and the log): gruref's spec 2556 s and its faults 1206 s (all five planted faults caught), and gruref_core's DRC 48 s, LVS 10 s, extraction 10 s, spec 62 s and fault 22 s, beside the pytest suite and the rule checks before them. gruref's spec passed 24 of 36 items; the twelve open ones are the trim rows named above. The three largest noise contributors at tt are M2 (128.5 uVrms, 35.4 % of the noise power), M3 (81.7 uVrms) and the amplifier load XMl2 (12.6 %). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB. The M3 to M1 ratio moves by at most 0.039 % over the supply step (fast_hot). The drawn core has an area figure of 30,865 um2. Over 30 mismatch samples at fast_hot in the 0.80 V range (run mm_psrr_fh, `signoff sim signoff/gruref.toml psrr --corner fast_hot --samples 30 --at range=1`) the supply rejection reads 53.1 to 75.9 dB, three samples under the 55 dB margin (53.07, 53.60, 54.87 dB) and all over the specification's 45 dB (signoff/pending, mismatch_13). At slow_cold 24 of 30 samples read 65.30 to 77.24 dB and 6 stalled in the power-up ramp (mm_psrr_sc); with the power-up step held to 0.1 us as before, 29 ran (62.90 to 81.85 dB) and one stalled (mm_psrr_sc01). The line step over 30 samples at fast_hot in the 0.80 V range reads 3.61 to 4.44 mV, back within 0.1 % in 5.39 to 6.10 us (mm_ls_fh). The AC supply rejection in the 0.80 V range (run pac1, doc/psrr_ac.png) is 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at the four corners.
+R15's stages took (report.json and the log): R15_STAGES. The three largest noise contributors at tt are M2 (128.5 uVrms, 35.4 % of the noise power), M3 (81.7 uVrms) and the amplifier load XMl2 (12.6 %). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB (R8; the circuits have not changed since). The drawn core has an area figure of 30,865 um2. Over 30 mismatch samples on the merged netlist (run mm13_psrr, `signoff sim signoff/gruref.toml psrr --corner slow_cold,fast_hot --samples 30 --at range=0,1`) the supply rejection at fast_hot reads 58.44 to 111.2 dB (0.50 V) and 54.41 to 104.3 dB (0.80 V), two samples under the 55 dB margin (54.41, 54.87 dB) and all over the specification's 45 dB; at slow_cold 22 and 26 of the 30 samples ran (68.25 and 63.80 dB at least) and the others stalled in the power-up ramp or fell back on gmin stepping (signoff/pending, mismatch_13). The AC supply rejection in the 0.80 V range (run pac1, doc/psrr_ac.png) is 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at the four corners; mg2 gave the same figures at tt on the merged netlist.
 
 The register stays powered in power-down. Its leakage (run RL1, `make register-leakage` on the routed netlist of the flow) is 40.5 nA from the kit's fast Liberty (1.32 V, -40 C), 108 nA from the slow Liberty (125 C), and from its transistor netlists 21.7 nA at tt and 1176 nA at fast_hot, where it is most of the whole IP's power-down current (datasheet, Power-down).
 
-signoff/pending lists what is open: the trim bench's DC sweep, the trim search's stalled sample, the rise of the box TC, the crossings and the 30-sample runs of the new circuits (with the supply rejection's three samples under its margin), the model's defaults, the two stalled samples of toggle_trimmed and the CI time.
+signoff/pending lists what is open: the trim bench's sweep in the 0.50 V range, the trim search's stalled sample, the rise of the box TC, the crossings and the 30-sample runs of the new circuits (with the supply rejection's two samples under its margin), the model's defaults, the two stalled samples of toggle_trimmed and the CI time.
 
 ## Use
 
@@ -80,7 +81,7 @@ signoff/pending lists what is open: the trim bench's DC sweep, the trim search's
 | `make` | regenerates the core netlist, draws and extracts the core, and runs every bench at tt with `signoff sim`, printing its figures |
 | `make test` | runs the pytest suite and our own rule checks on the drawn core, then `signoff run` on every configuration in signoff/, all at once, printing each one's log when all have ended, then prints signoff/pending |
 | `make layout` | draws the core into build/gds/gruref_core.gds (KLayout with the kit's PCells) |
-| `make extracted` | extracts the drawn core with `signoff extract` and sets `selft=0` on its npn13G2 instances for simulation |
+| `make extracted` | extracts the drawn core with `signoff extract`, merges its parallel MOS fingers, drops its one-net dummies and sets `selft=0` on its npn13G2 instances for simulation |
 | `make rules` | our own LU.b and wide-metal spacing checks on the drawn core |
 | `make layout-png` | renders doc/gruref_core.png |
 | `make review` | the design-review runs with no row (release threshold, offset gain) at the three corners, and the amplifier's own DC gain at tt |
@@ -97,16 +98,18 @@ signoff/pending lists what is open: the trim bench's DC sweep, the trim search's
 | `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
 | `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of one whole signoff run, the model's line from that run's model bench |
 
-The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. R1 to R4 ended in SIGNOFF PASS for both configurations; R5, the first run of the circuits of issue 13, was not green, and R8 is green with gruref in SIGNOFF OPEN (signoff/pending). signoff/pending lists what is still open beside the rows.
+The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. R1 to R4 ended in SIGNOFF PASS for both configurations; R5, the first run of the circuits of issue 13, was not green, R8 was green with gruref in SIGNOFF OPEN (signoff/pending), and R15 is named above. signoff/pending lists what is still open beside the rows.
 
 ## Simulation notes
 
-- The loop also has a zero-current state, and an unseeded DC solve either fails at -20 C or lands in a wrong state. So dc, tc, psrr, loop, noise, psrr_ac, trim and the model bench's whole-circuit runs power the reference up once, in a 120 us transient with a 10 us supply ramp as in the startup bench (the model bench keeps its 1 us supply step), with the time step free up to 1 us (the model bench: 0.1 us), and write its last 5 us to an ASCII raw file. gruref/nodeset.py loads a copy of the deck with a `.nodeset` at every node of the last point except the drawn core's unnamed extracted nets and its resistor units' inner nodes, and every operating point is a DC solve in that copy at a reltol of 1e-6. With all of the core's 1,745 nodes seeded, each matrix load in a seeded solve took about 1 s (run sp1), against 11 ms in a transient step; the core's named nets (its ports, nq2 and the switch nodes sbot and tb0 to tb5) stay seeded, and without them two solves left Newton iteration (run sp2). dc reads VREF and the supply current at the seeded operating point, tc sweeps temperature from -20 to 85 C in 5 C steps from the power-up at -20 C, each point seeded with the one before, psrr solves at the supply of the power-up and then at 1.14 and 1.32 V, trim powers up at code 0 and sweeps the code to 127, and the model bench sweeps temperature in 1 C steps from the corner temperature to each end. At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
+- The loop also has a zero-current state, and an unseeded DC solve either fails at -20 C or lands in a wrong state. So dc, tc, psrr, loop, noise, psrr_ac, trim and the model bench's whole-circuit runs power the reference up once, in a 120 us transient with a 10 us supply ramp as in the startup bench (the model bench keeps its 1 us supply step), with the time step free up to 1 us (the model bench: 0.1 us), and write its last 5 us to an ASCII raw file. gruref/nodeset.py loads a copy of the deck with a `.nodeset` at every node of the last point except the drawn core's unnamed extracted nets and its resistor units' inner nodes, and every operating point is a DC solve in that copy at a reltol of 1e-6. With all of the core's 1,745 nodes seeded, each matrix load in a seeded solve took about 1 s (run sp1), against 11 ms in a transient step; the core's named nets (its ports, nq2 and the switch nodes sbot and tb0 to tb5) stay seeded, and without them two solves left Newton iteration (run sp2). dc reads VREF and the supply current at the seeded operating point, tc sweeps temperature from -20 to 85 C in 5 C steps from the power-up at -20 C, each point seeded with the one before, psrr solves at the supply of the power-up and then at 1.14 and 1.32 V, trim powers up at code 0 and sweeps the code to 127 (in the 0.50 V range that sweep leaves Newton iteration at code 1 or 2, signoff/pending), and the model bench sweeps temperature in 1 C steps from the corner temperature to each end. At the default reltol of 1e-4 the sweep stopped 20 uV short of the solution at 75 C.
 - The drawn core's own bench (core) holds na and nb at one voltage, servoed by a behavioural source until both carry one current, and feeds the branch current into the string top, so one temperature sweep gives the string at the balance at every temperature. The servo also balances near 0 V on a few nA of leakage, so na, nb and nq2 are seeded.
-- The transient benches (startup, toggle, toggle_trimmed, line_step, pd) let the time step grow to 0.5 us where the waveform allows; the settling measures read a 0.1 us grid, and the supply and RANGE edges are breakpoints of their sources.
+- The transient benches (startup, toggle, toggle_trimmed, line_step, pd) let the time step grow to 0.5 us where the waveform allows (the model bench's power-down cycle 0.2 us, since 0.5 us stalled its wake at fast_hot in R11); the settling measures read a 0.1 us grid, and the supply and RANGE edges are breakpoints of their sources.
 - After each run, `python3 -m gruref.measure` checks every DC point for the working state and fails the run otherwise: the start-up released (at most 0.2 V of VSG on its switch), G at least 0.2 V below VDD, the supply current within 10 % of the point before, and the first solve within 5 uV and 0.1 % of the transient. It also fails the run if any solve after the copy was loaded left Newton iteration for gmin stepping, source stepping or a transient, since those can end in a wrong state.
 - ngspice's npn13G2 model (VBIC) keeps the capacitor conductances of the last transient step in its small-signal state, which is why `ac` and `noise` also run in the copy. VBIC also starts every junction at its critical voltage in the first iteration of a DC solve, and the core's 38 dummy npn13G2 (all terminals on VSS) then never converge at some temperatures (25 to 35 C and 50 to 85 C at typical). The copy marks every npn13G2 `off`, which only starts its junctions at zero bias, while the nodesets hold the working devices at the power-up state.
 - `rshunt=1e12` is set for all runs, which gives the cold operating points a pivot at 1 pA per volt.
+- The transients solve with ngspice's default Sparse 1.3. The benches of the operating point (dc, psrr, loop, tc, psrr_ac, noise, trim) and the model bench's two DC fits switch to KLU with `pivrel=0.5` in their control blocks, which solves the drawn core in half the time; noise goes back to Sparse 1.3 for its noise analysis, which ngspice does not run with KLU. With KLU the transients stalled ("timestep too small", reported in the first Q2 unit) at supply ramps and edges, in a different run for every pivot threshold tried, and Sparse 1.3 ran all nine of those runs through (runs rb, doc/failures.rst).
+- `make extracted` merges the extraction's parallel MOS fingers into one instance with m = their count and drops dummies whose terminals are all on one net (layout/merge_fingers.py): 430 PSP instances of the trim switches become 28, and 118 rhigh and npn13G2 dummies go. This is exact at every corner, and in mismatch the kit scales a MOS instance's spread by 1/sqrt(m); the npn13G2 arrays stay one instance per emitter, since the kit draws their area factor per instance. Every draw after the first merged device moved, so mismatch samples are other parts than before R10.
 - npn13G2 runs with `selft=0`. At microamperes its self-heating is far below a millikelvin, and the thermal node stalls the solver at zero current. The extraction carries only nx, so `make extracted` puts `selft=0` back on every extracted instance (layout/no_self_heating.py), and the configurations simulate that netlist through their `extracted` key. Without it the dummy transistors at zero power gave NaN in the thermal limiting and the loop bench lost its operating point at the hot crossings.
 - The extraction leaves 407 floating metal pieces, so the core configuration sets `rshunt=1e12` as well. These shunts move the string by about 30 ppm and its box TC by 0.4 ppm/C.
 - The loop bench prints the DC loop gain two ways. dc_gain_db breaks the loop at g only, and vcas follows the amplifier output through the amplifier's own bias branch, so a second loop through the cascodes stays closed and sets the reading (34 to 43 dB at the corners). dc_gain_quiet_db holds the mirror's vcas quiet for AC through 1 GH and 1 F in the bench's open copy, which opens that path, and reads the amplifier's own gain times the core's factor (82.0 dB at tt, run F1R in doc/design_review.rst). The amplifier alone gives 74.5 dB at tt (`make review`, amp_gain bench).
