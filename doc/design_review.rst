@@ -538,8 +538,8 @@ What was rerun on the circuits of issue 13 after the extracted core's MOS finger
    * - mmA, mmA3 (power-up stalls in mismatch)
      - ``signoff sim signoff/gruref.toml psrr --corner slow_cold --samples 30 --at range=1`` with each solver setting
      - power-up stalls out of 30: 7 with KLU at pivrel 0.01, 3 at 0.5, 4 with 1 fF on every node, 4 with a 0.2 us step, none with a 0.1 us step.
-   * - R10, R11, R13, R14, R15 (clean-clone ``.ci/run``)
+   * - R10, R11, R13 to R16 (clean-clone ``.ci/run``)
      - ``d=$(mktemp -d) && cp -r ../shared $d/shared && git clone -q . $d/gruref && cd $d/gruref && env HOME=$(mktemp -d) CI=true bash .ci/run``
-     - R10 18 min 10 s, R11 31 min 53 s, R13 and R14 stopped in their fault stages, R15 in the README.
+     - R10 18 min 10 s and R11 31 min 53 s, both failed; R13 and R14 stopped in their fault stages; R15 30 min 41 s and R16 34 min 11 s, both green.
 
 Not run on these circuits, and open in signoff/pending (crossings_13, mismatch_13): startup, toggle, core, switches, line_step and pd at the crossings, and the 30-sample runs of startup, pd (wake) and line_step at slow_cold and fast_hot. The commands are ``make -k crossings`` and ``signoff sim signoff/gruref.toml startup pd line_step --corner slow_cold,fast_hot --samples 30 --at range=0,1``.

@@ -340,7 +340,7 @@ A faster solve, and the stalls it showed
 
 R8 took 65 minutes against 20. A power-up transient of the dc bench at tt spent 33.6 s in 1,566 Newton iterations, 21 ms an iteration (run s1). The extraction writes each finger of a MOS as its own instance: the seven trim switches of the drawn core are 430 PSP instances of 20 um on 14 distinct sets of nets, and 80 rhigh and 38 npn13G2 dummies have all their terminals on one net. ``layout/merge_fingers.py`` now merges fingers with the same nets and parameters into one instance with m = their count and drops the one-net dummies; that is exact at every corner, and in mismatch the kit scales a MOS instance's threshold and mobility spread by 1/sqrt(m), the spread of the mean of m fingers, so the statistics hold. Every draw after the first merged device moves, though, so a mismatch sample of a given number is another part than before (the mismatch row read 1.35 % in R8 and 1.30 % in R10). The npn13G2 arrays stay one instance per emitter, because the kit draws one area factor per instance and does not scale it by m. With the merge the transient took 16.6 s, and with KLU in place of Sparse 1.3 8.7 s, VREF to the printed digits (runs s1 and mg1). ngspice runs no noise analysis with KLU, so the noise bench switches back to Sparse 1.3 for it (216.05 uVrms at tt, as before). Run mg2 gave R8's figures for every bench at tt.
 
-R10, the clean-clone ``.ci/run`` of commit f7a8bb5, took 18 min 10 s, with gruref's spec stage at 585 s and its faults at 394 s, but failed: transients that had run through with Sparse 1.3 stalled with KLU ("timestep too small", trouble reported in the first unit of the Q2 array): startup at slow_cold in the 0.80 V range 6.6 us into the supply ramp, toggle_trimmed at slow_cold, fast_hot and ff_wcs_cold at a RANGE edge, and the trim search in samples 1 and 3; with the startup run stalled, the startup fault could catch nothing. The same startup run stalled at the same time on the unmerged netlist with KLU, ran through with Sparse 1.3 (86 s), and ran through with KLU when the 64 Q2 units were one instance (a test of the cause only, since it would spoil their mismatch) or when a pivot had to be at least a hundredth of the largest entry of its column instead of a thousandth (``pivrel=0.01``, 28.6 s; runs su). With a hundredth every R10 stall ran through (runs pv), but the whole signoff run of commit 48d43b1 (sr11) stalled in the startup fault's run at slow_cold, 5.3 us into the ramp. That run ran through with a pivot of at least half its column (``pivrel=0.5``), with a maximum step of 0.2 us, with a reltol of 1e-5, with Sparse 1.3 or with 1 fF on every node (``cshunt``), but not with a tenth (runs fo). The signoff run with ``pivrel=0.5`` (sr12, commit 603426e) then stalled in pd at ff_wcs_cold, 0.80 V range, at the 1 us PD pulse, and in the model bench's power-down cycle at slow_cold under the startup_leak fault. Nine runs that had stalled with one setting or another were run again with each candidate (runs rb): KLU with pivrel 0.5 stalled two of them, 0.9 two others, 0.5 with cshunt one more, and Sparse 1.3, with its default pivots and with 0.5, ran all nine through. KLU's factors follow the pivot threshold chaotically here, so the transients went back to Sparse 1.3, and only the benches of the operating point (dc, psrr, loop, tc, psrr_ac, noise and trim: the power-up and the seeded DC solves) and the model's two DC fits switch to KLU with pivrel 0.5 in their control blocks; every nominal run of dc, psrr, loop, tc, noise and the fits went through with it in R11, R14 and R15, while the trim bench's 0.80 V sweep, which ran through in R11 and mg6, had not finished within its time-out in R14 and R15 (signoff/pending). cshunt moved the phase margin at tt by 0.7 deg (mg4) and was not taken. R11, the clean-clone ``.ci/run`` of that commit (48f0e3e), took 31 min 53 s (gruref's spec 1027 s, faults 752 s) and failed on one run: the model bench's power-down cycle stalled at fast_hot 86 us in, at the wake, with its 0.5 us step. With 0.2 us it ran through there and at the other three corners, with and without the startup_leak fault (runs pdc), and the model bench keeps that step (commit 6f0cb17). The transients on Sparse 1.3 cost time: R11's runs add up to about 7,600 s, of which the model bench took 1,508 s, the trim search 1,059 s, startup 1,043 s, dc 695 s and pd 675 s. With KLU and pivrel 0.5 the trim bench's sweep in the 0.80 V range runs in Newton iteration in under 2 minutes and meets its six rows there (sr12, mg6): -8.31 and +8.17 % at codes 0 and 127, steps 0.123 to 0.132 %, the carry 0.95 steps, every code rising, and code 64 at 96.001 units below top.
+R10, the clean-clone ``.ci/run`` of commit f7a8bb5, took 18 min 10 s, with gruref's spec stage at 585 s and its faults at 394 s, but failed: transients that had run through with Sparse 1.3 stalled with KLU ("timestep too small", trouble reported in the first unit of the Q2 array): startup at slow_cold in the 0.80 V range 6.6 us into the supply ramp, toggle_trimmed at slow_cold, fast_hot and ff_wcs_cold at a RANGE edge, and the trim search in samples 1 and 3; with the startup run stalled, the startup fault could catch nothing. The same startup run stalled at the same time on the unmerged netlist with KLU, ran through with Sparse 1.3 (86 s), and ran through with KLU when the 64 Q2 units were one instance (a test of the cause only, since it would spoil their mismatch) or when a pivot had to be at least a hundredth of the largest entry of its column instead of a thousandth (``pivrel=0.01``, 28.6 s; runs su). With a hundredth every R10 stall ran through (runs pv), but the whole signoff run of commit 48d43b1 (sr11) stalled in the startup fault's run at slow_cold, 5.3 us into the ramp. That run ran through with a pivot of at least half its column (``pivrel=0.5``), with a maximum step of 0.2 us, with a reltol of 1e-5, with Sparse 1.3 or with 1 fF on every node (``cshunt``), but not with a tenth (runs fo). The signoff run with ``pivrel=0.5`` (sr12, commit 603426e) then stalled in pd at ff_wcs_cold, 0.80 V range, at the 1 us PD pulse, and in the model bench's power-down cycle at slow_cold under the startup_leak fault. Nine runs that had stalled with one setting or another were run again with each candidate (runs rb): KLU with pivrel 0.5 stalled two of them, 0.9 two others, 0.5 with cshunt one more, and Sparse 1.3, with its default pivots and with 0.5, ran all nine through. KLU's factors follow the pivot threshold chaotically here, so the transients went back to Sparse 1.3, and only the benches of the operating point (dc, psrr, loop, tc, psrr_ac, noise and trim: the power-up and the seeded DC solves) and the model's two DC fits switch to KLU with pivrel 0.5 in their control blocks; every nominal run of dc, psrr, loop, tc, noise and the fits went through with it in R11, R14 and R15, while the trim bench's 0.80 V sweep, which ran through in R11 and mg6, had not finished within its time-out in R14, R15 and R16 (signoff/pending). R15 and R16, the clean-clone ``.ci/run`` of e34faa9 and 8b3f68e, were green in 30 min 41 s and 34 min 11 s, against 20 minutes (signoff/pending, ci_time). cshunt moved the phase margin at tt by 0.7 deg (mg4) and was not taken. R11, the clean-clone ``.ci/run`` of that commit (48f0e3e), took 31 min 53 s (gruref's spec 1027 s, faults 752 s) and failed on one run: the model bench's power-down cycle stalled at fast_hot 86 us in, at the wake, with its 0.5 us step. With 0.2 us it ran through there and at the other three corners, with and without the startup_leak fault (runs pdc), and the model bench keeps that step (commit 6f0cb17). The transients on Sparse 1.3 cost time: R11's runs add up to about 7,600 s, of which the model bench took 1,508 s, the trim search 1,059 s, startup 1,043 s, dc 695 s and pd 675 s. With KLU and pivrel 0.5 the trim bench's sweep in the 0.80 V range runs in Newton iteration in under 2 minutes and meets its six rows there (sr12, mg6): -8.31 and +8.17 % at codes 0 and 127, steps 0.123 to 0.132 %, the carry 0.95 steps, every code rising, and code 64 at 96.001 units below top.
 
 The stalls come in the supply ramp, 5 to 7 us in at slow_cold, where VDD passes 0.6 to 0.75 V and the logic settles: in a stalled psrr sample (dbg2) the harness's tie-low cell snapped its output from 0.31 V to 0 V at 5.3 us, and that PD edge pulled the start-up's node fl, which has no capacitance of its own but the 15 um2 gate of XMfl, to -4.3 V; with 5 fF on fl it went to -0.88 V, and the run still stalled at 6.5 us, while the trim cell's logic settled. Over 30 mismatch samples of psrr at slow_cold in the 0.80 V range, the power-up stalled in 7 samples with a hundredth, 3 with a half, 4 with cshunt, 4 with a 0.2 us step and none with a 0.1 us step, which made the power-up three times as long (runs mmA). The benches keep their 1 us power-up step, since CI's one mismatch row runs at tt and every nominal run goes through; the design-review runs over mismatch list their stalled samples.
 
