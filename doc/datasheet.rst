@@ -74,7 +74,7 @@ Operating conditions
    * - Load current from VREF
      -
      - 0
-     - gate leakage
+     - gate leakage of one 10 by 1 um sg13_lv_nmos
      -
    * - Supply source impedance
      -
@@ -90,9 +90,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every analog row is judged untrimmed, at code 64, in both ranges unless its text names one, and at the corners in its Where column. Every corner means tt, slow_cold (ss MOS, wcs passives, 1.14 V, -20 C), fast_hot (ff MOS, bcs passives, 1.32 V, 85 C) and ff_wcs_cold (ff MOS, wcs passives, 1.32 V, -20 C). The measured column gives the least and greatest figure over those runs.
+Every analog row is judged untrimmed, at code 64, with 5 pF and the gate of one 10 by 1 um sg13_lv_nmos on VREF, in both ranges unless its text names one, and at the corners in its Where column. Every corner means tt, slow_cold (ss MOS, wcs passives, 1.14 V, -20 C), fast_hot (ff MOS, bcs passives, 1.32 V, 85 C) and ff_wcs_cold (ff MOS, wcs passives, 1.32 V, -20 C). The measured column gives the least and greatest figure over those runs.
 
-The table below was generated from run R1, on the circuits before power-down and the noise and supply-rejection margins were added. The present circuits' figures from run R5 are in the README, and the table is regenerated with ``make datasheet`` from the next complete run.
+The table below was generated from run R1, on the circuits before power-down and the noise and supply-rejection margins were added. The present circuits' figures from run R16 are in the README, and the table is regenerated with ``make datasheet`` from the next complete run.
 
 .. include:: characteristics.rst
 
@@ -158,9 +158,9 @@ Power-down
 
 PD high switches every branch of the analog block off. G is pulled to VDD, so the mirror and the start-up's sense carry nothing, the amplifier's bias mirror is opened by a thick-oxide footer, the start-up's weak bias, comparator, floor bias and injection are off, and the trim cell and the RANGE inverter lose their supply through thick-oxide headers. VREF is pulled to VSS by a thick-oxide NMOS, so the LDOs see a defined 0 V. Its leakage with PD low moves VREF by under 1 uV at fast_hot and at ff MOS with wcs passives and 85 C, where a minimum thin-oxide device would move it by 0.14 and 0.23 mV (runs leak_fh and leak_ffwcsh of the design review). The register stays powered and keeps both codes, and the trim cell gives them back as soon as PD falls. When PD falls, the reference starts as from a supply ramp, through its own start-up.
 
-The power-down rows of the table above cover the analog block, trim cell included, from a transient of the pd bench. The whole IP's power-down current is that figure plus the leakage of the register, which is synthesised logic on VDD beside the block (28 flip-flops, 22 muxes and the buffers of the routed netlist):
+The power-down rows of the table above are the current into the analog block's VDD pin, trim cell included, from a transient of the pd bench. With RANGE high, the RANGE input also sinks the gate leakage of the transmission gates, the RANGE inverter and the trim cell's mux selects, drawn from the RANGE driver, and the table above does not include it. With RANGE low it adds none. The whole IP's power-down current is the VDD figure, plus that RANGE current when RANGE is high, plus the leakage of the register, which is synthesised logic on VDD beside the block (28 flip-flops, 22 muxes and the buffers of the routed netlist):
 
-.. list-table:: Power-down current (RL1 for the register, the pd bench of the named CI run for the analog block)
+.. list-table:: Power-down current (RL1 for the register, the pd bench of the named CI run for the analog block, run pdr of the design review for the RANGE input)
    :header-rows: 1
 
    * - Part
@@ -181,6 +181,9 @@ The power-down rows of the table above cover the analog block, trim cell include
    * - Analog block
      - pd bench, see the table above
      - 0.51 / 0.48 nA at tt (R5), 8.1 nA at fast_hot (run PDH of the design review)
+   * - RANGE input, RANGE high
+     - pd bench with an ammeter in RANGE, 0.80 V range, mean of the last 10 us of the 50 us pulse
+     - 2.4, 0.35, 21.9 and 10.3 nA at tt, slow_cold, fast_hot and ff_wcs_cold
 
 The fast Liberty is characterised at -40 C, where the leakage is small. At fast_hot the register's transistors leak about 1.2 uA (run RL1, every static state of each cell averaged, the routed netlist's cell counts), so the whole IP draws about 1.2 uA in power-down there, and the analog block is a small part of it. Filler and decoupling cells of the routed block are not in its netlist and are not counted.
 
@@ -199,7 +202,7 @@ The codes may be loaded while PD is high. PD may then rise and fall at any time:
 Integration notes
 -----------------
 
-- Load. VREF comes from the string through a transmission gate, with an output resistance of about 320 k (0.50 V) and 510 k (0.80 V). Drive only high-impedance gates. A DC load of 1 nA moves VREF by about 0.3 to 0.5 mV. The 5 pF load sets the output pole and the settling after a RANGE change. More capacitance slows both start-up and RANGE settling in proportion.
+- Load. VREF comes from the string through a transmission gate, with an output resistance of about 320 k (0.50 V) and 510 k (0.80 V) at tt, more with wcs passives. Drive only high-impedance gates. A DC load of 1 nA moves VREF by about 0.3 to 0.5 mV at tt, more with wcs passives. Thin-oxide gate leakage into VREF moves it and tilts its temperature coefficient. The rows hold with the gate of one 10 by 1 um sg13_lv_nmos, and a larger gate load is outside them. With ff MOS and wcs passives at -20 C (ff_wcs_cold), ten such gates put VREF 1.13 % low with a 0.80 V box TC of 54.5 ppm/C (run ld10 of the design review), and eleven put it 1.23 % low at 60.4 ppm/C, over the specification's 60 (ld11). With 5 pF alone the box TC is 11.6 / 11.2 ppm/C at tt, 16.4 / 16.1 at slow_cold, 21.7 / 21.2 at fast_hot and 13.7 / 13.0 at ff_wcs_cold (ld0). Thick-oxide input devices (sg13_hv_nmos) avoid this. The 5 pF load sets the output pole and the settling after a RANGE change. More capacitance slows both start-up and RANGE settling in proportion.
 - Supply. The rows hold with 10 ohm and 1 nH in series with VDD. The supply rejection in the table is a DC figure. The psrr_ac bench gives the rejection from 10 Hz to 10 MHz at every corner (psrr_ac.png, run pac1, `signoff sim signoff/gruref.toml psrr_ac` at the four corners): in the 0.80 V range 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at tt, slow_cold, fast_hot and ff_wcs_cold, with its least, 32.3 dB, near 220 kHz at fast_hot. A supply step of 0.18 V in 100 ns moves VREF by 1.1 to 2.4 mV in the 0.50 V range and 2.1 to 3.9 mV in the 0.80 V range, back within 0.1 % in 5.1 to 8.9 us (run R8).
 - Reset. RESET_N must be low until VDD is valid. The codes then hold through any RANGE change.
 - RANGE may change at any time, also between unequal codes. The trim cell takes RANGE through a low-pass of about 50 ns before its muxes, so the sections switch on a slow edge, and G moves by at most 27 mV (fast_hot) on a RANGE edge with the codes far apart (X4). The start-up does not fire on a RANGE edge.
@@ -227,7 +230,7 @@ The drawn core (158 by 202 um):
 Known limits
 ------------
 
-The figures in this section name their run. R1 is the ``.ci/run`` of the README, TR1 the 30-sample trim search, TS1 the steps of every code over 30 samples, and A2, D1, X4, T7E and W2 are runs of the design review.
+The figures in this section name their run. R1 is the ``.ci/run`` of the README, TR1 the 30-sample trim search, TS1 the steps of every code over 30 samples, and A2, D1, X4, T7E, W2 and tcm1 are runs of the design review.
 
 npn13G2 below its fitted range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -258,9 +261,12 @@ The kit's npn13G2 model is fitted for VBE from 0.65 to 0.96 V. At its working cu
      - 0.604 V
      - 0.514 V
 
-VBE1 falls below 0.65 V between -10 and -5 C and stays below it up to 85 C.
+VBE1 falls below 0.65 V between -10 and -5 C and stays below it up to 85 C. The temperature coefficients in the table above hold as far as that extrapolation does.
 
-The trim removes an error of the absolute value at 27 C but not one of the slope. The temperature coefficients in the table above hold as far as that extrapolation does.
+Temperature coefficient of single parts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tc rows are of the nominal part at each corner, as the specification sets them. Mismatch spreads the TC of single parts widely about them, and some parts exceed 60 ppm/C. The trim removes an error of the absolute value at 27 C but not one of the slope, so it does not correct this. Over 30 mismatch samples at tt in the 0.50 V range, each a seeded temperature sweep from -20 to 85 C with every point checked for the working state, the box TC spread from 7.5 to 81.9 ppm/C (mean 34.9, sigma 18.6 ppm/C), and 4 of the 30 samples were over 60 ppm/C (run tcm1).
 
 DC loop gain
 ~~~~~~~~~~~~

@@ -508,6 +508,11 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
      - serious
      - Two paths (doc/failures.rst). The closed trim switches' gates follow VDD and their channel charge reached the string foot through b6, so the sections now run from b6 at sbot to b0 at VSS (LSR, 34.1 to 7.4 mV at tt). The floor bias moved the amplifier's bias with VDD, so it now sits in the start-up and stops at release (LSF), and vcas has 2 pF to VDD (LSC). The output filter added for noise, 3 pF on each tap, filters the rest.
      - line_step at every corner in both ranges, at most 5 mV and back within 0.1 % in 10 us: at most 3.92 mV (fast_hot) and 8.87 us (slow_cold), both in the 0.80 V range (R8). psrr_ac at every corner (pac1). Over 30 mismatch samples at fast_hot, 0.80 V range, psrr reads 53.07 to 75.87 dB, three samples under the 55 dB margin (mm_psrr_fh, `signoff sim signoff/gruref.toml psrr --corner fast_hot --samples 30 --at range=1`). The crossings and the other 30-sample runs were not run (signoff/pending).
+   * - DS1
+     - Datasheet named no VREF load, omitted RANGE leakage in power-down, gave no single-part TC.
+     - minor
+     - Datasheet and README state them.
+     - Runs on cc56fef: tcm1 (tc, 30 samples), ld0/ld10/ld11 (tc, dc, 0/10/11 load gates), pdr (pd, RANGE ammeter).
 
 Records of issue 13: crossings, mismatch and CI time
 ----------------------------------------------------
