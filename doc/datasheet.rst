@@ -202,7 +202,7 @@ The codes may be loaded while PD is high. PD may then rise and fall at any time:
 Integration notes
 -----------------
 
-- Load. VREF comes from the string through a transmission gate, with an output resistance of about 320 k (0.50 V) and 510 k (0.80 V) at tt, more with wcs passives. Drive only high-impedance gates. A DC load of 1 nA moves VREF by about 0.3 to 0.5 mV at tt, more with wcs passives. Thin-oxide gate leakage into VREF moves it and tilts its temperature coefficient. The rows hold with the gate of one 10 by 1 um sg13_lv_nmos, and a larger gate load is outside them. With ff MOS and wcs passives at -20 C (ff_wcs_cold), ten such gates put VREF 1.13 % low with a 0.80 V box TC of 54.5 ppm/C (run ld10 of the design review), and eleven put it 1.23 % low at 60.4 ppm/C, over the specification's 60 (ld11). With 5 pF alone the box TC is 11.6 / 11.2 ppm/C at tt, 16.4 / 16.1 at slow_cold, 21.7 / 21.2 at fast_hot and 13.7 / 13.0 at ff_wcs_cold (ld0). Thick-oxide input devices (sg13_hv_nmos) avoid this. The 5 pF load sets the output pole and the settling after a RANGE change. More capacitance slows both start-up and RANGE settling in proportion.
+- Load. VREF comes from the string through a transmission gate, with an output resistance of about 320 k (0.50 V) and 510 k (0.80 V) at tt, so a DC load of 1 nA moves VREF by about 0.3 to 0.5 mV. Both are larger with wcs passives. Drive only high-impedance gates. Thin-oxide gate leakage into VREF moves it and tilts its temperature coefficient. The rows hold with the gate of one 10 by 1 um sg13_lv_nmos, and a larger gate load is outside them. With ff MOS and wcs passives at -20 C (ff_wcs_cold), ten such gates put VREF 1.13 % low with a 0.80 V box TC of 54.5 ppm/C (run ld10 of the design review), and eleven put it 1.23 % low at 60.4 ppm/C, over the specification's 60 (ld11). With 5 pF alone the box TC is 11.6 / 11.2 ppm/C at tt, 16.4 / 16.1 at slow_cold, 21.7 / 21.2 at fast_hot and 13.7 / 13.0 at ff_wcs_cold (ld0). Thick-oxide input devices (sg13_hv_nmos) avoid this. The 5 pF load sets the output pole and the settling after a RANGE change. More capacitance slows both start-up and RANGE settling in proportion.
 - Supply. The rows hold with 10 ohm and 1 nH in series with VDD. The supply rejection in the table is a DC figure. The psrr_ac bench gives the rejection from 10 Hz to 10 MHz at every corner (psrr_ac.png, run pac1, `signoff sim signoff/gruref.toml psrr_ac` at the four corners): in the 0.80 V range 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at tt, slow_cold, fast_hot and ff_wcs_cold, with its least, 32.3 dB, near 220 kHz at fast_hot. A supply step of 0.18 V in 100 ns moves VREF by 1.1 to 2.4 mV in the 0.50 V range and 2.1 to 3.9 mV in the 0.80 V range, back within 0.1 % in 5.1 to 8.9 us (run R8).
 - Reset. RESET_N must be low until VDD is valid. The codes then hold through any RANGE change.
 - RANGE may change at any time, also between unequal codes. The trim cell takes RANGE through a low-pass of about 50 ns before its muxes, so the sections switch on a slow edge, and G moves by at most 27 mV (fast_hot) on a RANGE edge with the codes far apart (X4). The start-up does not fire on a RANGE edge.
