@@ -512,7 +512,7 @@ The landed project was run again from a clean clone (RV1), and its trim, its RAN
      - Datasheet named no VREF load, omitted RANGE leakage in power-down, gave no single-part TC.
      - minor
      - Datasheet and README state them.
-     - Runs on cc56fef: tcm1 (tc, 30 samples), ld0/ld10/ld11 (tc, dc, 0/10/11 load gates), pdr (pd, RANGE ammeter).
+     - tcm1 (tc, 30 samples), ld0 (tc, no gate), ld10/ld11 (tc, dc, 10/11 gates), pdr (pd, RANGE ammeter); cc56fef.
 
 Records of issue 13: crossings, mismatch and CI time
 ----------------------------------------------------

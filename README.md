@@ -40,7 +40,7 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
 
 ## Results
 
-The figures below come from run R17, the `.ci/run` on a clean clone of commit 7a3faa3 with an empty HOME on 2026-12-27 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders and reports. 7a3faa3 changes only documents against 8b3f68e. R17 is green: it took 19 min 34 s on 8 cores (exit 0), gruref_core ended in SIGNOFF PASS and gruref in SIGNOFF OPEN, with every item that failed on the pending list (the trim bench's 0.50 V sweep rows and the trim search's three rows). Its figures equal those of R14, R15 (commit e34faa9, green in 30 min 41 s) and R16 (commit 8b3f68e, green in 34 min 11 s), and its 0.80 V trim sweep, which had not finished within its time-out in R14 to R16, ran through. R8 (commit afb934d, 65 min 11 s, green) was the last run of the circuits before the extracted core's fingers were merged; R10 (18 min 10 s, KLU everywhere), R11 (31 min 53 s) and R13 (the reverted cascode sizes) failed on stalled transients, each mended or reverted as doc/failures.rst says; R14 (commit 11edf50) gave every figure below in its spec stage except the 0.80 V trim rows, whose sweep did not finish within its time-out (nor in R15 and R16), and was stopped in its fault stage. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures and those of R5 and R8 are in the git history of this file.
+The figures below come from run R17, the `.ci/run` on a clean clone of commit 7a3faa3 with an empty HOME on 2026-12-27 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders and reports. 7a3faa3 changes only documents against 8b3f68e. R17 is green: it took 19 min 34 s on 8 cores (exit 0), gruref_core ended in SIGNOFF PASS and gruref in SIGNOFF OPEN, with every item that failed on the pending list (the trim bench's 0.50 V sweep rows and the trim search's three rows). Its figures equal those of R14, R15 (commit e34faa9, green in 30 min 41 s) and R16 (commit 8b3f68e, green in 34 min 11 s), and its 0.80 V trim sweep ran through. R8 (commit afb934d, 65 min 11 s, green) was the last run of the circuits before the extracted core's fingers were merged; R10 (18 min 10 s, KLU everywhere), R11 (31 min 53 s) and R13 (the reverted cascode sizes) failed on stalled transients, each mended or reverted as doc/failures.rst says; R14 (commit 11edf50) gave every figure below in its spec stage except the 0.80 V trim rows, whose sweep did not finish within its time-out (nor in R15 and R16), and was stopped in its fault stage. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures and those of R5 and R8 are in the git history of this file.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. Every row is taken with 5 pF and the gate of one 10 by 1 um sg13_lv_nmos on VREF, and a larger gate load moves VREF and its TC (datasheet, Integration notes). core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
