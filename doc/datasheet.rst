@@ -92,7 +92,7 @@ Electrical characteristics
 
 Every analog row is judged untrimmed, at code 64, with 5 pF and the gate of one 10 by 1 um sg13_lv_nmos on VREF, in both ranges unless its text names one, and at the corners in its Where column. Every corner means tt, slow_cold (ss MOS, wcs passives, 1.14 V, -20 C), fast_hot (ff MOS, bcs passives, 1.32 V, 85 C) and ff_wcs_cold (ff MOS, wcs passives, 1.32 V, -20 C). The measured column gives the least and greatest figure over those runs.
 
-The table below was generated from run R1, on the circuits before power-down and the noise and supply-rejection margins were added. The present circuits' figures from run R17 are in the README, and the table is regenerated with ``make datasheet`` from the next complete run.
+The table below was generated from run R1, on the circuits before power-down and the noise and supply-rejection margins were added. The present circuits' figures from run R18 are in the README, and the table is regenerated with ``make datasheet`` from the next complete run.
 
 .. include:: characteristics.rst
 

@@ -40,7 +40,7 @@ The core (Q1, Q2, every rhigh unit and the seven switches) is drawn by layout/gr
 
 ## Results
 
-The figures below come from run R17, the `.ci/run` on a clean clone of commit 7a3faa3 with an empty HOME on 2026-12-27 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders and reports. 7a3faa3 changes only documents against 8b3f68e. R17 is green: it took 19 min 34 s on 8 cores (exit 0), gruref_core ended in SIGNOFF PASS and gruref in SIGNOFF OPEN, with every item that failed on the pending list (the trim bench's 0.50 V sweep rows and the trim search's three rows). Its figures equal those of R14, R15 (commit e34faa9, green in 30 min 41 s) and R16 (commit 8b3f68e, green in 34 min 11 s), and its 0.80 V trim sweep ran through. R8 (commit afb934d, 65 min 11 s, green) was the last run of the circuits before the extracted core's fingers were merged; R10 (18 min 10 s, KLU everywhere), R11 (31 min 53 s) and R13 (the reverted cascode sizes) failed on stalled transients, each mended or reverted as doc/failures.rst says; R14 (commit 11edf50) gave every figure below in its spec stage except the 0.80 V trim rows, whose sweep did not finish within its time-out (nor in R15 and R16), and was stopped in its fault stage. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures and those of R5 and R8 are in the git history of this file.
+The figures below come from run R18, the `.ci/run` on a clean clone of commit 8ad1635 with an empty HOME on 2026-12-27 (the shared folder lay beside the clone, and CI reads nothing from it), read from its run folders and reports. 8ad1635 changes only documents against 8b3f68e. R18 is green: it took 15 min 43 s on 8 cores (exit 0), where one dc run at tt in one range took 9.7 s alone on the same machine, gruref_core ended in SIGNOFF PASS and gruref in SIGNOFF OPEN, with every item that failed on the pending list (the trim bench's 0.50 V sweep rows and the trim search's three rows). Its figures equal those of R14, R15 (commit e34faa9, green in 30 min 41 s), R16 (commit 8b3f68e, green in 34 min 11 s) and R17 (commit 7a3faa3, green in 19 min 34 s), and its 0.80 V trim sweep ran through, as in R17. R8 (commit afb934d, 65 min 11 s, green) was the last run of the circuits before the extracted core's fingers were merged; R10 (18 min 10 s, KLU everywhere), R11 (31 min 53 s) and R13 (the reverted cascode sizes) failed on stalled transients, each mended or reverted as doc/failures.rst says; R14 (commit 11edf50) gave every figure below in its spec stage except the 0.80 V trim rows, whose sweep did not finish within its time-out (nor in R15 and R16), and was stopped in its fault stage. The earlier circuits' runs R1 to R4 ended in SIGNOFF PASS for both configurations, and their figures and those of R5 and R8 are in the git history of this file.
 
 In every row of the whole reference the core is the extracted layout, and the amplifier, output, start-up and trim cells are schematics with estimated wire loads. Every row is taken with 5 pF and the gate of one 10 by 1 um sg13_lv_nmos on VREF, and a larger gate load moves VREF and its TC (datasheet, Integration notes). core_tc is the extracted core alone. Each row is held at tt, slow_cold (ss, wcs, 1.14 V, -20 C), fast_hot (ff, bcs, 1.32 V, 85 C) and ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -20 C) unless the specification names fewer corners. Two figures are given as 0.50 V range / 0.80 V range.
 
@@ -65,10 +65,10 @@ In every row of the whole reference the core is the extracted layout, and the am
 | logic_bench (failures) | 0 | | | | 0 |
 | flow_setup, flow_hold (worst slack, ns), flow_route | 43.76, 0.133, 0 | | | | at least 0, 0 |
 | core_tc (extracted core alone, ppm/C) | 5.23 / 5.37 | 2.25 / 2.09 | 1.41 / 1.51 | 1.81 / 1.81 | at most 60 |
-| trim_low_080, trim_high_080 (codes 0 and 127 against 64, %), trim_step_080 (%) | -8.31, +8.17, 0.132 (R17; no value in R14 to R16, signoff/pending) | | | | at most -8.27, at least 8.14, at most 0.143 |
-| trim rows of the 0.50 V range, trim_carry, trim_rise, trim_ratio_64, trim search | not measured (signoff/pending); in the 0.80 V range carry 0.95 steps, every code rising, code 64 at 96.001 units (R17) | | | | |
+| trim_low_080, trim_high_080 (codes 0 and 127 against 64, %), trim_step_080 (%) | -8.31, +8.17, 0.132 (R18; no value in R14 to R16, signoff/pending) | | | | at most -8.27, at least 8.14, at most 0.143 |
+| trim rows of the 0.50 V range, trim_carry, trim_rise, trim_ratio_64, trim search | not measured (signoff/pending); in the 0.80 V range carry 0.95 steps, every code rising, code 64 at 96.001 units (R18) | | | | |
 
-R17's stages took (report.json and the log): gruref's spec 638 s (27 of 36 items passed) and its faults 456 s (all five planted faults caught), and gruref_core's DRC 18 s, LVS 6 s, extraction 6 s, spec 18 s and fault 11 s, beside the pytest suite (380 passed in 39 s) and the rule checks before them. R16's took 1132 s, 786 s, 41 s, 11 s, 11 s, 32 s and 22 s. The three largest noise contributors at tt are M2 (128.5 uVrms, 35.4 % of the noise power), M3 (81.7 uVrms) and the amplifier load XMl2 (12.6 %). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB (R8; the circuits have not changed since). The drawn core has an area figure of 30,865 um2. Over 30 mismatch samples on the merged netlist (run mm13_psrr, `signoff sim signoff/gruref.toml psrr --corner slow_cold,fast_hot --samples 30 --at range=0,1`) the supply rejection at fast_hot reads 58.44 to 111.2 dB (0.50 V) and 54.41 to 104.3 dB (0.80 V), two samples under the 55 dB margin (54.41, 54.87 dB) and all over the specification's 45 dB; at slow_cold 22 and 26 of the 30 samples ran (68.25 and 63.80 dB at least) and the others stalled in the power-up ramp or fell back on gmin stepping (signoff/pending, mismatch_13). The AC supply rejection in the 0.80 V range (run pac1, doc/psrr_ac.png) is 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at the four corners; mg2 gave the same figures at tt on the merged netlist.
+R18's stages took (report.json and the log): gruref's spec 494 s (27 of 36 items passed) and its faults 391 s (all five planted faults caught), and gruref_core's DRC 13 s, LVS 4 s, extraction 4 s, spec 12 s and fault 9 s, beside the pytest suite (380 passed in 26 s) and the rule checks before them. R17's took 638 s, 456 s, 18 s, 6 s, 6 s, 18 s and 11 s, and R16's 1132 s, 786 s, 41 s, 11 s, 11 s, 32 s and 22 s. The three largest noise contributors at tt are M2 (128.5 uVrms, 35.4 % of the noise power), M3 (81.7 uVrms) and the amplifier load XMl2 (12.6 %). The loop bench's DC loop gain, broken at G only, is 31.6, 35.4, 23.4 and 37.8 dB at the four corners, and with the mirror's vcas held quiet 69.7, 70.0, 69.0 and 67.4 dB (R8; the circuits have not changed since). The drawn core has an area figure of 30,865 um2. Over 30 mismatch samples on the merged netlist (run mm13_psrr, `signoff sim signoff/gruref.toml psrr --corner slow_cold,fast_hot --samples 30 --at range=0,1`) the supply rejection at fast_hot reads 58.44 to 111.2 dB (0.50 V) and 54.41 to 104.3 dB (0.80 V), two samples under the 55 dB margin (54.41, 54.87 dB) and all over the specification's 45 dB; at slow_cold 22 and 26 of the 30 samples ran (68.25 and 63.80 dB at least) and the others stalled in the power-up ramp or fell back on gmin stepping (signoff/pending, mismatch_13). The AC supply rejection in the 0.80 V range (run pac1, doc/psrr_ac.png) is 64.3, 60.0, 57.8 and 60.7 dB at 1 kHz, 34.3, 36.7, 33.5 and 37.2 dB at 100 kHz and 39.7, 41.5, 37.9 and 38.7 dB at 1 MHz at the four corners; mg2 gave the same figures at tt on the merged netlist.
 
 The register stays powered in power-down. Its leakage (run RL1, `make register-leakage` on the routed netlist of the flow) is 40.5 nA from the kit's fast Liberty (1.32 V, -40 C), 108 nA from the slow Liberty (125 C), and from its transistor netlists 21.7 nA at tt and 1176 nA at fast_hot, where it is most of the whole IP's power-down current (datasheet, Power-down).
 
@@ -98,7 +98,7 @@ signoff/pending lists what is open: the trim bench's sweep in the 0.50 V range, 
 | `make datasheet RUN=NAME` | writes doc/characteristics.rst, the datasheet's table of every row, from the values of a whole signoff run |
 | `make plots RUN=NAME` | the datasheet's PNG plots from the run folders of one whole signoff run, the model's line from that run's model bench |
 
-The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. R1 to R4 ended in SIGNOFF PASS for both configurations; R5, the first run of the circuits of issue 13, was not green, R8 was green with gruref in SIGNOFF OPEN (signoff/pending), and R17 is named above. signoff/pending lists what is still open beside the rows.
+The three 30-sample targets (trim-search, trim-steps, toggle-trimmed) take every core unless `JOBS=N` is given. `make test` is what CI runs through `.ci/run`. Both `make` and `make test` install numpy, scipy, pytest and the klayout module when they are missing. The project needs ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`, which is installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. R1 to R4 ended in SIGNOFF PASS for both configurations; R5, the first run of the circuits of issue 13, was not green, R8 was green with gruref in SIGNOFF OPEN (signoff/pending), and R18 is named above. signoff/pending lists what is still open beside the rows.
 
 ## Simulation notes
 
